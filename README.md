@@ -1,0 +1,37 @@
+# birlk
+
+birlk is a retention memory for a sensor-node chip on SKY130. It is built around the low-leakage 10T cell of "A 1.85fW/bit Ultra Low Leakage 10T SRAM with Speed Compensation Scheme" (section II), redrawn under the kit's ordinary logic rules. The cell core is drawn in thick-oxide devices with PMOS access devices whose n-well sits on the boosted supply VBOOST, and the four-transistor read port is power gated with VNON_RETENT in standby.
+
+The layouts come from `birlk`, a Magic Tcl package of layout primitives under `magic/`. Schematics and testbenches are xschem under `xschem/`, netlisted in batch to plain ngspice decks. The design itself is described in the project's architecture notes, and the sizing in `doc/sizing.md`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of the project's kind (Python packages included) and run the work:
+
+```
+make test       # own tests: the Tcl library, the measures and the sizing code
+make signoff    # build every layout and netlist from source, then signoff run signoff/birlk.toml
+```
+
+`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `.ci/run` installs the system packages and runs both commands.
+
+## Tools
+
+The project needs the kit sky130A under `$PDK_ROOT` and these tools on the PATH: Magic, xschem, ngspice, KLayout, netgen and `signoff`.
+
+`signoff` is the project's sign-off command (`signoff help`). It judges what the build has made against `signoff/birlk.toml` and the locked limits that it includes. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell, view and fault of the specification that is not met or not built yet.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `magic/` | the `birlk` Tcl package, one file per primitive and per cell, and the kit rule values in `rules.tcl` |
+| `xschem/` | schematics, symbols and testbenches |
+| `measure/` | scripts that turn simulation output into the figures that the benches print |
+| `sizing/` | the hand sizing scripts |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | own tests (`tcl/`, `python/`), their inputs (`cases/`, `fixtures/`) and the planted faults (`faults/`) |
+| `doc/` | engineering notes |
+| `runs/` | recorded runs and the CPU time of each sign-off check |
+
+Own tests that are known to miss are listed in `tests/misses.md`, which CI prints beside `signoff/pending`.

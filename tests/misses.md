@@ -1,0 +1,1 @@
+No own test is marked as an expected failure.
