@@ -11,11 +11,11 @@ L 4 -60 -20 60 -20 {}
 L 4 -60 240 60 240 {}
 L 4 -60 -20 -60 240 {}
 L 4 60 -20 60 240 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=WWLB dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=WWLB dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=inout}
-B 5 -82.5 57.5 -77.5 62.5 {name=RWL dir=inout}
-B 5 -82.5 77.5 -77.5 82.5 {name=RWLB dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=RWL dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=RWLB dir=in}
 B 5 -82.5 97.5 -77.5 102.5 {name=RBL dir=inout}
 B 5 -82.5 117.5 -77.5 122.5 {name=Q dir=inout}
 B 5 -82.5 137.5 -77.5 142.5 {name=QB dir=inout}

@@ -11,10 +11,10 @@ L 4 -60 -20 60 -20 {}
 L 4 -60 120 60 120 {}
 L 4 -60 -20 -60 120 {}
 L 4 60 -20 60 120 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=A dir=inout}
-B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=inout}
-B 5 -82.5 37.5 -77.5 42.5 {name=ENB dir=inout}
-B 5 -82.5 57.5 -77.5 62.5 {name=Y dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=A dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=ENB dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=Y dir=out}
 B 5 -82.5 77.5 -77.5 82.5 {name=VNON_RETENT dir=inout}
 B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
 T {@symname} -40 130 0 0 0.3 0.3 {}
