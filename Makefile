@@ -5,8 +5,10 @@ PYTHON ?= python3
 
 CELLS := rbuf4t bit10t
 BENCHES := hold_tb
+SIGNOFF_BENCHES := hold
+JOBS ?= $(shell nproc)
 
-.PHONY: all setup layout netlist test test-tcl test-python signoff clean
+.PHONY: all setup layout netlist test test-tcl test-python signoff bench-cpu clean
 
 all: layout netlist
 
@@ -47,6 +49,11 @@ signoff: setup layout netlist
 	mkdir -p runs
 	/usr/bin/time -f '%e %U %S' -o build/signoff.time signoff run signoff/birlk.toml; \
 	status=$$?; $(PYTHON) scripts/runtimes.py build/signoff/birlk/report.json build/signoff.time runs/ci_times.csv; exit $$status
+
+# CPU time of each bench, simulated once more on its own (signoff run can't split it)
+bench-cpu: layout netlist
+	mkdir -p runs
+	$(PYTHON) scripts/bench_cpu.py signoff/birlk.toml runs/bench_cpu.csv $(JOBS) $(SIGNOFF_BENCHES)
 
 clean:
 	rm -rf build

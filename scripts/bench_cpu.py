@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""CPU time of each bench of the sign-off configuration, one bench at a time.
+
+`signoff run` runs every bench inside one process, so its CPU time can't be split
+by bench. This script runs `signoff sim CONFIG BENCH` for each bench on the
+extracted layout, takes the CPU time of that process and all that it waited for
+(getrusage of the children), and writes one CSV row per bench. The benches are
+simulated a second time for this, so it costs as much CPU again as their share of
+the sign-off run.
+
+usage: bench_cpu.py CONFIG OUT.csv JOBS BENCH [BENCH ...]
+"""
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def count_runs(folder, bench):
+    """Simulation folders that the bench left, each with its ngspice log."""
+    runs = [path for path in (folder / "spec" / bench).glob("*") if (path / "run.log").is_file()]
+    if not runs:
+        raise RuntimeError(f"bench {bench}: no run folder with a run.log under {folder}")
+    return len(runs)
+
+
+def time_bench(config, bench, jobs, folder):
+    command = ["signoff", "sim", config, bench, "-j", str(jobs), "--out", str(folder)]
+    before_cpu, before_wall = children_cpu(), time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise RuntimeError("signoff is not on the PATH") from error
+    cpu, wall = children_cpu() - before_cpu, time.monotonic() - before_wall
+    if result.returncode != 0:
+        raise RuntimeError(f"'{' '.join(command)}' exited {result.returncode}:\n"
+                           f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return cpu, wall, count_runs(REPO / folder, bench)
+
+
+def main(argv):
+    if len(argv) < 5:
+        sys.stderr.write(__doc__.split("\n\n")[-1].strip() + "\n")
+        return 2
+    config, out, jobs, benches = argv[1], argv[2], argv[3], argv[4:]
+    if not jobs.isdigit() or int(jobs) < 1:
+        sys.stderr.write(f"bench_cpu.py: JOBS must be a whole number of at least 1, not '{jobs}'\n")
+        return 2
+    rows = []
+    try:
+        for bench in benches:
+            cpu, wall, runs = time_bench(config, bench, int(jobs), Path("build") / "cpu" / bench)
+            rows.append((bench, runs, cpu, wall))
+    except RuntimeError as error:
+        sys.stderr.write(f"bench_cpu.py: {error}\n")
+        return 1
+    with open(out, "w") as handle:
+        handle.write(f"# made by scripts/bench_cpu.py: signoff sim {config} BENCH -j {jobs}, "
+                     "extracted layout, CPU of signoff and its children\n")
+        handle.write("bench,runs,cpu_s,wall_s,cpu_per_run_s\n")
+        for bench, runs, cpu, wall in rows:
+            handle.write(f"{bench},{runs},{cpu:.1f},{wall:.1f},{cpu / runs:.3f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -2,7 +2,7 @@
 
 birlk is a retention memory for a sensor-node chip on SKY130. It is built around the low-leakage 10T cell of "A 1.85fW/bit Ultra Low Leakage 10T SRAM with Speed Compensation Scheme" (section II), redrawn under the kit's ordinary logic rules. The cell core is drawn in thick-oxide devices with PMOS access devices whose n-well sits on the boosted supply VBOOST, and the four-transistor read port is power gated with VNON_RETENT in standby.
 
-The layouts come from `birlk`, a Magic Tcl package of layout primitives under `magic/`. Schematics and testbenches are xschem under `xschem/`, netlisted in batch to plain ngspice decks. The design itself is described in the project's architecture notes, and the sizing in `doc/sizing.md`.
+The layouts come from `birlk`, a Magic Tcl package of layout primitives under `magic/`. Schematics and testbenches are xschem under `xschem/`, netlisted in batch to plain ngspice decks. The design is "birlk architecture"; the faults found in it are tracked in `doc/design_review.rst`, the sizing is `doc/sizing.md` and the hold bench `doc/hold.md`.
 
 ## Set-up and use
 
@@ -13,7 +13,9 @@ make test       # own tests: the Tcl library, the measures and the sizing code
 make signoff    # build every layout and netlist from source, then signoff run signoff/birlk.toml
 ```
 
-`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `.ci/run` installs the system packages and runs both commands.
+`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. `.ci/run` installs the system packages and runs `make test`, `make signoff` and `make bench-cpu`; it fails if any of them fails, and prints `signoff/pending`, `tests/misses.md` and both CPU files.
+
+The sizing runs are `python3 sizing/size_cell.py` (about 12 minutes on two cores); they write `runs/sizing.txt`, which `doc/sizing.md` explains.
 
 ## Tools
 
