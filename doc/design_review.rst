@@ -18,8 +18,8 @@ First review
    * - R1
      - The default gmin of 1 pS per junction is stronger than a reverse-biased 2 um pull-up at ss and -40 C (about 30 fA), so a healthy cell would show almost no hold margin in simulation.
      - serious
-     - Every bench runs with gmin at 1e-16 (``[spice] options`` in ``signoff/birlk.toml``). A figure that moves by more than 1% for one more decade is not trusted.
-     - ``runs/hold_gmin.txt`` (hold bench at ss and -40 C, gmin 1e-16 against 1e-17). The standby bench run is *planned*.
+     - Every bench runs with gmin at 1e-17 (``[spice] options`` in ``signoff/birlk.toml``). A figure that moves by 1% or more for one more decade is not trusted. At 1e-16 the hold figure at ss, -40 C and VBOOST 0.7 V moved by 2.2%, which is why the setting is one decade below the plan's.
+     - ``runs/hold_gmin.txt`` (schematic, 1e-16, 1e-17 and 1e-18) and ``runs/hold_gmin_extracted.txt`` (extracted layout, 1e-17 against 1e-18: 0.17%), both from ``measure/hold_gmin.py``. The standby bench run is *planned*.
    * - R2
      - A standard-Vt read port carries tens of nA at ss and -40 C, so the local read bitline cannot swing within the 50 ns read row.
      - serious
@@ -54,7 +54,7 @@ First review
      - A write time taken to 90% of the final value never triggers on a falling node.
      - minor
      - The time runs to the rising storage node. The second review (case 2) adds the falling node.
-     - *planned* (write measure tests).
+     - The sizing estimate already takes the later node (``sizing/core.py``, ``test_write_time_takes_later_node_in_both_orders``). The write bench and its tests are *planned*.
    * - R9
      - An unboosted write that stalls would leave ``boost.speedup`` without a value.
      - major
@@ -103,7 +103,7 @@ The cases below were raised from the plan, without simulation. We ran the shorte
      - not built yet; held for the plan. ``plan:cell:bldrv`` stays pending with the rule in its reason.
    * - 4
      - A standard-Vt port of 2/0.15 reads a 1 in 630 ns at ss, -40 C and 0.8 V (``doc/sizing.md``), far outside the 50 ns read row.
-     - ``rbuf4t`` is drawn in ``pfet_01v8_lvt`` and ``nfet_01v8_lvt``. Its supply VNON_RETENT is off in standby, so the lvt devices add no standby leakage. The read path was simulated at ss and -40 C before the layout.
+     - ``rbuf4t`` is drawn in ``pfet_01v8_lvt`` and ``nfet_01v8_lvt``. Its supply VNON_RETENT is off in standby, so the lvt channels carry no standby current: a cell with its port draws 36.1135 fA from VRETENT at tt, 27 C and one without draws 36.1130 fA (``runs/port_leak/run.sh``). The kit's lvt models carry no gate-tunnelling current (igcmod and igbmod are 0), so the gate leakage of the port on QB is not simulated. The read path was simulated at ss and -40 C before the layout.
      - fixed in ``rbuf4t``; the ``read_access`` row follows with the array.
    * - 5
      - A checkerboard on rows 0 and 15 cannot see crossed data bits or crossed row selects.

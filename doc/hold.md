@@ -46,7 +46,7 @@ The schematic figures below were made with
 
     signoff sim signoff/birlk.toml hold --schematic -j 2 --out build/scratch/mc/out
 
-on the configuration as committed (gmin 1e-16). The gmin 1e-17 column comes from the same command with a scratch copy whose only change is gmin (`build/hold_gmin/gmin_1e-17.toml`, written by `measure/hold_gmin.py`) and `--samples 0`. The layout `build/gds/bit10t.gds` did not exist while this was done, so there are no extracted figures yet.
+on the configuration as it stood then (gmin 1e-16). The gmin 1e-17 column comes from the same command with a scratch copy whose only change is gmin (`build/hold_gmin/gmin_1e-17.toml`, written by `measure/hold_gmin.py`) and `--samples 0`. The layout did not exist yet; the extracted figures follow in their own section.
 
 | corner | temp (C) | VBOOST (V) | snm_mv, gmin 1e-16 | snm_mv, gmin 1e-17 | lowest of 40 samples | sigma of samples |
 |---|---|---|---|---|---|---|
@@ -99,14 +99,51 @@ The rule in "birlk architecture" (section Schematics and testbenches) and in "De
 | 0.5 | 124.59 | 124.87 | 124.90 | 0.22% | 0.02% |
 | 0.7 | 89.59 | 87.66 | 87.53 | 2.20% | 0.15% |
 
-At VBOOST 0.7 V the figure moves by 2.2% from 1e-16 to 1e-17, so gmin 1e-16 does not meet the rule for this bench. At ss, -40 C the cell's leakage currents are between tens of aA and 140 aA, while 1e-16 S adds 50 aA per junction at 0.5 V. From 1e-17 to 1e-18 the figure moves by 0.15%. We therefore propose gmin 1e-17 in `signoff/birlk.toml`. With 1e-17 only the -40 C figures change, by up to 2.2% at ss and 0.3% at tt (table above).
+At VBOOST 0.7 V the figure moves by 2.2% from 1e-16 to 1e-17, so gmin 1e-16 does not meet the rule for this bench. At ss, -40 C the cell's leakage currents are between tens of aA and 140 aA, while 1e-16 S adds 50 aA per junction at 0.5 V. From 1e-17 to 1e-18 the figure moves by 0.15%. `signoff/birlk.toml` therefore sets gmin 1e-17. With 1e-17 only the -40 C figures change, by up to 2.2% at ss and 0.3% at tt (table above).
+
+The same run on the extracted layout, at the committed gmin and one decade below, is `runs/hold_gmin_extracted.txt`:
+
+    python3 measure/hold_gmin.py --gmin 1e-17 1e-18 --record runs/hold_gmin_extracted.txt
+
+| VBOOST (V) | gmin 1e-17 | gmin 1e-18 | move |
+|---|---|---|---|
+| 0.5 | 124.86 | 124.90 | 0.03% |
+| 0.7 | 87.665 | 87.519 | 0.17% |
+
+Both moves are under 1%, so the extracted hold figures meet the rule at the committed gmin.
 
 ## CPU time
 
 A whole `signoff sim signoff/birlk.toml hold --schematic -j 2` covers both hold rows, 18 nominal runs and 720 mismatch runs. It used 274 s of user and 63 s of system time, 5.6 CPU minutes against the 6 minute budget, and took 3 min 9 s on 2 cores (`runs/hold_cpu.txt`). A run costs 0.46 s of CPU, of which ngspice takes about 0.3 s (0.23 s to read the models and the cell) and `snm.py` about 0.1 s. The post script uses no numpy, because importing numpy alone took 0.9 s of CPU on this machine. The first version of the deck, with 2 mV steps and a reset between the sweeps, used 7.8 CPU minutes.
 
+## Extracted figures
+
+The figures below come from `make signoff` on the extracted layout (`signoff run signoff/birlk.toml`, gmin 1e-17), run on 2026-12-23; they were read from `build/signoff/birlk/spec/values.csv`.
+
+| corner | temp (C) | VBOOST (V) | snm_mv | lowest of 40 samples | sigma of samples |
+|---|---|---|---|---|---|
+| typical | -40 | 0.5 | 133.8 | 111.3 | 7.0 |
+| typical | -40 | 0.7 | 95.4 | 73.2 | 6.8 |
+| typical | 27 | 0.5 | 170.9 | 148.8 | 6.8 |
+| typical | 27 | 0.7 | 132.5 | 109.7 | 7.2 |
+| typical | 125 | 0.5 | 197.4 | 178.7 | 3.8 |
+| typical | 125 | 0.7 | 184.3 | 162.5 | 5.5 |
+| slow | -40 | 0.5 | 124.9 | 102.9 | 6.8 |
+| slow | -40 | 0.7 | 87.7 | 66.9 | 6.6 |
+| slow | 27 | 0.5 | 159.7 | 136.5 | 6.9 |
+| slow | 27 | 0.7 | 120.6 | 97.6 | 7.0 |
+| slow | 125 | 0.5 | 195.8 | 176.0 | 4.1 |
+| slow | 125 | 0.7 | 174.7 | 151.6 | 6.3 |
+| fast | -40 | 0.5 | 146.1 | 122.8 | 7.1 |
+| fast | -40 | 0.7 | 106.8 | 83.7 | 7.1 |
+| fast | 27 | 0.5 | 183.1 | 160.0 | 6.5 |
+| fast | 27 | 0.7 | 146.5 | 123.4 | 7.2 |
+| fast | 125 | 0.5 | 196.0 | 178.4 | 3.7 |
+| fast | 125 | 0.7 | 192.1 | 170.8 | 4.7 |
+
+Both hold rows are met after extraction: `hold_snm` is 87.665 mV and `hold_snm_mc` 66.909 mV, both at ss, -40 C and VBOOST 0.7 V, against at least 40 mV. The nominal figures agree with the schematic ones at gmin 1e-17 to within 0.1 mV: the extracted netlist adds capacitance, which a DC sweep does not see, and the layout's junction areas. Mismatch sample 30 is the lowest at every point, so it is one unlucky draw of the fixed seed rather than a weak corner; at ss, -40 C and VBOOST 0.7 V it lies 2.6 standard deviations below the mean of the 40 samples (84.5 mV).
+
 ## Open items
 
-- Figures on the extracted layout, once `build/gds/bit10t.gds` exists.
-- The gmin change in `signoff/birlk.toml`, and the hold and standby figures re-run after it.
-- `make netlist` must netlist `hold_tb` with `top_is_subckt 0`, as in the command above.
+- In 6 of the 738 hold runs of that sign-off run (five at ss and one at tt, all at -40 C, all mismatch samples) ngspice found the first operating point only through its transient fallback, and the sign-off command notes this. The likely cause is the read port's inner nodes `np` and `nn`, which float while VNON_RETENT is 0 V. The six figures (80.5 to 114.6 mV) lie within two standard deviations of their point's mean, and the lowest sample (30) is not among them, so nothing was changed. A `.nodeset` on those nodes has not been tried.
+- The butterfly bench holds VNON_RETENT at 0 V. A hold figure with the read port powered (active mode, read lines idle) has not been run.
