@@ -47,7 +47,7 @@ test-python: netlist
 # SIGN-OFF
 signoff: setup layout netlist
 	mkdir -p runs
-	/usr/bin/time -f '%e %U %S' -o build/signoff.time signoff run signoff/birlk.toml; \
+	env time -f '%e %U %S' -o build/signoff.time signoff run signoff/birlk.toml; \
 	status=$$?; $(PYTHON) scripts/runtimes.py build/signoff/birlk/report.json build/signoff.time runs/ci_times.csv; exit $$status
 
 # CPU time of each bench, simulated once more on its own (signoff run can't split it)
