@@ -116,6 +116,8 @@ Both moves are under 1%, so the extracted hold figures meet the rule at the comm
 
 A whole `signoff sim signoff/birlk.toml hold --schematic -j 2` covers both hold rows, 18 nominal runs and 720 mismatch runs. It used 274 s of user and 63 s of system time, 5.6 CPU minutes against the 6 minute budget, and took 3 min 9 s on 2 cores (`runs/hold_cpu.txt`). A run costs 0.46 s of CPU, of which ngspice takes about 0.3 s (0.23 s to read the models and the cell) and `snm.py` about 0.1 s. The post script uses no numpy, because importing numpy alone took 0.9 s of CPU on this machine. The first version of the deck, with 2 mV steps and a reset between the sweeps, used 7.8 CPU minutes.
 
+On the extracted layout at gmin 1e-17, CI times the bench once more on its own (`make bench-cpu`). In the clean-clone CI run of 2026-12-23 the 738 runs took 285.8 s of CPU, 0.39 s a run, and 41 s on 8 cores (`runs/bench_cpu.csv`). `scripts/bench_cpu.py` takes the CPU of `signoff sim` and all its children from getrusage. On one run at 4 cores it gave 324.2 s, against 324.4 s (289.2 s user and 35.2 s system) from the shell's `time` around the same command.
+
 ## Extracted figures
 
 The figures below come from `make signoff` on the extracted layout (`signoff run signoff/birlk.toml`, gmin 1e-17), run on 2026-12-23; they were read from `build/signoff/birlk/spec/values.csv`.
