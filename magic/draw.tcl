@@ -49,6 +49,21 @@ proc birlk::check_size {command what value minimum} {
     }
 }
 
+# -dev, -w and -l of a primitive; an empty size takes the kit's minimum. Returns {w l}.
+proc birlk::check_device {command dev w l} {
+    if {$dev eq {}} {
+        error "$command: -dev is required"
+    }
+    if {[catch {kind $dev} problem]} {
+        error "$command: $problem"
+    }
+    if {$w eq {}} { set w [wmin $dev] }
+    if {$l eq {}} { set l [lmin $dev] }
+    check_size $command "W of $dev" $w [wmin $dev]
+    check_size $command "L of $dev" $l [lmin $dev]
+    return [list $w $l]
+}
+
 proc birlk::check_count {command what value {minimum 1}} {
     if {![string is integer -strict $value] || $value < $minimum} {
         error "$command: $what must be an integer of at least $minimum, got \"$value\""

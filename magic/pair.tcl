@@ -7,16 +7,7 @@ proc birlk::pair {args} {
     dict with options {}
 
     # CHECKS
-    if {$dev eq {}} {
-        error "$command: -dev is required"
-    }
-    if {[catch {kind $dev} problem]} {
-        error "$command: $problem"
-    }
-    if {$w eq {}} { set w [wmin $dev] }
-    if {$l eq {}} { set l [lmin $dev] }
-    check_size $command "W of $dev" $w [wmin $dev]
-    check_size $command "L of $dev" $l [lmin $dev]
+    lassign [check_device $command $dev $w $l] w l
     check_count $command "-fingers" $fingers
     if {$fingers % 2} {
         error "$command: -fingers must be even for a common centroid, got $fingers"

@@ -6,6 +6,18 @@ namespace eval ::birlktest {
     variable root [file dirname [file dirname $here]]
     variable scratch [file join $root build tests tcl]
     variable rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+    # Child script lines that run Magic's checks and print each reason and "VIOLATIONS n"
+    variable drc_count {
+        drc check
+        drc catchup
+        set count 0
+        foreach {why boxes} [drc listall why] {
+            incr count [llength $boxes]
+            puts "WHY $why"
+        }
+        puts "VIOLATIONS $count"
+    }
     file mkdir $scratch
 }
 if {[file join $::birlktest::root magic] ni $::auto_path} {
@@ -96,7 +108,8 @@ proc ::birlktest::child {script} {
 # Magic's full rules on a cell read back from GDS and flattened, as the sign-off reads it.
 # Returns a fragment of a child script, which prints each reason and "VIOLATIONS n".
 proc ::birlktest::drc_script {gds top} {
-    return [string map [list @GDS@ $gds @TOP@ $top] {
+    variable drc_count
+    return [string map [list @GDS@ $gds @TOP@ $top @COUNT@ $drc_count] {
         drc off
         gds read @GDS@
         load @TOP@
@@ -107,14 +120,7 @@ proc ::birlktest::drc_script {gds top} {
         drc euclidean on
         drc style drc(full)
         box grow center 10um
-        drc check
-        drc catchup
-        set count 0
-        foreach {why boxes} [drc listall why] {
-            incr count [llength $boxes]
-            puts "WHY $why"
-        }
-        puts "VIOLATIONS $count"
+        @COUNT@
     }]
 }
 
@@ -177,7 +183,8 @@ proc ::birlktest::write_text {path text} {
 # Four bit cells mirrored as the array tiles them, flattened and checked like drc_script.
 # It follows drc_script in one child, which has read the cell's GDS already.
 proc ::birlktest::tile_script {gds} {
-    return {
+    variable drc_count
+    return [string map [list @COUNT@ $drc_count] {
         load bit10t
         lassign [property FIXED_BBOX] - - width height
         load tile_check -silent
@@ -189,13 +196,6 @@ proc ::birlktest::tile_script {gds} {
         load tile_flat
         select top cell
         box grow center 10um
-        drc check
-        drc catchup
-        set count 0
-        foreach {why boxes} [drc listall why] {
-            incr count [llength $boxes]
-            puts "WHY $why"
-        }
-        puts "VIOLATIONS $count"
-    }
+        @COUNT@
+    }]
 }
