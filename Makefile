@@ -16,6 +16,7 @@ all: layout netlist
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $${HOME:-/root}/.xschem
+	tclsh magic/autoload.tcl
 
 # LAYOUT
 layout:

@@ -10,6 +10,7 @@ FORCED_QB = "butterfly_qb.txt"  # QB swept, Q read
 MIN_POINTS = 21
 TOUCH_V = 1e-6                  # curves closer than this count as touching
 FORCED_V = 1e-3                 # largest distance of a forced node from its sweep
+RAIL_V = 1e-3                   # how far past its sweep a curve is carried on
 
 
 class CurveError(ValueError):
@@ -67,12 +68,32 @@ def interpolate(u, v, at):
     return v[index - 1] + fraction * (v[index] - v[index - 1])
 
 
+def extend(forced, read):
+    """The curve carried on along its end segments to RAIL_V beyond both ends of its sweep.
+
+    A stored node can sit a few microvolts outside the supply, on leakage from
+    the VBOOST well, so the stable point that closes a lobe at a rail may lie
+    just past the end of the swept range.
+    """
+    points = sorted(zip(forced, read))
+    if len(points) < 2 or points[0][0] == points[1][0] or points[-2][0] == points[-1][0]:
+        raise CurveError("a curve needs distinct sweep values at both ends")
+    (f0, r0), (f1, r1) = points[0], points[1]
+    (g1, s1), (g0, s0) = points[-2], points[-1]
+    first = (f0 - RAIL_V, r0 - (r1 - r0) / (f1 - f0) * RAIL_V)
+    last = (g0 + RAIL_V, s0 + (s0 - s1) / (g0 - g1) * RAIL_V)
+    points = [first] + points + [last]
+    return [point[0] for point in points], [point[1] for point in points]
+
+
 def lobes(q, qb_of_q, qb, q_of_qb):
     """Side of the largest square in each lobe, in volts, as (Q low, Q high).
 
     The first curve is QB read while Q is swept, the second Q read while QB
     is swept. A lobe that the curves do not enclose is None.
     """
+    q, qb_of_q = extend(q, qb_of_q)
+    qb, q_of_qb = extend(qb, q_of_qb)
     u_a, v_a = rotate(q, qb_of_q)
     u_b, v_b = rotate(q_of_qb, qb)
 
@@ -83,7 +104,7 @@ def lobes(q, qb_of_q, qb, q_of_qb):
     gap = [interpolate(u_a, v_a, u) - interpolate(u_b, v_b, u) for u in grid]
 
     # A lobe is a run of one sign with a crossing or a touch at both ends.
-    # A run that reaches the end of the grid is open, so it is no lobe.
+    # A run that reaches the end of the grid, past the rail, is open.
     sign = [1 if d > TOUCH_V else -1 if d < -TOUCH_V else 0 for d in gap]
     found = {1: None, -1: None}
     first = 0

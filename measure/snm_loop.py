@@ -231,6 +231,19 @@ def noise_lobes(folder, cell_netlist, process="tt", temp=27, vdd=0.5, vboost=0.7
     return noise_margins(curve["v(in)"], curve["v(q)"], curve["v(qb)"], vdd)
 
 
+def curve_lobes(folder, vdd):
+    """Noise sources applied to the two curves of a hold testbench run folder, as (Q low, Q high).
+
+    Each forced sweep holds one inverter's transfer curve, so the loop can be
+    closed on them again without the butterfly's geometry.
+    """
+    first = snm.read_curve(Path(folder) / snm.FORCED_Q)
+    second = snm.read_curve(Path(folder) / snm.FORCED_QB)
+    if first["v-sweep"] != second["v-sweep"]:
+        raise snm.CurveError(f"{folder}: the two sweeps differ")
+    return noise_margins(first["v-sweep"], second["v(q)"], first["v(qb)"], vdd)
+
+
 # COMPARISON
 
 def main(argv):
@@ -243,13 +256,26 @@ def main(argv):
     parser.add_argument("--vdd", type=float, default=0.5)
     parser.add_argument("--vboost", type=float, default=0.7)
     parser.add_argument("--gmin", type=float, default=1e-17)
+    parser.add_argument("--curves", help="a hold run folder: both methods on its curves, no simulation")
     args = parser.parse_args(argv)
+
+    if args.curves:
+        first = snm.read_curve(Path(args.curves) / snm.FORCED_Q)
+        second = snm.read_curve(Path(args.curves) / snm.FORCED_QB)
+        pairs = (("butterfly of the curves", snm.lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])),
+                 ("noise sources on the curves", curve_lobes(args.curves, args.vdd)))
+        print_lobes(pairs)
+        return
 
     point = dict(process=args.process, temp=args.temp, vdd=args.vdd, vboost=args.vboost, gmin=args.gmin)
     out = REPO / args.out
     bench = bench_lobes(out / "butterfly", REPO / args.deck, **point)
     noise = noise_lobes(out / "noise", REPO / args.cell, **point)
-    for label, pair in (("butterfly of the hold testbench", bench), ("noise sources on the cut loop", noise)):
+    print_lobes((("butterfly of the hold testbench", bench), ("noise sources on the cut loop", noise)))
+
+
+def print_lobes(pairs):
+    for label, pair in pairs:
         low, high = ("none" if side is None else f"{side * 1e3:.2f} mV" for side in pair)
         print(f"{label}: Q low {low}, Q high {high}")
 

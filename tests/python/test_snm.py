@@ -167,3 +167,66 @@ def test_snm_second_method(tmp_path):
         assert square == pytest.approx(upset, rel=0.02)
 
     assert snm_loop.released_share(tmp_path / "butterfly") < 1e-3
+
+
+# LOBE CLOSING AT A RAIL
+
+RAIL_CASE = REPO / "tests" / "fixtures" / "snm-lobe-closing-at-rail"
+
+
+def rail_curves():
+    return snm.read_curve(RAIL_CASE / snm.FORCED_Q), snm.read_curve(RAIL_CASE / snm.FORCED_QB)
+
+
+def test_lobe_closing_past_the_rail_counts():
+    # Sample 612230005 at ff, -40 C, VBOOST 0.5 V: the stored 1 sits 2.5 uV above VRETENT.
+    result = post(RAIL_CASE)
+    assert result.returncode == 0, result.stderr
+    assert "Q low 154.53 mV, Q high 153.94 mV" in result.stdout
+    assert result.stdout.strip().splitlines()[-1] == "snm_mv = 153.936"
+
+
+def test_rail_case_matches_noise_sources():
+    first, second = rail_curves()
+    square = snm.lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])
+    upset = snm_loop.curve_lobes(RAIL_CASE, VDD)
+    assert None not in square
+    assert square == pytest.approx(upset, rel=2e-3)
+
+
+# The read node of one curve, scaled so that its end at the upper rail lies 10 uV
+# past RAIL_V outside the sweep (open lobe) or inside it (a crossing within the
+# sweep). Scaling leaves its end at 0 V where it was.
+@pytest.mark.parametrize("curve, node, lobe", [
+    (snm.FORCED_QB, "v(q)", 1),    # stored 1: Q with QB at 0 V
+    (snm.FORCED_Q, "v(qb)", 0),    # stored 0: QB with Q at 0 V
+])
+@pytest.mark.parametrize("outward", [True, False])
+def test_rail_shift_just_past_the_tolerance(tmp_path, curve, node, lobe, outward):
+    first, second = rail_curves()
+    curves = {snm.FORCED_Q: first, snm.FORCED_QB: second}
+    values = curves[curve][node]
+    target = VDD + snm.RAIL_V + 1e-5 if outward else VDD - snm.RAIL_V - 1e-5
+    scale = target / values[0]
+    curves[curve] = dict(curves[curve], **{node: [value * scale for value in values]})
+    for name, data in curves.items():
+        write_curve(tmp_path / name, data["v-sweep"], data["v(q)"], data["v(qb)"])
+
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    snm_mv = float(result.stdout.strip().splitlines()[-1].split("=")[1])
+    lobes = snm.lobes(curves[snm.FORCED_Q]["v(q)"], curves[snm.FORCED_Q]["v(qb)"],
+                      curves[snm.FORCED_QB]["v(qb)"], curves[snm.FORCED_QB]["v(q)"])
+    if outward:
+        assert lobes[lobe] is None
+        assert lobes[1 - lobe] is not None
+        assert snm_mv == 0.0
+        assert "not bistable" in result.stdout
+    else:
+        assert None not in lobes
+        assert snm_mv == pytest.approx(153.9, abs=2.0)
+
+
+def test_rail_extension_needs_distinct_sweep_ends():
+    with pytest.raises(snm.CurveError, match="distinct sweep values"):
+        snm.extend([0.0, 0.0, 0.5], [0.5, 0.5, 0.0])
