@@ -5,7 +5,8 @@ PYTHON ?= python3
 
 CELLS := rbuf4t bit10t
 BENCHES := hold_tb
-SIGNOFF_BENCHES := hold
+SIGNOFF_BENCHES := signoff/birlk.toml:hold signoff/crossings.toml:hold
+SIGNOFF_CONFIGS := birlk:birlk crossings:birlk_crossings
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup layout netlist test test-tcl test-python signoff bench-cpu clean
@@ -26,7 +27,7 @@ layout:
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
-build/netlist/%_tb.spice: xschem/%_tb.sch xschem/*.sym xschem/xschemrc
+build/netlist/%_tb.spice: xschem/%_tb.sch xschem/*.sch xschem/*.sym xschem/xschemrc
 	mkdir -p build/netlist
 	$(XSCHEM) --tcl 'set top_is_subckt 0' -o build/netlist -N $*_tb.spice $<
 	test -s $@
@@ -46,15 +47,22 @@ test-python: netlist
 	$(PYTHON) -m pytest -q tests/python
 
 # SIGN-OFF
+# Each configuration runs whole even when the one before it failed.
 signoff: setup layout netlist
 	mkdir -p runs
-	env time -f '%e %U %S' -o build/signoff.time signoff run signoff/birlk.toml; \
-	status=$$?; $(PYTHON) scripts/runtimes.py build/signoff/birlk/report.json build/signoff.time runs/ci_times.csv; exit $$status
+	status=0; \
+	for pair in $(SIGNOFF_CONFIGS); do \
+	  file=$${pair%%:*}; name=$${pair##*:}; \
+	  env time -f '%e %U %S' -o build/signoff_$$file.time signoff run signoff/$$file.toml || status=1; \
+	  $(PYTHON) scripts/runtimes.py build/signoff/$$name/report.json build/signoff_$$file.time runs/ci_times_$$file.csv || status=1; \
+	done; \
+	exit $$status
 
-# CPU time of each bench, simulated once more on its own (signoff run can't split it)
+# CPU time of each bench, simulated once more on its own (signoff run can't split it).
+# Run outside CI whenever a bench, its cell, its corners or its rows change.
 bench-cpu: layout netlist
 	mkdir -p runs
-	$(PYTHON) scripts/bench_cpu.py signoff/birlk.toml runs/bench_cpu.csv $(JOBS) $(SIGNOFF_BENCHES)
+	$(PYTHON) scripts/bench_cpu.py runs/bench_cpu.csv $(JOBS) $(SIGNOFF_BENCHES)
 
 clean:
 	rm -rf build

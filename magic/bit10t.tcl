@@ -2,7 +2,7 @@ namespace eval birlk::bit10t {
     variable sizes {
         PU {dev pfet_g5v0d10v5 w 2.0 l 0.5}
         AX {dev pfet_g5v0d10v5 w 0.42 l 0.5}
-        PD {dev nfet_g5v0d10v5 w 0.42 l 2.0}
+        PD {dev nfet_g5v0d10v5 w 0.42 l 4.0}
     }
     variable ports {WWLB BL BLB RWL RWLB RBL Q QB VRETENT VNON_RETENT VBOOST VSS}
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \

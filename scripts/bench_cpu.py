@@ -8,7 +8,7 @@ extracted layout, takes the CPU time of that process and all that it waited for
 simulated a second time for this, so it costs as much CPU again as their share of
 the sign-off run.
 
-usage: bench_cpu.py CONFIG OUT.csv JOBS BENCH [BENCH ...]
+usage: bench_cpu.py OUT.csv JOBS CONFIG:BENCH [CONFIG:BENCH ...]
 """
 import resource
 import subprocess
@@ -46,28 +46,44 @@ def time_bench(config, bench, jobs, folder):
     return cpu, wall, count_runs(REPO / folder, bench)
 
 
+def parse_pairs(words):
+    pairs = []
+    for word in words:
+        config, _, bench = word.partition(":")
+        if not config or not bench:
+            raise ValueError(f"'{word}' is not CONFIG:BENCH")
+        pairs.append((config, bench))
+    return pairs
+
+
 def main(argv):
-    if len(argv) < 5:
+    if len(argv) < 4:
         sys.stderr.write(__doc__.split("\n\n")[-1].strip() + "\n")
         return 2
-    config, out, jobs, benches = argv[1], argv[2], argv[3], argv[4:]
+    out, jobs = argv[1], argv[2]
     if not jobs.isdigit() or int(jobs) < 1:
         sys.stderr.write(f"bench_cpu.py: JOBS must be a whole number of at least 1, not '{jobs}'\n")
         return 2
+    try:
+        pairs = parse_pairs(argv[3:])
+    except ValueError as error:
+        sys.stderr.write(f"bench_cpu.py: {error}\n")
+        return 2
     rows = []
     try:
-        for bench in benches:
-            cpu, wall, runs = time_bench(config, bench, int(jobs), Path("build") / "cpu" / bench)
-            rows.append((bench, runs, cpu, wall))
+        for config, bench in pairs:
+            folder = Path("build") / "cpu" / Path(config).stem / bench
+            cpu, wall, runs = time_bench(config, bench, int(jobs), folder)
+            rows.append((config, bench, runs, cpu, wall))
     except RuntimeError as error:
         sys.stderr.write(f"bench_cpu.py: {error}\n")
         return 1
     with open(out, "w") as handle:
-        handle.write(f"# made by scripts/bench_cpu.py: signoff sim {config} BENCH -j {jobs}, "
-                     "extracted layout, CPU of signoff and its children\n")
-        handle.write("bench,runs,cpu_s,wall_s,cpu_per_run_s\n")
-        for bench, runs, cpu, wall in rows:
-            handle.write(f"{bench},{runs},{cpu:.1f},{wall:.1f},{cpu / runs:.3f}\n")
+        handle.write(f"# made by scripts/bench_cpu.py with signoff sim CONFIG BENCH -j {jobs} on "
+                     f"{time.strftime('%Y-%m-%d')}, extracted layout, CPU of signoff and its children\n")
+        handle.write("config,bench,runs,cpu_s,wall_s,cpu_per_run_s\n")
+        for config, bench, runs, cpu, wall in rows:
+            handle.write(f"{config},{bench},{runs},{cpu:.1f},{wall:.1f},{cpu / runs:.3f}\n")
     return 0
 
 

@@ -19,13 +19,13 @@ HOLD_VDD = 0.5
 HOLD_VBOOST = (0.5, 0.7)
 HOLD_STEP = 0.005
 SAMPLES = 40
-SEEDS = {"tt": 101, "ss": 202, "ff": 303}
+SEEDS = {"tt": 101, "ss": 202, "ff": 303, "sf": 404, "fs": 505}
 
 
 @dataclass(frozen=True)
 class Core:
     pu: tuple = (2.0, 0.5)
-    pd: tuple = (0.42, 2.0)
+    pd: tuple = (0.42, 4.0)
     ax: tuple = (0.42, 0.5)
 
     def label(self):
@@ -262,7 +262,7 @@ def write_times(core, run, corners=spice.CORNERS, temperatures=TEMPERATURES, vbo
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bit10t core hold margin and write time")
     parser.add_argument("--pu", type=float, nargs=2, default=[2.0, 0.5])
-    parser.add_argument("--pd", type=float, nargs=2, default=[0.42, 2.0])
+    parser.add_argument("--pd", type=float, nargs=2, default=[0.42, 4.0])
     parser.add_argument("--ax", type=float, nargs=2, default=[0.42, 0.5])
     parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("--run", default="core")

@@ -10,8 +10,8 @@ if __package__ in (None, ""):
 
 from sizing import spice
 
-CELL_HEIGHT = 5.0  # um, bit10t pitch along a column
-CELL_WIDTH = 8.0  # um, bit10t pitch along a row
+CELL_HEIGHT = 4.94  # um, drawn bit10t pitch along a column (make layout)
+CELL_WIDTH = 8.08  # um, drawn bit10t pitch along a row
 WIRE_CAP = 0.2  # fF/um, met1/met2 at minimum width and spacing with crossing lines
 COLUMNS = 16
 LOCAL_ROWS = 8
@@ -40,13 +40,35 @@ class ReadPath:
     driver: Inverter = Inverter(Device("nfet_01v8_lvt", 2.0, 0.15), Device("pfet_01v8_lvt", 4.0, 0.35))
     output: Inverter = Inverter(Device("nfet_01v8_lvt", 1.0, 0.15), Device("pfet_01v8_lvt", 0.42, 0.35))
     keeper: Inverter = Inverter(Device("nfet_01v8", 0.42, 2.0), Device("pfet_01v8", 0.42, 2.0))
-    local_wire: float = WIRE_CAP * (LOCAL_ROWS * CELL_HEIGHT + 5.0)  # fF
-    global_wire: float = WIRE_CAP * (2 * LOCAL_ROWS * CELL_HEIGHT + 20.0)  # fF
-    row_wire: float = WIRE_CAP * (COLUMNS * CELL_WIDTH + 10.0)  # fF
+    local_wire: float = None  # fF; None takes the wire of the drawn pitch
+    global_wire: float = None
+    row_wire: float = None
+
+    def __post_init__(self):
+        for name, value in wire_caps(CELL_WIDTH, CELL_HEIGHT).items():
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, value)
 
     def label(self):
         return (f"port {self.port_p.kind} {self.port_p.w:g}/{self.port_p.l:g} "
                 f"{self.port_n.kind} {self.port_n.w:g}/{self.port_n.l:g}")
+
+
+def wire_caps(width, height):
+    """Wire capacitance in fF of the local and global read bitlines and a row, for a
+    cell pitch in um: eight or sixteen cells along a column and 16 along a row, with
+    the stubs to the cascade, the output stage and the row driver."""
+    if width <= 0 or height <= 0:
+        raise ValueError(f"cell pitch must be positive, got {width} x {height} um")
+    return {
+        "local_wire": WIRE_CAP * (LOCAL_ROWS * height + 5.0),
+        "global_wire": WIRE_CAP * (2 * LOCAL_ROWS * height + 20.0),
+        "row_wire": WIRE_CAP * (COLUMNS * width + 10.0),
+    }
+
+
+def at_pitch(path, width, height):
+    return replace(path, **wire_caps(width, height))
 
 
 class Netlist:

@@ -9,7 +9,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sizing import core, devices, readpath, spice
+from sizing import core, devices, layout, readpath, spice
 
 HOLD_LIMIT = 40.0  # mV
 READ_LIMIT = 50.0  # ns, RSEL to Q
@@ -21,15 +21,18 @@ STANDARD_WINDOW = 1500.0  # ns
 
 # CHOSEN SIZES
 
-CORE = core.Core(pu=(2.0, 0.5), pd=(0.42, 2.0), ax=(0.42, 0.5))
+CORE = core.Core(pu=(2.0, 0.5), pd=(0.42, 4.0), ax=(0.42, 0.5))
 CORE_CANDIDATES = [
     ("chosen", CORE),
     ("pu_1", replace(CORE, pu=(1.0, 0.5))),
     ("pu_4", replace(CORE, pu=(4.0, 0.5))),
-    ("pd_l1", replace(CORE, pd=(0.42, 1.0))),
-    ("pd_l4", replace(CORE, pd=(0.42, 4.0))),
+    ("pd_l3p5", replace(CORE, pd=(0.42, 3.5))),
     ("ax_0p84", replace(CORE, ax=(0.84, 0.5))),
 ]
+
+# Pull-down lengths tried for hold at the skew corners, the first cell's included
+PD_ATTEMPTS = [("pd_l2", 2.0), ("pd_l3", 3.0), ("pd_l3p5", 3.5), ("pd_l4", 4.0)]
+WRITE_PROCESSES = spice.CORNERS + ("sf", "fs")
 READ = readpath.ReadPath()
 
 STANDARD = replace(READ, port_n=readpath.Device("nfet_01v8", 2.0, 0.15),
@@ -90,8 +93,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="bit cell and read port sizing runs")
     parser.add_argument("--samples", type=int, default=core.SAMPLES)
     parser.add_argument("--skip", nargs="*", default=[],
-                        choices=["devices", "cores", "hold", "mismatch", "write", "candidates",
-                                 "cascades", "read"])
+                        choices=["devices", "cores", "attempts", "hold", "mismatch", "write",
+                                 "candidates", "cascades", "read"])
     parser.add_argument("--record", default="runs/sizing.txt",
                         help="summary file kept with the project (relative to the repository)")
     args = parser.parse_args(argv)
@@ -120,6 +123,33 @@ def main(argv=None):
                          f"{margins[('ss', -40, 0.7)]:.1f} mV, write "
                          f"{'no write' if write is None else format(write, '.2f') + ' ns'}")
 
+    if "attempts" not in args.skip:
+        lines.append("PULL-DOWN ATTEMPTS (hold at sf, -40 C, VRETENT 0.5 V: nominal at VBOOST 0.5 / 0.7 V "
+                     f"and least of {args.samples} samples at 0.7 V; write at ss and sf, -40 C; read at "
+                     "ss, -40 C with the wires of the drawn pitch; drawn pitch and bounding box)")
+        drawn = layout.drawn_cells({name: {"PD": {"l": length}} for name, length in PD_ATTEMPTS})
+        jobs = []
+        for name, length in PD_ATTEMPTS:
+            width, height = drawn[name]["pitch"]
+            jobs.append((name, readpath.at_pitch(READ, width, height), "ss", -40, READ_WINDOW))
+        reads = readpath.simulate(jobs, "attempts_read")
+        for (name, length), read in zip(PD_ATTEMPTS, reads):
+            cell = replace(CORE, pd=(0.42, length))
+            hold = core.hold_margins(cell, f"attempts/{name}_hold", corners=("sf",), temperatures=(-40,))
+            spread = core.hold_margins(cell, f"attempts/{name}_mc", corners=("sf",), temperatures=(-40,),
+                                       samples=args.samples, vboosts=(0.7,))
+            times = core.write_times(cell, f"attempts/{name}_write", corners=("ss", "sf"), temperatures=(-40,))
+            pitch, box = drawn[name]["pitch"], drawn[name]["box"]
+            writes = " / ".join("no write" if times[(corner, -40)] is None else f"{times[(corner, -40)]:.2f}"
+                                for corner in ("ss", "sf"))
+            slowest = readpath.worst(read)
+            flag = "" if slowest["complete"] else " (window, not complete)"
+            lines.append(f"{name} PD 0.42/{length:g}: hold {hold[('sf', -40, 0.5)]:.1f} / "
+                         f"{hold[('sf', -40, 0.7)]:.1f} mV, least sample {min(spread[('sf', -40, 0.7)]):.1f} mV, "
+                         f"write {writes} ns, read {slowest['access']:.2f} ns{flag}, "
+                         f"pitch {pitch[0]:.2f} x {pitch[1]:.2f} um ({pitch[0] * pitch[1]:.2f} um2), "
+                         f"box {box[0]:.3f} x {box[1]:.3f} um ({box[0] * box[1]:.2f} um2)")
+
     if "hold" not in args.skip:
         margins = core.hold_margins(CORE, "hold")
         summary["hold"] = {str(key): value for key, value in margins.items()}
@@ -138,7 +168,7 @@ def main(argv=None):
         lines.append(f"failures: {hold_failures(margins)}")
 
     if "write" not in args.skip:
-        times = core.write_times(CORE, "write")
+        times = core.write_times(CORE, "write", corners=WRITE_PROCESSES)
         summary["write"] = {str(key): value for key, value in times.items()}
         lines.append("WRITE (core, ideal bitlines, ns)")
         lines += [f"{key}: {'no write' if value is None else format(value, '.2f')}"

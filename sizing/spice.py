@@ -9,7 +9,8 @@ import numpy as np
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "sizing"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff")                 # the specification's
+PROCESSES = CORNERS + ("sf", "fs")           # with the skew corners of the crossings
 MAX_WORKERS = 2
 TIMEOUT = 900
 GMIN = 1e-17  # as signoff/birlk.toml; see doc/hold.md, gmin
@@ -59,8 +60,8 @@ def check_device(name):
 
 def check_corner(corner):
     base = corner[:-3] if corner.endswith("_mm") else corner
-    if base not in CORNERS:
-        raise ValueError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
+    if base not in PROCESSES:
+        raise ValueError(f"unknown corner '{corner}', expected one of {', '.join(PROCESSES)}")
     return corner
 
 

@@ -9,7 +9,7 @@ C {lab_pin.sym} 220 -270 0 1 {name=l_XPU1_d sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -300 0 0 {name=l_XPU1_g sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 -330 0 1 {name=l_XPU1_s sig_type=std_logic lab=VRETENT}
 C {lab_pin.sym} 220 -300 0 1 {name=l_XPU1_b sig_type=std_logic lab=VBOOST}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -120 0 0 {name=PD1 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -120 0 0 {name=PD1 L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l_XPD1_d sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -120 0 0 {name=l_XPD1_g sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 -90 0 1 {name=l_XPD1_s sig_type=std_logic lab=VSS}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 520 -270 0 1 {name=l_XPU2_d sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 -300 0 0 {name=l_XPU2_g sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 -330 0 1 {name=l_XPU2_s sig_type=std_logic lab=VRETENT}
 C {lab_pin.sym} 520 -300 0 1 {name=l_XPU2_b sig_type=std_logic lab=VBOOST}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -120 0 0 {name=PD2 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -120 0 0 {name=PD2 L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -150 0 1 {name=l_XPD2_d sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 -120 0 0 {name=l_XPD2_g sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 -90 0 1 {name=l_XPD2_s sig_type=std_logic lab=VSS}

@@ -65,16 +65,21 @@ def test_bench_cpu_without_runs_fails(tmp_path):
 
 @pytest.mark.parametrize("jobs", ["0", "two", "-1"])
 def test_bench_cpu_rejects_bad_jobs(tmp_path, jobs):
-    assert bench_cpu.main(["bench_cpu.py", "signoff/birlk.toml", str(tmp_path / "out.csv"), jobs,
-                           "hold"]) == 2
+    assert bench_cpu.main(["bench_cpu.py", str(tmp_path / "out.csv"), jobs, "signoff/birlk.toml:hold"]) == 2
     assert not (tmp_path / "out.csv").exists()
 
 
 def test_bench_cpu_rejects_unknown_bench(tmp_path):
     # signoff validates the bench name before it simulates anything
     result = subprocess.run([sys.executable, str(REPO / "scripts" / "bench_cpu.py"),
-                             "signoff/birlk.toml", str(tmp_path / "out.csv"), "1", "nokit"],
+                             str(tmp_path / "out.csv"), "1", "signoff/birlk.toml:nokit"],
                             cwd=REPO, capture_output=True, text=True)
     assert result.returncode == 1
     assert "nokit" in result.stderr
+    assert not (tmp_path / "out.csv").exists()
+
+
+@pytest.mark.parametrize("pair", ["signoff/birlk.toml", "signoff/birlk.toml:", ":hold"])
+def test_bench_cpu_rejects_a_word_that_is_no_pair(tmp_path, pair):
+    assert bench_cpu.main(["bench_cpu.py", str(tmp_path / "out.csv"), "1", pair]) == 2
     assert not (tmp_path / "out.csv").exists()
