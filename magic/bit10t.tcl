@@ -37,10 +37,12 @@ proc birlk::bit10t::lv_to_mv {} {
     expr {max([rule hvntm.3] + [rule hvntm.4], [rule hvntm.3] + [rule hvdifftap.23])}
 }
 
-# The cell tiles mirrored in x and in y. Its lower edge carries the BLB, VSS and RBL contacts,
+# The cell tiles mirrored in x and in y. Its lower edge carries the BLB and RBL contacts,
 # its upper edge the BL contact and the three well taps, its left edge the WWLB contact and
 # its right edge ENB's contact and the VNON_RETENT tap, each shared with a neighbour.
 # Supplies and bitlines run along columns on metal2, wordlines along rows on metal3.
+# The pull-downs lie along x between the PMOS chain and the read port, PD2 below PD1,
+# with their drains on the left and VSS on the right.
 proc birlk::bit10t::plan {sizes rsizes} {
     set command "birlk::cell bit10t"
     dict for {name size} $sizes {
@@ -50,45 +52,64 @@ proc birlk::bit10t::plan {sizes rsizes} {
     set port [birlk::rbuf4t::plan $rsizes]
     set cut [rule licon.1]
     set half [expr {$cut / 2.0}]
-    set padx [expr {$half + [rule licon.8]}]
     set pady [expr {$half + [rule licon.8a]}]
     set shared [expr {2 * [rule licon.11] + $cut}]
     set band [expr {$shared / 2.0}]
     set end [expr {[rule licon.11] + $cut + [rule licon.5a]}]
     set step [expr {$w(AX) < $w(PU) ? max($shared, [rule poly.4] + [rule poly.7]) : $shared}]
+    set gap [expr {2 * [rule poly.8] + [rule poly.2]}]
+    set ya [dict get $port ya]
+    set viay [lindex [viapad] 1]
     lassign [tapsize] tapx tapy
 
-    # HEIGHT
-    # The PMOS chain sets it unless the pull-downs or the read port need more, and the extra
-    # goes to the VRETENT region. The VSS tap above PD1 keeps clear of PD1's HVI and of the
-    # mirrored row's, which Magic would otherwise bridge over the tap.
+    # ROWS BELOW PU1
     set natural [expr {$shared + 2 * $l(AX) + 2 * $step + 2 * $l(PU) + $shared}]
-    set pdtop [expr {$band + $l(PD) + $end}]
-    set hvi [rule hvntm.3]
-    set bypd [expr {$pdtop + max($hvi + [rule hvdifftap.23] + $tapy / 2.0, $hvi + [rule hvi.2a] / 2.0)}]
-    set height [expr {max($natural, $bypd, [dict get $port lowest])}]
-    set height [expr {ceil($height * 100 - 1e-6) / 100.0}]
-    set vret [expr {$shared + $height - $natural}]
-
-    # ROWS
     set ax2 [list $band [expr {$band + $l(AX)}]]
     set yqb [mid [lindex $ax2 1] [expr {[lindex $ax2 1] + $step}]]
     set pu2 [list [expr {[lindex $ax2 1] + $step}] [expr {[lindex $ax2 1] + $step + $l(PU)}]]
+
+    # PD2 clears the read port's A contact and pad, with the VSS via above A's pad, and
+    # keeps its VSS contact off QB's li along the lower part of the cell.
+    set mconpad [expr {[rule ct.1] / 2.0 + [rule m1.5]}]
+    set ylow [expr {max($ya + $half + [rule licon.14], $ya + $pady + [rule poly.4],
+                        $ya + $half + [rule li.5] + [rule li.3] + $half - $w(PD) / 2.0,
+                        $ya + $mconpad + [rule m1.2] + $viay / 2.0 - $w(PD) / 2.0,
+                        $yqb + $half + [rule li.3] + $half - $w(PD) / 2.0)}]
+    set ylow [expr {ceil($ylow * 200 - 1e-6) / 200.0}]
+
+    # HEIGHT
+    # The PMOS chain sets it unless the pull-downs or the read port need more, and the extra
+    # goes to the VRETENT region. Above PD1 sit the contact of its gate and, at the right end,
+    # the read port's VSS tap, which keeps clear of PD1's HVI and of the mirrored row's,
+    # since Magic would otherwise bridge the two over the tap.
+    set hvi [rule hvntm.3]
+    set above [expr {max($hvi + [rule hvdifftap.23] + $tapy / 2.0, $hvi + [rule hvi.2a] / 2.0,
+                         [rule licon.14] + $cut + [rule licon.15] + [rule npc.2] / 2.0,
+                         [rule licon.14] + $cut + [rule licon.8a] + [rule poly.2] / 2.0)}]
+    set height [expr {max($natural, $ylow + 2 * $w(PD) + $gap + $above, [dict get $port lowest])}]
+    set height [expr {ceil($height * 100 - 1e-6) / 100.0}]
+    set vret [expr {$shared + $height - $natural}]
+
+    # ROWS FROM PU1 UP
     set yvret [mid [lindex $pu2 1] [expr {[lindex $pu2 1] + $vret}]]
     set pu1 [list [expr {[lindex $pu2 1] + $vret}] [expr {[lindex $pu2 1] + $vret + $l(PU)}]]
     set yq [mid [lindex $pu1 1] [expr {[lindex $pu1 1] + $step}]]
-    set pd [list $band [expr {$band + $l(PD)}]]
-    set ydrain [expr {[lindex $pd 1] + [rule licon.11] + $half}]
-    set ya [dict get $port ya]
-    set yqpoly [expr {max($yqb + $half + [rule li.3] + $pady, [mid {*}$pd])}]
-    if {[lindex $pu2 0] < [lindex $pd 0] || [lindex $pu2 1] > [lindex $pd 1]} {
-        error "$command: PU2's gate must lie within PD2's, which it joins; make PD longer"
+    set ypu1 [mid {*}$pu1]
+    set ypu2 [mid {*}$pu2]
+
+    # QB's li leaves PU1's contact along the bottom of its pad, and PD1's drain clears it.
+    set yband [expr {$ypu1 - $pady}]
+    set yhigh [expr {max($ylow + $w(PD) + $gap, $yband + $cut + [rule li.3] + $half - $w(PD) / 2.0)}]
+    set yhigh [expr {ceil($yhigh * 200 - 1e-6) / 200.0}]
+    if {$yhigh + $w(PD) + $above > $height + 1e-9} {
+        error "$command: no room for PD1 between PU1's gate contact and the upper edge; make PD narrower"
     }
-    if {$ya - $pady < [lindex $pd 0] || $ya + $pady > [lindex $pd 1]} {
-        error "$command: the read port's A contact must lie beside PD1's gate; make PD longer"
-    }
-    if {$yqpoly + $pady > [lindex $pd 1]} {
-        error "$command: no room for Q's contact on PD2's gate; make PD longer"
+    set ygate [expr {$yhigh + $w(PD) + [rule licon.14] + $half}]
+
+    # PU2's gate passes under PD2's drain to reach PD2's gate.
+    set bypass [list [expr {$ylow - [rule poly.4] - [rule poly.1a]}] [expr {$ylow - [rule poly.4]}]]
+    if {max([lindex $bypass 1], [lindex $pu2 1]) + [rule poly.2] > $ypu1 - $pady + 1e-9} {
+        error "$command: the read port's A contact leaves no room for PD2 below PU1's gate contact; make PU longer"
     }
 
     # Wordlines: WWLB on the AX2 gate's row, RWL and RWLB above it
@@ -122,15 +143,17 @@ proc birlk::bit10t::plan {sizes rsizes} {
     set xblb [expr {max($xvb, $xvr) + $pitch}]
     set wellright [expr {max($xc + $w(PU), $xvb + $tapx / 2.0) + [rule diff/tap.17]}]
 
-    # The gap beside the chain holds PU1's contact; PD2's pad keeps poly.2 from its end cap.
+    # The gap beside the chain holds the gate contacts of PU2 and PU1, one above the other.
+    # The pull-downs' drain li keeps clear of the lower one.
     set xg [expr {$xc + $w(PU) + [rule licon.9+psdm.5a] + $half}]
-    set xpd2 [expr {max($wellright + [rule hvdifftap.18], $xg + $padx + [rule poly.2] + [rule poly.8])}]
-    set xq [expr {$xpd2 + $w(PD) + [rule licon.14] + $half}]
-    set xpd1 [expr {$xq + $padx + [rule poly.2] + [rule poly.8]}]
-    set xrn [expr {$xpd1 + $w(PD) + max(2 * [rule licon.14] + $cut, [lv_to_mv])}]
-    if {$xblb + $half + [rule li.3] > $xpd2 + [rule licon.5c] - [rule li.5] + 1e-9} {
-        error "$command: no room for BLB beside the pull-downs; make PU wider"
-    }
+    set xpd [expr {max($wellright + [rule hvdifftap.18],
+                       $xg + $half + 2 * [rule li.5] + [rule li.3] - [rule licon.5a])}]
+    set xpd [expr {ceil($xpd * 200 - 1e-6) / 200.0}]
+    set xd [expr {$xpd + [rule licon.5a] + $half}]
+    set xgate1 [expr {$xpd + $end}]
+    set xgate2 [expr {$xgate1 + $l(PD)}]
+    set xpdend [expr {$xgate2 + $end}]
+    set xrn [expr {ceil(($xpdend + [lv_to_mv]) * 100 - 1e-6) / 100.0}]
 
     # The read port's columns: its EN contact, Y under RBL, the RWLB contact, VNON_RETENT
     set width [expr {$xrn + [dict get $port edge]}]
@@ -140,9 +163,33 @@ proc birlk::bit10t::plan {sizes rsizes} {
         error "$command: no room for RWLB's contact beside RBL; make RP wider"
     }
     return [dict create height $height width $width shared $shared step $step vret $vret \
-        yqb $yqb yq $yq yvret $yvret ydrain $ydrain ya $ya yqpoly $yqpoly pu1 $pu1 pu2 $pu2 rows $rows \
-        xc $xc xbl $xbl xvb $xvb xvr $xvr xblb $xblb wellright $wellright xg $xg xpd2 $xpd2 xq $xq \
-        xpd1 $xpd1 xrn $xrn xrbl $xrbl xstack $xstack pitch $pitch port $port]
+        yqb $yqb yq $yq yvret $yvret ya $ya pu1 $pu1 pu2 $pu2 ypu1 $ypu1 ypu2 $ypu2 rows $rows \
+        ylow $ylow yhigh $yhigh yband $yband ygate $ygate bypass $bypass \
+        xc $xc xbl $xbl xvb $xvb xvr $xvr xblb $xblb wellright $wellright xg $xg \
+        xpd $xpd xd $xd xgate1 $xgate1 \
+        xrn $xrn xrbl $xrbl xstack $xstack pitch $pitch port $port]
+}
+
+# A pull-down lying along x from (x0, y0): a contact at each end, the gate between them.
+# Returns the li pads of the drain on the left and the source on the right, and the contacts' y.
+proc birlk::bit10t::pulldown {kind x0 y0 w l} {
+    set info [birlk::kind $kind]
+    set cut [rule licon.1]
+    set end [expr {[rule licon.11] + $cut + [rule licon.5a]}]
+    set x1 [expr {$x0 + $end}]
+    set x2 [expr {$x1 + $l}]
+    set y1 [expr {$y0 + $w}]
+    set y [mid $y0 $y1]
+    rect [dict get $info diff] $x0 $y0 [expr {$x2 + $end}] $y1
+    rect poly $x1 [expr {$y0 - [rule poly.8]}] $x2 [expr {$y1 + [rule poly.8]}]
+    rect [dict get $info gate] $x1 $y0 $x2 $y1
+    set pads {}
+    foreach x [list [expr {$x0 + [rule licon.5a]}] [expr {$x2 + [rule licon.11]}]] {
+        set box [list $x [expr {$y - $cut / 2.0}] [expr {$x + $cut}] [expr {$y + $cut / 2.0}]]
+        rect [dict get $info contact] {*}$box
+        lappend pads [rect li {*}[birlk::grow $box [rule li.5] 0]]
+    }
+    return [dict create drain [lindex $pads 0] source [lindex $pads 1] y $y]
 }
 
 proc birlk::bit10t::height {sizes rsizes} {
@@ -160,7 +207,6 @@ proc birlk::bit10t::draw {sizes rsizes} {
     set nkind [dict get $sizes PD dev]
     set cut [rule licon.1]
     set half [expr {$cut / 2.0}]
-    set pady [expr {$half + [rule licon.8a]}]
     set strip [strip]
     set band [expr {$shared / 2.0}]
     lassign [tapsize] tapx tapy
@@ -177,10 +223,9 @@ proc birlk::bit10t::draw {sizes rsizes} {
     set rblb [lindex [dict get $chain regions] 0]
 
     # PULL-DOWNS
-    # Both have VSS on the lower edge; PD2 is nearer the chain and takes PU2's gate.
-    set items [list [dict create contact 1 length $shared] [dict create w $w(PD) l $l(PD)] [dict create contact 1]]
-    set chain2 [birlk::chain $nkind $xpd2 -$band $items]
-    birlk::chain $nkind $xpd1 -$band $items
+    # PD2 is the lower one and takes PU2's gate, PD1 the upper one with its gate contact above it.
+    set pd2 [pulldown $nkind $xpd $ylow $w(PD) $l(PD)]
+    set pd1 [pulldown $nkind $xpd $yhigh $w(PD) $l(PD)]
 
     # READ PORT
     box values 0i 0i 0i 0i
@@ -197,35 +242,44 @@ proc birlk::bit10t::draw {sizes rsizes} {
     polycontact 0 $ywwlb y
 
     # CROSS-COUPLING
-    # PU2's gate runs on to PD2's. PU1 gets its contact beside the chain, where QB climbs
-    # on li from the chain's QB contact to PD2's drain and runs on to PD1 and the port's A,
-    # whose pad PD1's gate joins.
+    # Both PU gates end in contacts beside the chain, Q's below QB's. PU2's gate then runs
+    # under PD2's drain into PD2's gate.
     set right [expr {$xc + $w(PU)}]
-    rect poly $right [lindex $pu2 0] $xpd2 [lindex $pu2 1]
+    set xjoin [expr {$xpd - [rule poly.4]}]
+    set xjoin0 [expr {$xjoin - [rule poly.1a]}]
+    rect poly $right [lindex $pu2 0] $xjoin [lindex $pu2 1]
+    rect poly $xjoin0 [lindex $bypass 0] $xjoin [lindex $pu2 1]
+    rect poly $xjoin0 [lindex $bypass 0] [expr {$xgate1 + [rule poly.1a]}] [lindex $bypass 1]
+    polycontact $xg $ypu2 x
     rect poly $right [lindex $pu1 0] $xg [lindex $pu1 1]
-    set ypu1 [mid {*}$pu1]
     polycontact $xg $ypu1 y
+
+    # PD1's gate contact sits at its left end, above the diffusion.
+    set xgc [expr {$xgate1 + [rule licon.8] + $half}]
+    polycontact $xgc $ygate x
+
+    # QB's li: along the lower part of the cell from the chain's QB contact to the port's A,
+    # up over PD2's drain to PU1's contact, and on to PD1's gate contact.
     set xa [expr {$xrn + [dict get $port xa]}]
     rect li $xc [expr {$yqb - $half}] $xa [expr {$yqb + $half}]
-    rect li [expr {$xg - $half}] [expr {$yqb - $half}] [expr {$xg + $half}] [expr {max($ydrain, $ypu1) + $half}]
-    rect li $xg [expr {$ydrain - $half}] [mid $xpd2 [expr {$xpd2 + $w(PD)}]] [expr {$ydrain + $half}]
     rect li [expr {$xa - $half}] [expr {min($yqb, $ya) - $half}] [expr {$xa + $half}] [expr {max($yqb, $ya) + $half}]
-    rect poly [expr {$xpd1 + $w(PD)}] [expr {$ya - $pady}] $xa [expr {$ya + $pady}]
+    rect li [expr {$xd - $half}] [expr {$yqb - $half}] [expr {$xd + $half}] [expr {$yband + $cut}]
+    rect li [expr {$xg - $half}] $yband [expr {$xd + $half}] [expr {$yband + $cut}]
+    rect li [expr {$xg - $half}] $ypu1 [expr {$xg + $half}] [expr {$ygate + $half}]
+    rect li [expr {$xg - $half}] [expr {$ygate - $half}] $xgc [expr {$ygate + $half}]
 
-    # Q runs on metal1 from the chain's Q contact to PD1's drain, with a drop to PD2's gate.
-    rect poly [expr {$xpd2 + $w(PD)}] [expr {$yqpoly - $pady}] $xq [expr {$yqpoly + $pady}]
-    polycontact $xq $yqpoly y
-    set xd1 [mid $xpd1 [expr {$xpd1 + $w(PD)}]]
+    # Q runs on metal1 from the chain's Q contact to PD1's drain, with a drop to PU2's contact.
+    set yd1 [dict get $pd1 y]
     mcon $xbl $yq
-    mcon $xd1 $ydrain
-    mcon $xq $yqpoly
-    rect metal1 [expr {$xbl - $strip}] [expr {$yq - $strip}] [expr {$xd1 + $strip}] [expr {$yq + $strip}]
-    rect metal1 [expr {$xd1 - $strip}] $ydrain [expr {$xd1 + $strip}] $yq
-    rect metal1 [expr {$xq - $strip}] $yqpoly [expr {$xq + $strip}] $yq
+    mcon $xd $yd1
+    mcon $xg $ypu2
+    rect metal1 [expr {$xbl - $strip}] [expr {$yq - $strip}] [expr {$xd + $strip}] [expr {$yq + $strip}]
+    rect metal1 [expr {$xd - $strip}] [expr {min($yd1, $yq)}] [expr {$xd + $strip}] [expr {max($yd1, $yq)}]
+    rect metal1 [expr {$xg - $strip}] $ypu2 [expr {$xg + $strip}] $yq
 
-    # QB reaches metal1 beside PU2's gate for its port.
-    set yqbpin [mid {*}$pu2]
-    mcon $xg $yqbpin
+    # QB reaches metal1 on PD2's drain for its port.
+    set yd2 [dict get $pd2 y]
+    mcon $xd $yd2
 
     # SUPPLIES AND BITLINES ON METAL2
     set xvss [expr {$xrn + [dict get $port xvss]}]
@@ -250,11 +304,15 @@ proc birlk::bit10t::draw {sizes rsizes} {
     mcon $xvb $height
     via1 $xvb $height
 
-    # VSS of the pull-downs on the lower edge and of the port on the upper edge
-    set vss [dict get [lindex [dict get $chain2 regions] 0] li]
-    rect li [lindex $vss 0] [lindex $vss 1] [expr {$xvss + $half}] [lindex $vss 3]
-    mcon $xvss 0
-    via1 $xvss 0
+    # VSS of the pull-downs at their right ends and of the port on the upper edge
+    foreach device [list $pd2 $pd1] {
+        set y [dict get $device y]
+        set source [dict get $device source]
+        rect li [expr {min([lindex $source 0], $xvss - $half)}] [lindex $source 1] \
+            [expr {max([lindex $source 2], $xvss + $half)}] [lindex $source 3]
+        mcon $xvss $y
+        via1 $xvss $y
+    }
     via1 $xvss $height
 
     # The port's Y and VNON_RETENT
@@ -306,9 +364,9 @@ proc birlk::bit10t::draw {sizes rsizes} {
         } elseif {[dict exists $lines $name]} {
             pin $name metal2 [dict get $lines $name] [expr {0.3 * $height}] $index
         } elseif {$name eq "Q"} {
-            pin $name metal1 [mid $xbl $xd1] $yq $index
+            pin $name metal1 [mid $xbl $xd] $yq $index
         } else {
-            pin $name metal1 $xg [expr {$yqbpin + ([rule ct.1] + [rule m1.5]) / 2.0 + 0.01}] $index
+            pin $name metal1 $xd [expr {$yd2 + ([rule ct.1] + [rule m1.5]) / 2.0 + 0.01}] $index
         }
     }
 

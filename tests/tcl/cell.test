@@ -44,8 +44,8 @@ test cell-refused-plan {sizes that the floorplan cannot hold are refused before 
     foreach name {bit10t rbuf4t} {
         if {[cellname list exists $name] ne "0"} { cellname delete $name -noprompt }
     }
-    catch {birlk::cell bit10t -sizes {PD {l 0.8}}} problem
-    list [string match {*make PD longer*} $problem] \
+    catch {birlk::cell bit10t -sizes {PD {w 1.0}}} problem
+    list [string match {*make PD narrower*} $problem] \
         [expr {[cellname list exists bit10t] ne "0"}] [expr {[cellname list exists rbuf4t] ne "0"}]
 } -result {1 0 0}
 
