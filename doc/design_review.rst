@@ -18,8 +18,8 @@ First review
    * - R1
      - The default gmin of 1 pS per junction is stronger than a reverse-biased 2 um pull-up at ss and -40 C (about 30 fA), so a healthy cell would show almost no hold margin in simulation.
      - serious
-     - Every bench runs with gmin at 1e-17 (``[spice] options`` in ``signoff/birlk.toml``). A figure that moves by 1% or more for one more decade is not trusted. At 1e-16 the hold figure at ss, -40 C and VBOOST 0.7 V moved by 2.2%, which is why the setting is one decade below the plan's.
-     - ``runs/hold_gmin.txt`` (schematic, 1e-16, 1e-17 and 1e-18) and ``runs/hold_gmin_extracted.txt`` (extracted layout, 1e-17 against 1e-18: 0.17%), both from ``measure/hold_gmin.py``. The standby bench run is *planned*.
+     - Every bench runs with gmin at 1e-19 (``[spice] options`` in ``signoff/birlk.toml`` and ``signoff/crossings.toml``). A figure that moves by 1% or more for one more decade is not trusted. With the first cell, 1e-16 moved the hold figure at ss, -40 C and VBOOST 0.7 V by 2.2%, so the setting went to 1e-17. With the 0.42/4 pull-downs the cell leaks less, and 1e-17 against 1e-18 moved the same figure by 3.7%, so the setting is now 1e-19.
+     - ``runs/hold_gmin.txt`` (first cell, schematic, 1e-16 to 1e-18), ``runs/hold_gmin_extracted.txt`` (extracted layout at ss, -40 C, 1e-19 against 1e-20) and ``runs/hold_gmin_extracted_sf.txt`` (the same at sf, -40 C), all from ``measure/hold_gmin.py``. The standby bench run is *planned*.
    * - R2
      - A standard-Vt read port carries tens of nA at ss and -40 C, so the local read bitline cannot swing within the 50 ns read row.
      - serious
@@ -109,3 +109,72 @@ The cases below were raised from the plan, without simulation. We ran the shorte
      - A checkerboard on rows 0 and 15 cannot see crossed data bits or crossed row selects.
      - One typical-corner run through the macro's ports writes a different word to each of the 16 rows, chosen so that no two columns hold the same data, and reads every row back.
      - not built yet; held for the plan. ``pattern`` stays pending with the rule in its reason.
+
+Retention over process skew
+---------------------------
+
+The first landing held no margin at the sf corner in the cold, and a review of the plan's change for it raised the five findings below. The review run of the first landing showed five cases of its own, which follow in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - An sf corner in ``signoff/birlk.toml`` would apply to every row without corners of its own, so the met hold rows would fail there and write, read and pattern would become five-corner rows.
+     - serious
+     - The skew rows live in ``signoff/crossings.toml`` (name ``birlk_crossings``, corners typical, sf and fs, rows ``skew_hold_snm`` and ``skew_hold_snm_mc``), which ``make signoff`` runs whole beside ``signoff/birlk.toml``. The specification's corners are unchanged.
+     - ``signoff run signoff/crossings.toml`` in ``.ci/run`` (through ``make signoff``).
+   * - S2
+     - The budget had no line for the skew rows, and ``make bench-cpu`` in CI simulated every bench a second time.
+     - serious
+     - ``make bench-cpu`` left ``.ci/run``. It runs outside CI whenever a bench, its cell, its corners or its rows change, now for the hold bench of both configurations.
+     - ``runs/bench_cpu.csv`` after the resize; ``.ci/run``.
+   * - S3
+     - The SNM measure counted a lobe that closes just past a rail as open, so one healthy sample could fail ``hold_snm_mc``.
+     - serious
+     - ``measure/snm.py`` carries each curve 1 mV past both ends of its sweep along its end segment before it looks for lobes. The second method was compared at every skew point before and after the resize.
+     - ``test_lobe_closing_past_the_rail_counts``, ``test_rail_shift_just_past_the_tolerance`` and ``test_rail_case_matches_noise_sources`` on the review curves in ``tests/fixtures/``; the fresh-seed run and ``runs/skew_loop/`` in ``doc/hold.md``.
+   * - S4
+     - Pull-downs long enough for sf make the cell about 54% taller, past the 40 um2 area row, and lengthen the local read bitline.
+     - major
+     - The 0.42/4 pull-downs lie along the row between the PMOS chain and the read port, so the cell keeps its 3.21 um height. The pitch is 10.81 x 3.21 um (34.70 um2) against 8.08 x 4.94 um (39.92 um2) drawn along the column. The read path was derived again from the new pitch, and the ``bitcell_area`` stretch row is reported as it stands (XXAREA).
+     - The attempts table in ``doc/sizing.md``, ``runs/sizing.txt`` and ``runs/sizing_attempts_vertical.txt``.
+   * - S5
+     - A ``plan:crossing:`` row is never judged, so the sf hold case could ship with a sentence in the datasheet.
+     - major
+     - The skew hold is judged in ``signoff/crossings.toml``. An unmet crossing row would stand in ``signoff/pending`` as ``birlk_crossings:spec:ROW`` with its best figure.
+     - ``skew_hold_snm`` (XXSKEW) and ``skew_hold_snm_mc`` (XXSKEWMC), both met.
+
+.. list-table:: Review run of the first landing
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - what the run showed
+     - what we changed
+     - covered by
+   * - 1
+     - ``signoff sim signoff/birlk.toml hold --seed 20261223`` scored one sample at ff, -40 C and VBOOST 0.5 V as 0 mV, although its curves enclose two lobes of about 154 mV. The stored 1 sits 2.5 uV above VRETENT, past the end of the sweep.
+     - The measure of S3. The same run now scores that sample 153.9 mV and no sample 0 (lowest 71.7 mV).
+     - The tests of S3; the fresh-seed section of ``doc/hold.md``.
+   * - 2
+     - At sf and -40 C the first cell held 1.5 mV at VBOOST 0.7 V and lost its second lobe at VRETENT 0.45 V.
+     - Pull-downs 0.42/4 (S4). At sf, -40 C and VBOOST 0.7 V the extracted cell holds XXSKEW nominal and XXSKEWMC in its lowest sample.
+     - ``runs/hold_skew.md`` and ``runs/hold_skew_pd_l2.md`` (hold margin and data retention voltage at five corners), the crossing rows.
+   * - 3
+     - A Magic started with the kit's rc file alone did not know ``birlk::pair``.
+     - ``make setup`` writes a Tcl autoload index, and the README shows the session.
+     - ``tests/tcl/session.test``, which types exactly those lines into Magic from the project root.
+   * - 4
+     - CI simulated every bench twice for its CPU time.
+     - As S2.
+     - ``.ci/run``.
+   * - 5
+     - ``make layout`` printed 25.94 um2 for ``bit10t`` and the sign-off read 35.94 um2.
+     - ``doc/sizing.md`` names both. The tiling pitch (now 34.70 um2) is the area per bit in the array, and the bounding box with the well and implant overhangs (now XXAREA) is the sign-off's ``bit10t.area_um2``, which the ``bitcell_area`` row judges.
+     - ``doc/sizing.md``, section Area.

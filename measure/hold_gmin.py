@@ -39,7 +39,7 @@ def simulate(config, out, corner, temp, schematic):
 def main(argv):
     parser = argparse.ArgumentParser(description="hold SNM against gmin, one decade apart")
     parser.add_argument("--config", default="signoff/birlk.toml")
-    parser.add_argument("--gmin", type=float, nargs="+", default=[1e-16, 1e-17])
+    parser.add_argument("--gmin", type=float, nargs="+", default=[1e-19, 1e-20])
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--temp", type=float, default=-40)
     parser.add_argument("--schematic", action="store_true")

@@ -93,7 +93,7 @@ def run(folder, deck):
 
 # HOLD BENCH
 
-def bench_lobes(folder, hold_deck, process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-17):
+def bench_lobes(folder, hold_deck, process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-19):
     """Both lobes from the hold testbench deck, run outside the sign-off command."""
     title, _, body = Path(hold_deck).read_text().partition("\n")
     run(folder, f"{title}\n{header(process, temp, vdd, vboost, gmin)}{body}")
@@ -224,7 +224,7 @@ def noise_margins(sweep, q_of_in, qb_of_in, vdd):
             upset_voltage(drive_qb, drive_q, vdd, -1))
 
 
-def noise_lobes(folder, cell_netlist, process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-17):
+def noise_lobes(folder, cell_netlist, process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-19):
     """Both lobes of the loop-broken cell by noise sources, as (Q low, Q high)."""
     run(folder, loop_deck(Path(cell_netlist).read_text(), process, temp, vdd, vboost, gmin))
     curve = snm.read_curve(Path(folder) / "open_loop.txt", columns=("v(in)", "v(q)", "v(qb)"))
@@ -255,7 +255,7 @@ def main(argv):
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=0.5)
     parser.add_argument("--vboost", type=float, default=0.7)
-    parser.add_argument("--gmin", type=float, default=1e-17)
+    parser.add_argument("--gmin", type=float, default=1e-19)
     parser.add_argument("--curves", help="a hold run folder: both methods on its curves, no simulation")
     args = parser.parse_args(argv)
 

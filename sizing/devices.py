@@ -15,7 +15,7 @@ VGS_STEP = 0.02
 
 # reference sizes (W, L in um) of the sweeps
 SIZES = {
-    "nfet_g5v0d10v5": (0.42, 2.0),
+    "nfet_g5v0d10v5": (0.42, 4.0),
     "pfet_g5v0d10v5": (2.0, 0.5),
     "nfet_01v8": (0.42, 0.15),
     "pfet_01v8": (0.42, 0.15),

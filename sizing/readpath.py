@@ -10,8 +10,8 @@ if __package__ in (None, ""):
 
 from sizing import spice
 
-CELL_HEIGHT = 4.94  # um, drawn bit10t pitch along a column (make layout)
-CELL_WIDTH = 8.08  # um, drawn bit10t pitch along a row
+CELL_HEIGHT = 3.21  # um, drawn bit10t pitch along a column (make layout)
+CELL_WIDTH = 10.81  # um, drawn bit10t pitch along a row
 WIRE_CAP = 0.2  # fF/um, met1/met2 at minimum width and spacing with crossing lines
 COLUMNS = 16
 LOCAL_ROWS = 8

@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss", "ff")                 # the specification's
 PROCESSES = CORNERS + ("sf", "fs")           # with the skew corners of the crossings
 MAX_WORKERS = 2
 TIMEOUT = 900
-GMIN = 1e-17  # as signoff/birlk.toml; see doc/hold.md, gmin
+GMIN = 1e-19  # as signoff/birlk.toml; see doc/hold.md, gmin
 
 # device name, polarity, minimum W and L (um) of the continuous model bins
 DEVICES = {

@@ -322,8 +322,7 @@ def test_read_access_matches_ngspice_measure():
 
 
 @pytest.mark.parametrize("config, corner, process", [
-    pytest.param("signoff/birlk.toml", "slow", "ss", marks=pytest.mark.xfail(
-        strict=True, reason="listed in tests/misses.md: sizing hold against the bench at ss, -40 C")),
+    ("signoff/birlk.toml", "slow", "ss"),
     ("signoff/crossings.toml", "sf", "sf"),
 ])
 def test_hold_margin_matches_signoff_bench(config, corner, process):

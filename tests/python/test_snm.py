@@ -159,7 +159,7 @@ def test_snm_second_method(tmp_path):
     assert lines[0].startswith("*")
     assert not any(line.lower().startswith(".subckt hold_tb") for line in lines)
 
-    point = dict(process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-17)
+    point = dict(process="tt", temp=27, vdd=0.5, vboost=0.7, gmin=1e-19)
     bench = snm_loop.bench_lobes(tmp_path / "butterfly", deck, **point)
     noise = snm_loop.noise_lobes(tmp_path / "noise", cell, **point)
     assert None not in bench

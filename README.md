@@ -10,18 +10,33 @@ Two commands do all the set-up on a fresh machine of the project's kind (Python 
 
 ```
 make test       # own tests: the Tcl library, the measures and the sizing code
-make signoff    # build every layout and netlist from source, then signoff run signoff/birlk.toml
+make signoff    # build every layout and netlist from source, then signoff run on both configurations
 ```
 
-`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. `.ci/run` installs the system packages and runs `make test`, `make signoff` and `make bench-cpu`; it fails if any of them fails, and prints `signoff/pending`, `tests/misses.md` and both CPU files.
+`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `make signoff` runs `signoff run signoff/birlk.toml` (the specification) and `signoff run signoff/crossings.toml` (our own rows at the skew corners sf and fs), each whole, and writes the time of each check to `runs/ci_times_birlk.csv` and `runs/ci_times_crossings.csv`. `.ci/run` installs the system packages, runs `make test` and `make signoff`, fails if either fails, and prints `signoff/pending`, `tests/misses.md` and the CPU files.
 
-The sizing runs are `python3 sizing/size_cell.py` (about 12 minutes on two cores); they write `runs/sizing.txt`, which `doc/sizing.md` explains.
+`make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. It is not part of CI. Run it whenever a bench, its cell, its corners or its rows change, and commit the file.
+
+The sizing runs are `python3 sizing/size_cell.py` (about 15 minutes on two cores); they write `runs/sizing.txt`, which `doc/sizing.md` explains. The hold study over the five process corners is `python3 measure/hold_skew.py` (`doc/hold.md`).
+
+### Drawing in Magic
+
+`make setup` (part of `make test`) writes a Tcl autoload index to `/usr/local/share/tcltk/tclIndex`, so that a Magic started from the root of a checkout loads the `birlk` package of that checkout the first time a `birlk::` command is used. No `package require` is needed:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+birlk::pair -dev nfet_g5v0d10v5 -w 1 -l 0.5 -fingers 2 -dummies 1
+birlk::cell bit10t
+birlk::cell rbuf4t
+```
+
+Started elsewhere, the first `birlk::` command stops with a message that names the folder to start from. The index is written only where no other program's `tclIndex` is found; `tclsh magic/autoload.tcl FOLDER` writes it to another folder on Tcl's `auto_path`.
 
 ## Tools
 
-The project needs the kit sky130A under `$PDK_ROOT` and these tools on the PATH: Magic, xschem, ngspice, KLayout, netgen and `signoff`.
+The project needs the kit sky130A under `$PDK_ROOT` and these tools on the PATH: Magic, tclsh, xschem, ngspice, KLayout, netgen and `signoff`.
 
-`signoff` is the project's sign-off command (`signoff help`). It judges what the build has made against `signoff/birlk.toml` and the locked limits that it includes. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell, view and fault of the specification that is not met or not built yet.
+`signoff` is the project's sign-off command (`signoff help`). It judges what the build has made against `signoff/birlk.toml` and the locked limits that it includes, and against `signoff/crossings.toml`, whose rows are our own. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell, view and fault of the specification that is not met or not built yet, and every crossing row that is not met (`birlk_crossings:spec:ROW`).
 
 ## Layout
 
