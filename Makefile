@@ -43,7 +43,7 @@ test: setup test-tcl test-python
 test-tcl:
 	$(MAGIC) tests/tcl/all.tcl </dev/null
 
-test-python: netlist
+test-python: layout netlist
 	$(PYTHON) -m pytest -q tests/python
 
 # SIGN-OFF

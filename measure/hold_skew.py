@@ -5,8 +5,9 @@ usage: hold_skew.py [--out FOLDER] [--record FILE] [--jobs N] [--schematic] [--s
        hold_skew.py --tables FOLDER [--record FILE]
 
 The specification's configuration gives tt, ss and ff, the crossings' gives sf
-and fs. Both run the hold bench over a grid of VRETENT values with their own
-rows, so every point has the nominal cell and 40 mismatch samples.
+and fs. Both run the hold bench with their own rows at each VRETENT of the grid,
+one sign-off simulation each, so every point has the nominal cell and 40
+mismatch samples.
 """
 import argparse
 import csv
@@ -66,29 +67,37 @@ def read_values(path):
     return points
 
 
-def merge(*parts):
+def merge_grid(parts):
+    """Points of runs that differ in VRETENT or corner; one figure twice is an error."""
     points = {}
     for part in parts:
         for key, samples in part.items():
-            if key in points:
-                raise SkewError(f"point {key} comes from two runs")
-            points[key] = samples
+            for sample, margins in samples.items():
+                known = points.setdefault(key, {}).setdefault(sample, {})
+                for vdd, value in margins.items():
+                    if vdd in known:
+                        raise SkewError(f"point {key} sample {sample} at VRETENT {vdd:g} V comes from two runs")
+                    known[vdd] = value
     return points
 
 
 # FIGURES
 
 def retention_voltage(margins, grid, limit=LIMIT_MV):
-    """Lowest VRETENT of the grid from which every higher point holds the limit, or None."""
-    missing = [vdd for vdd in grid if vdd not in margins]
-    if missing:
-        raise SkewError(f"no figure at VRETENT {', '.join(f'{vdd:g}' for vdd in missing)} V")
+    """Lowest VRETENT of the grid from which every higher point holds the limit, or None,
+    and the VRETENT of a void run that stopped the search, or None.
+
+    A run that voided (no figure) only matters where the search reaches it: below the
+    first point under the limit it is never looked at.
+    """
     lowest = None
     for vdd in sorted(grid, reverse=True):
+        if vdd not in margins:
+            return lowest, vdd
         if margins[vdd] < limit:
             break
         lowest = vdd
-    return lowest
+    return lowest, None
 
 
 def point_figures(samples, grid, vdd=MARGIN_VDD, limit=LIMIT_MV):
@@ -103,21 +112,26 @@ def point_figures(samples, grid, vdd=MARGIN_VDD, limit=LIMIT_MV):
             raise SkewError(f"no figure at VRETENT {vdd:g} V")
 
     at_vdd = [margins[vdd] for margins in drawn.values()]
-    voltages = [retention_voltage(margins, grid, limit) for margins in drawn.values()]
+    nominal, nominal_void = retention_voltage(samples[None], grid, limit)
+    found = [retention_voltage(margins, grid, limit) for margins in drawn.values()]
+    voids = sorted({void for _, void in found if void is not None}, reverse=True)
     return {
         "nominal": samples[None][vdd],
         "lowest": min(at_vdd),
         "sigma": statistics.stdev(at_vdd) if len(at_vdd) > 1 else 0.0,
         "samples": len(at_vdd),
-        "drv": retention_voltage(samples[None], grid, limit),
-        "drv_mc": None if None in voltages else max(voltages),
+        "drv": nominal,
+        "drv_void": nominal_void,
+        "drv_mc": None if any(value is None for value, _ in found) else max(value for value, _ in found),
+        "drv_mc_void": voids[0] if voids else None,
     }
 
 
 # TABLES
 
-def voltage_text(vdd, grid):
-    return f"above {max(grid):g}" if vdd is None else f"{vdd:.3f}"
+def voltage_text(vdd, grid, void=None):
+    text = f"above {max(grid):g}" if vdd is None else f"{vdd:.3f}"
+    return text if void is None else f"{text}, run at {void:g} V void"
 
 
 def tables(points, grid):
@@ -134,15 +148,17 @@ def tables(points, grid):
         process, temp, vboost = key
         head = f"| {process} | {temp:g} | {vboost:g} |"
         margin.append(f"{head} {figures['nominal']:.1f} | {figures['lowest']:.1f} | {figures['sigma']:.1f} |")
-        retention.append(f"{head} {voltage_text(figures['drv'], grid)} | {voltage_text(figures['drv_mc'], grid)} |")
+        retention.append(f"{head} {voltage_text(figures['drv'], grid, figures['drv_void'])} | "
+                         f"{voltage_text(figures['drv_mc'], grid, figures['drv_mc_void'])} |")
     return "\n".join(margin) + "\n", "\n".join(retention) + "\n"
 
 
 # RUNS
 
-def simulate(config, extra, folder, jobs, schematic, seed):
+def simulate(config, extra, vdd, folder, jobs, schematic, seed):
+    """One sign-off simulation of the hold bench at one VRETENT; its figures are read later."""
     command = ["signoff", "sim", config, "hold", "-j", str(jobs), "--out", str(folder),
-               "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in GRID), *extra]
+               "--at", f"vdd={vdd:g}", *extra]
     if schematic:
         command.append("--schematic")
     if seed is not None:
@@ -151,10 +167,16 @@ def simulate(config, extra, folder, jobs, schematic, seed):
         result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
     except FileNotFoundError:
         raise SkewError("signoff is not on the PATH") from None
-    # A missed row exits 0 in signoff sim; a void run shows up as a missing figure.
-    if result.returncode != 0:
-        raise SkewError(f"'{' '.join(command)}' exited {result.returncode}:\n{result.stderr[-2000:]}")
-    return " ".join(command)
+    # signoff sim exits 1 when a row is missed, which low VRETENT is meant to show; a run
+    # that voids leaves its figure out of values.csv, and the tables stop on that.
+    if result.returncode not in (0, 1):
+        raise SkewError(f"'{' '.join(command)}' exited {result.returncode}:\n"
+                        f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return command
+
+
+def run_folders(folder):
+    return [folder / f"run{index}_{vdd:g}" for index in range(len(RUNS)) for vdd in GRID]
 
 
 def main(argv):
@@ -173,16 +195,22 @@ def main(argv):
     commands = []
     if not args.tables:
         for index, (config, extra) in enumerate(RUNS):
-            commands.append(simulate(config, extra, folder / f"run{index}", args.jobs, args.schematic, args.seed))
-    points = merge(*(read_values(folder / f"run{index}" / "spec" / "values.csv") for index in range(len(RUNS))))
+            for vdd in GRID:
+                command = simulate(config, extra, vdd, folder / f"run{index}_{vdd:g}", args.jobs,
+                                   args.schematic, args.seed)
+                if vdd == GRID[0]:
+                    commands.append(" ".join(command).replace(f"vdd={vdd:g}", "vdd=V").replace(
+                        f"run{index}_{vdd:g}", f"run{index}_V"))
+    points = merge_grid(read_values(path / "spec" / "values.csv") for path in run_folders(folder))
     margin, retention = tables(points, GRID)
 
     text = (f"Hold margin at VRETENT {MARGIN_VDD:g} V (mV)\n\n{margin}\n"
             f"Data retention voltage: lowest VRETENT of the grid {min(GRID):g} to {max(GRID):g} V "
             f"in 25 mV steps from which the margin is at least {LIMIT_MV:g} mV\n\n{retention}")
     if commands:
-        text = "Made by python3 measure/hold_skew.py, which ran\n\n" + "".join(
-            f"    {command}\n" for command in commands) + "\n" + text
+        text = ("Made by python3 measure/hold_skew.py " + " ".join(argv) + ", which ran for each V of "
+                f"{GRID[0]:g} to {GRID[-1]:g} V in 25 mV steps\n\n"
+                + "".join(f"    {command}\n" for command in commands) + "\n" + text)
     print(text, end="")
     if args.record:
         Path(args.record).write_text(text)

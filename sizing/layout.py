@@ -1,8 +1,13 @@
-import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sizing import spice
 
 REPO = Path(__file__).resolve().parent.parent
 TIMEOUT = 300
@@ -34,16 +39,6 @@ class LayoutError(RuntimeError):
     pass
 
 
-def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise LayoutError(f"no Magic rc file at {path}")
-    return path
-
-
 def tcl_sizes(sizes):
     """{"PD": {"l": 4.0}} as the Tcl dict of birlk::cell -sizes."""
     return " ".join(f"{name} {{{' '.join(f'{field} {value:g}' for field, value in fields.items())}}}"
@@ -73,7 +68,8 @@ def drawn_cells(variants):
         path = Path(folder) / "pitch.tcl"
         path.write_text(script)
         try:
-            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(path)],
+            rcfile = spice.kit_file("libs.tech", "magic", "sky130A.magicrc")
+            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(path)],
                                     cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                                     timeout=TIMEOUT)
         except FileNotFoundError:

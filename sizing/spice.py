@@ -42,14 +42,18 @@ class SpiceError(RuntimeError):
     pass
 
 
-def pdk_lib():
+def kit_file(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise SpiceError(f"model library missing: {lib}")
-    return lib
+    path = Path(root).joinpath("sky130A", *parts)
+    if not path.is_file():
+        raise SpiceError(f"kit file missing: {path}")
+    return path
+
+
+def pdk_lib():
+    return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
 def check_device(name):

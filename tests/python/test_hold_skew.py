@@ -48,10 +48,17 @@ def test_missing_or_headless_values_fail(tmp_path):
         hold_skew.read_values(tmp_path / "bare.csv")
 
 
-def test_a_point_from_two_runs_fails():
+def test_runs_at_two_voltages_merge():
+    low = {("tt", 27.0, 0.5): {None: {0.45: 150.0}, 1: {0.45: 140.0}}}
+    high = {("tt", 27.0, 0.5): {None: {0.5: 170.0}, 1: {0.5: 160.0}}}
+    points = hold_skew.merge_grid([low, high])
+    assert points == {("tt", 27.0, 0.5): {None: {0.45: 150.0, 0.5: 170.0}, 1: {0.45: 140.0, 0.5: 160.0}}}
+
+
+def test_a_figure_from_two_runs_fails():
     part = {("tt", 27.0, 0.5): {None: {0.5: 170.0}}}
     with pytest.raises(hold_skew.SkewError, match="two runs"):
-        hold_skew.merge(part, part)
+        hold_skew.merge_grid([part, part])
 
 
 # RETENTION VOLTAGE
@@ -59,23 +66,28 @@ def test_a_point_from_two_runs_fails():
 @pytest.mark.parametrize("margin, expected", [(39.99, 0.4), (40.0, 0.35)])
 def test_retention_voltage_just_at_the_limit(margin, expected):
     margins = {0.3: 10.0, 0.35: margin, 0.4: 60.0, 0.45: 80.0, 0.5: 100.0}
-    assert hold_skew.retention_voltage(margins, GRID) == expected
+    assert hold_skew.retention_voltage(margins, GRID) == (expected, None)
 
 
 def test_retention_voltage_stops_at_a_dip():
     # A point under the limit between passing ones sets the voltage above it.
     margins = {0.3: 45.0, 0.35: 50.0, 0.4: 30.0, 0.45: 80.0, 0.5: 100.0}
-    assert hold_skew.retention_voltage(margins, GRID) == 0.45
+    assert hold_skew.retention_voltage(margins, GRID) == (0.45, None)
 
 
 def test_retention_voltage_none_when_the_top_fails():
     margins = {vdd: 90.0 for vdd in GRID} | {0.5: 39.0}
-    assert hold_skew.retention_voltage(margins, GRID) is None
+    assert hold_skew.retention_voltage(margins, GRID) == (None, None)
 
 
-def test_retention_voltage_with_a_void_run_fails():
-    with pytest.raises(hold_skew.SkewError, match="no figure at VRETENT 0.35"):
-        hold_skew.retention_voltage({0.3: 50.0, 0.4: 50.0, 0.45: 50.0, 0.5: 50.0}, GRID)
+def test_a_void_run_that_the_search_reaches_is_reported():
+    # The search stops at the void 0.35 V run and says so; it never reads 0.3 V as a pass.
+    assert hold_skew.retention_voltage({0.3: 50.0, 0.4: 50.0, 0.45: 50.0, 0.5: 50.0}, GRID) == (0.4, 0.35)
+    assert hold_skew.voltage_text(0.4, GRID, 0.35) == "0.400, run at 0.35 V void"
+
+
+def test_a_void_run_below_a_failing_point_does_not_matter():
+    assert hold_skew.retention_voltage({0.35: 20.0, 0.4: 50.0, 0.45: 50.0, 0.5: 50.0}, GRID) == (0.4, None)
 
 
 # POINT FIGURES
@@ -101,6 +113,13 @@ def test_a_sample_that_never_holds_makes_the_point_fail_the_grid():
     figures = hold_skew.point_figures(samples, GRID)
     assert figures["drv_mc"] is None
     assert hold_skew.voltage_text(figures["drv_mc"], GRID) == "above 0.5"
+
+
+def test_a_void_sample_run_is_carried_to_the_table():
+    void = {vdd: 60.0 for vdd in GRID if vdd != 0.35}
+    samples = {None: sample_margins(0.3, 80.0), 1: sample_margins(0.3, 70.0), 2: void}
+    figures = hold_skew.point_figures(samples, GRID)
+    assert (figures["drv_mc"], figures["drv_mc_void"]) == (0.4, 0.35)
 
 
 def test_point_without_nominal_or_samples_fails():

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sizing import core, devices, readpath, size_cell, spice  # noqa: E402
+from sizing import core, devices, layout, readpath, size_cell, spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 
@@ -339,3 +339,53 @@ def test_hold_margin_matches_signoff_bench(config, corner, process):
     figures = re.findall(r"snm_mv=([0-9.]+)", result.stdout)
     assert len(figures) == 1, result.stdout
     assert margins[(process, -40, 0.7)] == pytest.approx(float(figures[0]), rel=0.03)
+
+
+# DRAWN PITCH
+
+def test_pitch_lines_are_read():
+    output = "noise\nCELL pd_l4 10.810 3.210 11.380 4.155\nCELL pd_l2 8.810 3.210 9.380 4.155\n"
+    cells = layout.parse(output, ["pd_l4", "pd_l2"])
+    assert cells["pd_l4"] == {"pitch": (10.81, 3.21), "box": (11.38, 4.155)}
+    assert cells["pd_l2"]["pitch"] == (8.81, 3.21)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("CELL pd_l4 10.810 3.210 11.380 4.155\n", "no size for pd_l2"),
+    ("CELL pd_l4 10.810 3.210 11.380\nCELL pd_l2 8.810 3.210 9.380 4.155\n", "no size for pd_l4"),
+    ("REFUSED pd_l2 birlk::cell bit10t: make PD narrower\n", "make PD narrower"),
+])
+def test_missing_or_refused_pitch_fails(output, message):
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.parse(output, ["pd_l4", "pd_l2"])
+
+
+def test_sizes_as_tcl():
+    assert layout.tcl_sizes({"PD": {"l": 4.0}, "AX": {"w": 0.84, "l": 0.5}}) == "PD {l 4} AX {w 0.84 l 0.5}"
+
+
+def test_drawn_pitch_matches_the_built_cell():
+    """Magic's plan of the default cell against the FIXED_BBOX that make layout writes."""
+    drawn = layout.drawn_cells({"default": {}})["default"]
+    text = (ROOT / "build" / "mag" / "bit10t.mag").read_text()
+    match = re.search(r"^string FIXED_BBOX (\d+) (\d+) (\d+) (\d+)$", text, re.MULTILINE)
+    assert match, "no FIXED_BBOX in build/mag/bit10t.mag; run make layout"
+    left, bottom, right, top = map(int, match.groups())
+    numerator, denominator = map(int, re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE).groups())
+    scale = 0.01 * numerator / denominator    # sky130A's lambda is 0.01 um
+    assert drawn["pitch"] == pytest.approx(((right - left) * scale, (top - bottom) * scale), abs=1e-3)
+
+
+def test_wire_caps_follow_the_pitch():
+    # Eight cells of 3.21 um and a 5 um stub at 0.2 fF/um make 6.136 fF.
+    caps = readpath.wire_caps(10.81, 3.21)
+    assert caps["local_wire"] == pytest.approx(6.136)
+    assert caps["global_wire"] == pytest.approx(0.2 * (16 * 3.21 + 20))
+    assert caps["row_wire"] == pytest.approx(0.2 * (16 * 10.81 + 10))
+    assert readpath.ReadPath().local_wire == pytest.approx(caps["local_wire"])
+
+
+@pytest.mark.parametrize("width, height", [(0.0, 3.21), (10.81, -1.0)])
+def test_wire_caps_refuse_a_pitch_that_is_not_positive(width, height):
+    with pytest.raises(ValueError, match="must be positive"):
+        readpath.wire_caps(width, height)

@@ -31,8 +31,11 @@ A released resistor carries at most 5e-21 A. The leakage into a storage node hel
 
 - The first curve is plotted as (Q, QB) and the second is mirrored into the same plane.
 - Both curves are turned by 45 degrees, so that the diagonal of a square becomes vertical, and the vertical gap between them is taken on the union of their sample points.
-- A lobe is a stretch where the gap keeps one sign and which ends in a crossing or a touch (within 1 uV) on both sides. The largest square in a lobe has a side equal to the largest gap divided by the square root of 2.
+- Each curve is first carried on along its end segment to 1 mV (`RAIL_V`) past both ends of its sweep. A stored node can sit a few microvolts outside the supply, on junction leakage from the VBOOST well, and the stable point that closes a lobe at a rail then lies just past the last swept point.
+- A lobe is a stretch where the gap keeps one sign and which ends in a crossing or a touch (within 1 uV) on both sides. A stretch that still runs to the end of the extended curves is open. The largest square in a lobe has a side equal to the largest gap divided by the square root of 2.
 - The script prints both lobes as a text line and `snm_mv` for the smaller one.
+
+The first version had no extension, so a lobe whose curves met just past a rail was counted as open and the cell scored 0. A review run (`signoff sim signoff/birlk.toml hold --seed 20261223` on the first cell) showed it at ff, -40 C and VBOOST 0.5 V in sample 612230005, where the stored 1 sits 2.5 uV above VRETENT, and at the nominal fs corner at -40 C. That pair of curves is the fixture `tests/fixtures/snm-lobe-closing-at-rail/`. The measure now gives 154.53 and 153.94 mV for its two lobes. Noise sources applied to the same two curves (`python3 measure/snm_loop.py --curves tests/fixtures/snm-lobe-closing-at-rail`) give 154.53 and 153.93 mV. The tests also scale one read node of a copy so that its end at the rail lies 10 uV beyond `RAIL_V` outside the sweep, where the lobe must be open and the figure 0, and 10 uV inside it, where both lobes must close.
 
 Where the curves enclose fewer than two lobes, the cell is not bistable and the script prints `snm_mv = 0.000` with a line saying so. A monostable cell has no second lobe to measure, so 0 is the defined value, and the row fails with a number instead of a voided run. At VRETENT 0.2 V, VBOOST 0.4 V and tt, 27 C the cell is monostable, and both this measure and the second method below print 0.
 
