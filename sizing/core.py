@@ -71,7 +71,9 @@ def hold_deck(core, corner, cells, seed, temperatures, vboosts, vdd=HOLD_VDD, st
         body.append(f"option temp={temperature}")
         for vboost in vboosts:
             body.append(f"alter VBOOST dc={vboost}")
-            body.append(f"dc VIN 0 {vdd + step / 2} {step} VOUT 0 {vdd + step / 2} {step}")
+            # The output grid runs one step past both rails: a stored node sits within
+            # microvolts of a rail, and its zero of current must lie inside the grid.
+            body.append(f"dc VIN 0 {vdd + step / 2} {step} VOUT {-step} {vdd + 1.5 * step} {step}")
             name = f"hold_t{temperature}_vb{vboost:g}.txt"
             body.append(f"wrdata {name} {' '.join(probes)}")
             files.append((temperature, vboost, name))

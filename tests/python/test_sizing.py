@@ -389,3 +389,12 @@ def test_wire_caps_follow_the_pitch():
 def test_wire_caps_refuse_a_pitch_that_is_not_positive(width, height):
     with pytest.raises(ValueError, match="must be positive"):
         readpath.wire_caps(width, height)
+
+
+def test_hold_output_grid_runs_past_both_rails():
+    # A stored node a few microvolts outside the supply must still find its zero of current.
+    deck, _ = core.hold_deck(size_cell.CORE, "tt", 1, None, (27,), (0.7,))
+    sweep = re.search(r"^dc VIN \S+ \S+ \S+ VOUT (\S+) (\S+) (\S+)$", deck, re.MULTILINE)
+    assert sweep, deck
+    start, stop, step = map(float, sweep.groups())
+    assert start < 0 and stop - step > core.HOLD_VDD
