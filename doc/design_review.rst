@@ -142,13 +142,13 @@ The first landing held no margin at the sf corner in the cold, and a review of t
    * - S4
      - Pull-downs long enough for sf make the cell about 54% taller, past the 40 um2 area row, and lengthen the local read bitline.
      - major
-     - The 0.42/4 pull-downs lie along the row between the PMOS chain and the read port, so the cell keeps its 3.21 um height. The pitch is 10.81 x 3.21 um (34.70 um2) against 8.08 x 4.94 um (39.92 um2) drawn along the column. The read path was derived again from the new pitch, and the ``bitcell_area`` stretch row is reported as it stands (XXAREA).
+     - The 0.42/4 pull-downs lie along the row between the PMOS chain and the read port, so the cell keeps its 3.21 um height. The pitch is 10.81 x 3.21 um (34.70 um2) against 8.08 x 4.94 um (39.92 um2) drawn along the column. The read path was derived again from the new pitch, and the ``bitcell_area`` stretch row is reported as it stands (47.28 um2 against 40 um2).
      - The attempts table in ``doc/sizing.md``, ``runs/sizing.txt`` and ``runs/sizing_attempts_vertical.txt``.
    * - S5
      - A ``plan:crossing:`` row is never judged, so the sf hold case could ship with a sentence in the datasheet.
      - major
      - The skew hold is judged in ``signoff/crossings.toml``. An unmet crossing row would stand in ``signoff/pending`` as ``birlk_crossings:spec:ROW`` with its best figure.
-     - ``skew_hold_snm`` (XXSKEW) and ``skew_hold_snm_mc`` (XXSKEWMC), both met.
+     - ``skew_hold_snm`` (73.25 mV) and ``skew_hold_snm_mc`` (60.39 mV), both met.
 
 .. list-table:: Review run of the first landing
    :header-rows: 1
@@ -164,7 +164,7 @@ The first landing held no margin at the sf corner in the cold, and a review of t
      - The tests of S3; the fresh-seed section of ``doc/hold.md``.
    * - 2
      - At sf and -40 C the first cell held 1.5 mV at VBOOST 0.7 V and lost its second lobe at VRETENT 0.45 V.
-     - Pull-downs 0.42/4 (S4). At sf, -40 C and VBOOST 0.7 V the extracted cell holds XXSKEW nominal and XXSKEWMC in its lowest sample.
+     - Pull-downs 0.42/4 (S4). At sf, -40 C and VBOOST 0.7 V the extracted cell holds 73.25 mV nominal and 60.39 mV in its lowest sample.
      - ``runs/hold_skew.md`` and ``runs/hold_skew_pd_l2.md`` (hold margin and data retention voltage at five corners), the crossing rows.
    * - 3
      - A Magic started with the kit's rc file alone did not know ``birlk::pair``.
@@ -176,5 +176,5 @@ The first landing held no margin at the sf corner in the cold, and a review of t
      - ``.ci/run``.
    * - 5
      - ``make layout`` printed 25.94 um2 for ``bit10t`` and the sign-off read 35.94 um2.
-     - ``doc/sizing.md`` names both. The tiling pitch (now 34.70 um2) is the area per bit in the array, and the bounding box with the well and implant overhangs (now XXAREA) is the sign-off's ``bit10t.area_um2``, which the ``bitcell_area`` row judges.
+     - ``doc/sizing.md`` names both. The tiling pitch (now 34.70 um2) is the area per bit in the array, and the bounding box with the well and implant overhangs (now 47.28 um2 against 40 um2) is the sign-off's ``bit10t.area_um2``, which the ``bitcell_area`` row judges.
      - ``doc/sizing.md``, section Area.

@@ -27,6 +27,9 @@ RUNS = (
 )
 PROCESS = {"typical": "tt", "slow": "ss", "fast": "ff", "sf": "sf", "fs": "fs"}
 ORDER = ["tt", "ss", "ff", "sf", "fs"]
+FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[\d.]+)_vboost_(?P<vboost>[\d.]+)_"
+                    r"vdd_(?P<vdd>[\d.]+)(?:_sample_(?P<sample>\d+))?$")
+FIGURE = re.compile(r"^snm_mv = (\S+)$", re.MULTILINE)
 WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[\d.]+) vboost=(?P<vboost>[\d.]+) "
                    r"vdd=(?P<vdd>[\d.]+)(?: sample (?P<sample>\d+))?$")
 
@@ -65,6 +68,50 @@ def read_values(path):
         sample = int(match["sample"]) if match["sample"] else None
         points.setdefault(key, {}).setdefault(sample, {})[round(float(match["vdd"]), 3)] = value
     return points
+
+
+def read_runs(folder):
+    """Hold figures that measure/snm.py printed in each run folder of one sign-off output.
+
+    signoff leaves a whole mismatch row out of values.csv when one of its runs voids, so
+    the figures of the healthy samples are taken from their own folders. A folder without
+    a figure is a void run and is left out.
+    """
+    runs = Path(folder) / "spec" / "hold"
+    if not runs.is_dir():
+        raise SkewError(f"{runs}: no run folders")
+    points = {}
+    for run in sorted(runs.iterdir()):
+        match = FOLDER.match(run.name)
+        if not match:
+            raise SkewError(f"{run}: cannot read the folder name")
+        if match["corner"] not in PROCESS:
+            raise SkewError(f"{run}: unknown corner {match['corner']}")
+        log = run / "post.log"
+        figures = FIGURE.findall(log.read_text()) if log.is_file() else []
+        if len(figures) > 1:
+            raise SkewError(f"{log}: {len(figures)} figures")
+        if not figures:
+            continue
+        try:
+            value = float(figures[0])
+        except ValueError:
+            raise SkewError(f"{log}: no number in 'snm_mv = {figures[0]}'") from None
+        key = (PROCESS[match["corner"]], float(match["temp"]), float(match["vboost"]))
+        sample = int(match["sample"]) if match["sample"] else None
+        points.setdefault(key, {}).setdefault(sample, {})[round(float(match["vdd"]), 3)] = value
+    return points
+
+
+def check_against(points, listed, tolerance=0.01):
+    """Every figure of values.csv must be the one found in its run folder."""
+    for key, samples in listed.items():
+        for sample, margins in samples.items():
+            for vdd, value in margins.items():
+                found = points.get(key, {}).get(sample, {}).get(vdd)
+                if found is None or abs(found - value) > tolerance:
+                    raise SkewError(f"{key} sample {sample} at {vdd:g} V: values.csv has {value}, "
+                                    f"its run folder {found}")
 
 
 def merge_grid(parts):
@@ -131,6 +178,8 @@ def point_figures(samples, grid, vdd=MARGIN_VDD, limit=LIMIT_MV):
 
 def voltage_text(vdd, grid, void=None):
     text = f"above {max(grid):g}" if vdd is None else f"{vdd:.3f}"
+    if vdd is not None and vdd == min(grid) and void is None:
+        text += " or lower"
     return text if void is None else f"{text}, run at {void:g} V void"
 
 
@@ -175,6 +224,18 @@ def simulate(config, extra, vdd, folder, jobs, schematic, seed):
     return command
 
 
+def capped_config(config, minutes, folder):
+    """A scratch copy of the configuration whose hold bench voids a run after MINUTES."""
+    text = (REPO / config).read_text()
+    bench = 'name = "hold"\n'
+    if text.count(bench) != 1 or "minutes" in text:
+        raise SkewError(f"{config}: expected one hold bench without a minutes key")
+    path = folder / Path(config).name
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(bench, bench + f"minutes = {minutes}\n"))
+    return str(path.relative_to(REPO))
+
+
 def run_folders(folder):
     return [folder / f"run{index}_{vdd:g}" for index in range(len(RUNS)) for vdd in GRID]
 
@@ -187,21 +248,25 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--schematic", action="store_true")
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--minutes", type=int, default=2,
+                        help="a run that takes longer is void and shows as void in the tables")
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        raise SkewError("--jobs must be at least 1")
+    if args.jobs < 1 or args.minutes < 1:
+        raise SkewError("--jobs and --minutes must be at least 1")
 
     folder = Path(args.tables or args.out)
     commands = []
     if not args.tables:
         for index, (config, extra) in enumerate(RUNS):
+            config = capped_config(config, args.minutes, (REPO / folder / "configs").resolve())
             for vdd in GRID:
                 command = simulate(config, extra, vdd, folder / f"run{index}_{vdd:g}", args.jobs,
                                    args.schematic, args.seed)
                 if vdd == GRID[0]:
                     commands.append(" ".join(command).replace(f"vdd={vdd:g}", "vdd=V").replace(
                         f"run{index}_{vdd:g}", f"run{index}_V"))
-    points = merge_grid(read_values(path / "spec" / "values.csv") for path in run_folders(folder))
+    points = merge_grid(read_runs(path) for path in run_folders(folder))
+    check_against(points, merge_grid(read_values(path / "spec" / "values.csv") for path in run_folders(folder)))
     margin, retention = tables(points, GRID)
 
     text = (f"Hold margin at VRETENT {MARGIN_VDD:g} V (mV)\n\n{margin}\n"

@@ -144,3 +144,72 @@ def test_tables_list_processes_in_order():
     rows = [line for line in margin.splitlines() if line.startswith("| tt") or line.startswith("| sf")]
     assert rows == ["| tt | 27 | 0.5 | 170.0 | 150.0 | 0.0 |", "| sf | -40 | 0.7 | 74.0 | 60.0 | 0.0 |"]
     assert "| sf | -40 | 0.7 | 0.450 | 0.450 |" in retention
+
+
+# CAPPED CONFIGURATIONS
+
+SCRATCH = hold_skew.REPO / "build" / "tests" / "capped"
+
+
+def test_capped_copy_adds_minutes_to_the_hold_bench():
+    path = hold_skew.capped_config("signoff/crossings.toml", 2, SCRATCH)
+    text = (hold_skew.REPO / path).read_text()
+    assert 'name = "hold"\nminutes = 2\n' in text
+    assert text.replace("minutes = 2\n", "") == (hold_skew.REPO / "signoff" / "crossings.toml").read_text()
+
+
+def test_capped_copy_refuses_a_configuration_without_one_hold_bench():
+    source = hold_skew.REPO / "build" / "tests" / "nohold.toml"
+    source.parent.mkdir(parents=True, exist_ok=True)
+    source.write_text('name = "nokit"\n')
+    with pytest.raises(hold_skew.SkewError, match="one hold bench"):
+        hold_skew.capped_config(str(source.relative_to(hold_skew.REPO)), 2, SCRATCH)
+
+
+# RUN FOLDERS
+
+def make_run(root, name, text):
+    folder = root / "spec" / "hold" / name
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "post.log").write_text(text)
+
+
+def test_run_folders_give_figures_and_skip_void_runs(tmp_path):
+    make_run(tmp_path, "sf_temp_-40_vboost_0.7_vdd_0.45", "butterfly lobes: ...\nsnm_mv = 12.500\n")
+    make_run(tmp_path, "sf_temp_-40_vboost_0.7_vdd_0.45_sample_3", "snm_mv = 10.250\n")
+    make_run(tmp_path, "sf_temp_-40_vboost_0.7_vdd_0.45_sample_4", None)
+    make_run(tmp_path, "sf_temp_-40_vboost_0.7_vdd_0.45_sample_5", "snm.py: no such file\n")
+    points = hold_skew.read_runs(tmp_path)
+    assert points == {("sf", -40.0, 0.7): {None: {0.45: 12.5}, 3: {0.45: 10.25}}}
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("sf_temp_-40_vboost_0.7", "snm_mv = 1.0\n", "cannot read the folder name"),
+    ("nokit_temp_-40_vboost_0.7_vdd_0.5", "snm_mv = 1.0\n", "unknown corner nokit"),
+    ("sf_temp_-40_vboost_0.7_vdd_0.5", "snm_mv = x\n", "no number"),
+    ("sf_temp_-40_vboost_0.7_vdd_0.5", "snm_mv = 1.0\nsnm_mv = 2.0\n", "2 figures"),
+])
+def test_garbled_run_folder_fails(tmp_path, name, text, message):
+    make_run(tmp_path, name, text)
+    with pytest.raises(hold_skew.SkewError, match=message):
+        hold_skew.read_runs(tmp_path)
+
+
+def test_missing_run_folders_fail(tmp_path):
+    with pytest.raises(hold_skew.SkewError, match="no run folders"):
+        hold_skew.read_runs(tmp_path)
+
+
+def test_values_csv_must_agree_with_the_run_folders():
+    points = {("tt", 27.0, 0.5): {None: {0.5: 170.0}}}
+    hold_skew.check_against(points, {("tt", 27.0, 0.5): {None: {0.5: 170.005}}})
+    with pytest.raises(hold_skew.SkewError, match="values.csv has 170.5"):
+        hold_skew.check_against(points, {("tt", 27.0, 0.5): {None: {0.5: 170.5}}})
+    with pytest.raises(hold_skew.SkewError, match="its run folder None"):
+        hold_skew.check_against(points, {("tt", 27.0, 0.5): {1: {0.5: 170.0}}})
+
+
+def test_a_margin_held_at_the_foot_of_the_grid_is_a_bound():
+    assert hold_skew.voltage_text(0.3, GRID) == "0.300 or lower"
+    assert hold_skew.voltage_text(0.35, GRID) == "0.350"
