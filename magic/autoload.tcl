@@ -1,8 +1,8 @@
 # Writes the Tcl autoload index that lets a Magic started in a birlk checkout
 # run any birlk:: command without loading the package first.
-# Usage: tclsh magic/autoload.tcl [FOLDER]    (default /usr/local/share/tcltk)
+# Usage: tclsh magic/autoload.tcl [FOLDER]    (default: the first folder of tcl_pkgPath)
 
-set folder [expr {$argc ? [lindex $argv 0] : "/usr/local/share/tcltk"}]
+set folder [expr {$argc ? [lindex $argv 0] : [lindex $tcl_pkgPath 0]}]
 set index [file join $folder tclIndex]
 set mark "# birlk: written by magic/autoload.tcl"
 

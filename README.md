@@ -21,7 +21,7 @@ The sizing runs are `python3 sizing/size_cell.py` (about 15 minutes on two cores
 
 ### Drawing in Magic
 
-`make setup` (part of `make test`) writes a Tcl autoload index to `/usr/local/share/tcltk/tclIndex`, so that a Magic started from the root of a checkout loads the `birlk` package of that checkout the first time a `birlk::` command is used. No `package require` is needed:
+`make setup` (part of `make test`) writes a Tcl autoload index, `tclIndex`, into the first folder of Tcl's `tcl_pkgPath`, a site folder that Magic's interpreter also searches, so that a Magic started from the root of a checkout loads the `birlk` package of that checkout the first time a `birlk::` command is used. No `package require` is needed:
 
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
