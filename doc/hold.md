@@ -23,7 +23,7 @@ Each storage node is tied through a resistor to its own sweep source. The resist
 
 We checked that the sign-off command keeps the draw across a reset too. A scratch deck that repeats the first sweep after `alterparam` and `reset` gave the same curve to the last printed digit, in the nominal run and in two mismatch samples. The committed deck uses `alter` because it avoids reloading the models, which took 0.07 s a run.
 
-A released resistor carries at most 5e-21 A. The leakage into a storage node held at 0 V is 140 aA at ss, -40 C and VBOOST 0.7 V, so the released path is below 5e-5 of the cell's own leakage at the two ss, -40 C points (`runs/hold_gmin.txt`).
+A released resistor carries at most 5e-21 A. With the first cell the leakage into a storage node held at 0 V was 140 aA at ss, -40 C and VBOOST 0.7 V, and `measure/hold_gmin.py` finds the released path at most 5e-4 of the node's own leakage for the cell now drawn (`runs/hold_gmin_extracted.txt`).
 
 ## Measure
 
