@@ -150,13 +150,17 @@ def check_forced(curve, node, path):
         raise CurveError(f"{path}: {node} is {worst * 1e3:.1f} mV off the sweep, so it was not forced")
 
 
-def main(argv):
-    forced_q, forced_qb = curve_files(argv)
+def file_lobes(forced_q, forced_qb):
+    """Both lobes from the two curve files of a hold testbench run."""
     first = read_curve(forced_q)
     second = read_curve(forced_qb)
     check_forced(first, "v(q)", forced_q)
     check_forced(second, "v(qb)", forced_qb)
-    q_low, q_high = lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])
+    return lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])
+
+
+def main(argv):
+    q_low, q_high = file_lobes(*curve_files(argv))
 
     def text(side):
         return "none" if side is None else f"{side * 1e3:.2f} mV"

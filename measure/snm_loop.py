@@ -97,9 +97,7 @@ def bench_lobes(folder, hold_deck, process="tt", temp=27, vdd=0.5, vboost=0.7, g
     """Both lobes from the hold testbench deck, run outside the sign-off command."""
     title, _, body = Path(hold_deck).read_text().partition("\n")
     run(folder, f"{title}\n{header(process, temp, vdd, vboost, gmin)}{body}")
-    first = snm.read_curve(Path(folder) / snm.FORCED_Q)
-    second = snm.read_curve(Path(folder) / snm.FORCED_QB)
-    return snm.lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])
+    return snm.file_lobes(Path(folder) / snm.FORCED_Q, Path(folder) / snm.FORCED_QB)
 
 
 def released_share(folder):
@@ -260,10 +258,9 @@ def main(argv):
     args = parser.parse_args(argv)
 
     if args.curves:
-        first = snm.read_curve(Path(args.curves) / snm.FORCED_Q)
-        second = snm.read_curve(Path(args.curves) / snm.FORCED_QB)
-        pairs = (("butterfly of the curves", snm.lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])),
-                 ("noise sources on the curves", curve_lobes(args.curves, args.vdd)))
+        folder = Path(args.curves)
+        pairs = (("butterfly of the curves", snm.file_lobes(folder / snm.FORCED_Q, folder / snm.FORCED_QB)),
+                 ("noise sources on the curves", curve_lobes(folder, args.vdd)))
         print_lobes(pairs)
         return
 

@@ -24,9 +24,7 @@ for process, temp, vboost in POINTS:
             deck = f"{title}\n{snm_loop.header(process, temp, 0.5, vboost, gmin)}.option reltol={reltol}\n{body}"
             try:
                 snm_loop.run(folder, deck)
-                first = snm.read_curve(folder / snm.FORCED_Q)
-                second = snm.read_curve(folder / snm.FORCED_QB)
-                lobes = snm.lobes(first["v(q)"], first["v(qb)"], second["v(qb)"], second["v(q)"])
+                lobes = snm.file_lobes(folder / snm.FORCED_Q, folder / snm.FORCED_QB)
                 text = ", ".join("none" if side is None else f"{side * 1e3:.2f}" for side in lobes)
             except (snm.CurveError, snm_loop.SimulationError) as error:
                 text = f"failed: {str(error).splitlines()[0]}"
