@@ -34,7 +34,7 @@ First review
      - A thin-oxide pull-down leaks about as much as the thick-oxide one at 0.5 V, so the ``pulldown_thin_oxide`` fault cannot move ``standby_power``.
      - serious
      - The fault is kept as an expected miss with both figures. A second entry with the same patch targets ``write_time`` once a run shows the stall at ss and -40 C. The healthy design is not made leakier.
-     - *planned* (both fault entries).
+     - ``pulldown_thin_oxide_write`` is listed: on the extracted macro at ss and -40 C the second write of each row stalls with thin-oxide pull-downs (``doc/write.md``). The standby entry ``pulldown_thin_oxide`` is *planned* with the standby bench.
    * - R5
      - The periphery's thin-oxide devices on VBOOST leak more than all 256 cells, so ratios measured on the macro would show the periphery.
      - major
@@ -54,17 +54,17 @@ First review
      - A write time taken to 90% of the final value never triggers on a falling node.
      - minor
      - The time runs to the rising storage node. The second review (case 2) adds the falling node.
-     - The sizing estimate already takes the later node (``sizing/core.py``, ``test_write_time_takes_later_node_in_both_orders``). The write bench and its tests are *planned*.
+     - ``measure/write.py`` times the later of the rising node at 90% and the falling node at 10% of VRETENT; ``test_write.py`` covers a falling node that passes 90% early, a late falling node and one that never falls.
    * - R9
      - An unboosted write that stalls would leave ``boost.speedup`` without a value.
      - major
      - A write or read that does not complete prints its window with a flag, so the row fails with a number. Writes need VBOOST at least 0.4 V above VRETENT.
-     - The read measure gives a stalled read its window, 60 ns, and ``test_read.py`` covers a read that never moves, one that starts at the value and one that falls back. The write measure tests are *planned*.
+     - The read measure gives a stalled read its window, 60 ns, and ``test_read.py`` covers a read that never moves, one that starts at the value and one that falls back. The write measure gives a stalled write its window, 300 ns, with ``stalled`` counted (``test_write.py``). The unboosted write completes through the real drivers at tt and 27 C, so ``boost.speedup`` is measured (``doc/write.md``).
    * - R10
      - During a boosted write the written node is fed from the bitline, and 2 to 3 uA a column flows back into VRETENT.
      - major
      - The write bench prints the charge into VRETENT per write, and the datasheet states the sink requirement.
-     - *planned* (``write.vretent_pc``).
+     - ``write.vretent_pc`` and ``write.vretent_peak_ua`` on the extracted macro, in ``doc/write.md`` and ``doc/datasheet.md``.
    * - R11
      - The read polarity was open, and a floating global bitline shows no crossing when the same value is read twice.
      - minor
@@ -96,7 +96,7 @@ The cases below were raised from the plan, without simulation. We ran the shorte
    * - 2
      - The rising node reaches 90% before the cell has flipped. In a boosted write of a 1 at ss and -40 C (0.8 V, VBOOST 1.3 V, ideal bitlines), Q crosses 0.72 V at 3.75 ns while QB reaches 10% only at 9.95 ns. A wordline that starts to rise at 4.5 ns, after Q has crossed, lets the cell fall back to its old value.
      - The write time runs to the later of the rising node at 90% and the falling node at 10% of VRETENT. The bench also ends one wordline pulse at the reported time and checks that the cell keeps the new value.
-     - not built yet; held for the plan. ``write_time`` stays pending with the rule in its reason.
+     - fixed in part. The write bench times the later node, and every WSEL pulse ends at 200 ns, the row's limit, after which the cell must still hold the new value 100 ns later or the write counts as stalled. A pulse that ends exactly at the reported time is not run.
    * - 3
      - Sleep entry right after a write can leave a bitline at 1.3 V when SLEEP_B tri-states the driver before the discharge.
      - ``bldrv`` drives both bitlines to VSS whenever SLEEP_B is high and WE is low, and floats them only in standby. The datasheet gives a minimum time from WE low to SLEEP_B low, and the pattern bench runs at that minimum.

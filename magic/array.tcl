@@ -296,6 +296,14 @@ proc birlk::array::tracks {y flipy height} {
     return $found
 }
 
+# Row rails of one row in the array's um: RSEL, RWL, RWLB, and WWLB, which lies on RSEL's height
+proc birlk::array::row_lines {rowplaces lines row} {
+    lassign [lindex $rowplaces $row] y flipy
+    set found [tracks $y $flipy [dict get $lines height]]
+    dict set found WWLB [dict get $found RSEL]
+    return $found
+}
+
 proc birlk::array::driver_y {y flipy height gate} {
     variable drawn
     set margin [expr {($height - [dict get $drawn $gate height]) / 2.0}]
@@ -598,12 +606,42 @@ proc birlk::array::draw {rows cols local bottom} {
     foreach net {VRETENT VNON_RETENT VBOOST VSS} key {VRETENT VNR VBOOST VSS} {
         pin $net metal3 [expr {$left + 0.3}] [dict get $brails $key] [incr index]
     }
-    return [dict create top $top right $right left $left strips $stripy rows $rowplaces]
+    set rails [dict create VSS [dict get $brails VSS] VNON_RETENT [dict get $brails VNR] \
+        VBOOST [dict get $brails VBOOST] VRETENT [dict get $brails VRETENT]]
+    return [dict create top $top right $right left $left strips $stripy rows $rowplaces \
+        rails $rails q $xq]
 }
 
+# Storage node of the bit cell in a row and column, in the array's um
+proc birlk::array::node_point {node row column rowplaces lines cell} {
+    set width [dict get $lines width]
+    set height [dict get $lines height]
+    lassign [dict get $cell nodes $node] lx ly
+    lassign [lindex $rowplaces $row] y flipy
+    set flipx [expr {$column % 2}]
+    set x [expr {($column + $flipx) * $width + ($flipx ? -$lx : $lx)}]
+    set y [expr {$y + $flipy * $height + ($flipy ? -$ly : $ly)}]
+    return [list $x $y]
+}
+
+# Q and QB of every cell as S<row>_<column> and SB<row>_<column>, as in the schematic
+proc birlk::array::label_nodes {rows cols rowplaces lines cell} {
+    set size [rule m1.1]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $cols} {incr column} {
+            foreach node {Q QB} net [list S${row}_$column SB${row}_$column] {
+                lassign [node_point $node $row $column $rowplaces $lines $cell] x y
+                birlk::macro::label_on $net metal1 [birlk::square $x $y $size]
+            }
+        }
+    }
+}
+
+# The core array of cells and read path, and unless -macro is empty, the macro that adds a
+# wordline keeper a row and a bitline driver a column around it
 proc birlk::array {args} {
     set command birlk::array
-    set options [birlk::options $command $args {rows {} cols {} local {} name {}}]
+    set options [birlk::options $command $args {rows {} cols {} local {} name {} macro default}]
     dict with options {}
     foreach option {rows cols local} {
         if {[set $option] eq {}} {
@@ -614,12 +652,35 @@ proc birlk::array {args} {
     if {$name eq {}} {
         set name array${rows}x${cols}
     }
-    birlk::cell bit10t
+    if {$macro eq "default"} {
+        set macro birlk${rows}x${cols}
+    }
+    foreach {option value} [list -name $name -macro $macro] {
+        if {$option eq "-macro" && $value eq {}} {
+            continue
+        }
+        if {[llength $value] != 1 || [string first / $value] >= 0} {
+            error "$command: $option must be one word without a slash, got \"$value\""
+        }
+    }
+    if {$macro eq $name} {
+        error "$command: the macro and the core array need two names, both are \"$name\""
+    }
+    set cell [birlk::cell bit10t]
     array::draw_gates
     array::draw_strip
     set bottom [array::draw_bottom]
     birlk::start $name
     set drawn [array::draw $rows $cols $local $bottom]
     dict set drawn name $name
-    return $drawn
+    array::label_nodes $rows $cols [dict get $drawn rows] [array::columns] $cell
+    if {$macro eq {}} {
+        return $drawn
+    }
+
+    set keeper [birlk::cell wlkeeper]
+    set driver [birlk::cell bldrv]
+    set outer [birlk::macro::draw $macro $name $rows $cols $local $drawn $cell $keeper $driver]
+    dict set outer core $drawn
+    return $outer
 }

@@ -367,7 +367,9 @@ proc birlk::bit10t::draw {sizes rsizes} {
     lassign [tech lambda] inner outer
     set lambda [expr {$birlk::scale * $inner / $outer}]
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * $lambda)}] [expr {round($height * $lambda)}]]
-    return [dict create width $width height $height area [expr {$width * $height}]]
+    # Points of the storage nodes' metal1 that hold a minimum square, for a parent's labels
+    set nodes [dict create Q [list [mid $xbl $xd] $yq] QB [list $xd $yd2]]
+    return [dict create width $width height $height area [expr {$width * $height}] nodes $nodes]
 }
 
 proc birlk::cells::bit10t {args} {

@@ -1,5 +1,5 @@
 namespace eval birlk {
-    namespace export rule rect polycontact mcon via1 via2 pin square grow span mid m2pitch tapsize strip viapad track
+    namespace export rule rect polycontact mcon via1 via2 pin square grow span mid m2pitch tapsize strip viapad track via3 via4
     variable scale 200
     catch {set scale [expr {round(1.0 / [cif scale out])}]}
 }
@@ -246,6 +246,27 @@ proc birlk::via2 {x y} {
     rect metal3 {*}$upper
     rect via2 {*}$drawn
     return [list $lower $upper]
+}
+
+# Magic draws via3 and via4 with their metal borders, like via1. The metal3 pad of via3 runs
+# along x, and metal5 is as wide as m5.1 asks.
+proc birlk::via3 {x y} {
+    set drawn [square $x $y [expr {[rule via3.1] + 2 * [rule via3.4]}]]
+    set lower [grow $drawn [expr {[rule via3.5] - [rule via3.4]}] 0]
+    set upper [grow $drawn [expr {[rule m4.3] - [rule via3.4]}]]
+    rect metal3 {*}$lower
+    rect metal4 {*}$upper
+    rect via3 {*}$drawn
+    return [list $lower $upper]
+}
+
+proc birlk::via4 {x y} {
+    set drawn [square $x $y [expr {[rule via4.1] + 2 * [rule via4.4]}]]
+    set upper [square $x $y [expr {max([rule m5.1], [rule via4.1] + 2 * [rule m5.3])}]]
+    rect metal4 {*}$drawn
+    rect metal5 {*}$upper
+    rect via4 {*}$drawn
+    return [list $drawn $upper]
 }
 
 # DIFFUSION CHAINS

@@ -288,6 +288,15 @@ proc birlk::cells::lvlconv {args} {
     set options [birlk::options $command $args {sizes {}}]
     set sizes [birlk::merge_sizes $command $birlk::lvlconv::sizes [dict get $options sizes]]
     birlk::lvlconv::check $sizes $command
+
+    # A converter of the same sizes is placed again rather than redrawn, since a redraw would
+    # drop the wordline keeper that already places it when the bitline driver asks for it.
+    variable ::birlk::lvlconv::drawn
+    if {[cellname list exists lvlconv] ne "0" && [info exists drawn] && [dict get $drawn sizes] eq $sizes} {
+        return [dict get $drawn result]
+    }
     birlk::start lvlconv
-    return [birlk::lvlconv::draw $command $sizes]
+    set result [birlk::lvlconv::draw $command $sizes]
+    set drawn [dict create sizes $sizes result $result]
+    return $result
 }

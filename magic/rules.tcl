@@ -42,6 +42,7 @@ namespace eval birlk {
         li.5               0.08
 
         ct.1               0.17
+        m1.1               0.14
         m1.2               0.14
         m1.4               0.03
         m1.5               0.06
@@ -59,6 +60,17 @@ namespace eval birlk {
         m3.1               0.30
         m3.2               0.30
         m3.4               0.065
+        via3.1             0.20
+        via3.4             0.06
+        via3.5             0.09
+        m4.1               0.30
+        m4.2               0.30
+        m4.3               0.065
+        via4.1             0.80
+        via4.4             0.19
+        m5.1               1.60
+        m5.2               1.60
+        m5.3               0.31
     }
 
     # Each kind of MOS device: Magic's layers, its well, and the rules for its smallest W and L.

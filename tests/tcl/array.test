@@ -46,7 +46,7 @@ test array-refused-nothing {a refused array creates no cell} -body {
 # stage: a NAND2, a NOR with one input and two inverters make the group select of two rows.
 
 test array-2x2-devices {a 2 x 2 array of one group extracts to its devices} -body {
-    birlk::array -rows 2 -cols 2 -local 2 -name array2x2
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro {}
     set devices [birlktest::extract array2x2]
     set kinds {}
     foreach device $devices {
@@ -56,20 +56,56 @@ test array-2x2-devices {a 2 x 2 array of one group extracts to its devices} -bod
 } -result {74 {sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__nfet_01v8_lvt 23 sky130_fd_pr__nfet_g5v0d10v5 8 sky130_fd_pr__pfet_01v8 2 sky130_fd_pr__pfet_01v8_lvt 23 sky130_fd_pr__pfet_g5v0d10v5 16}}
 
 test array-2x2-ports {the small array's ports come in the order of the schematic} -body {
-    birlk::array -rows 2 -cols 2 -local 2 -name array2x2
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro {}
     birlktest::extract array2x2
     birlktest::ports [birlktest::read_text [file join $birlktest::scratch array2x2.spice]]
 } -result {RSEL0 RSEL1 Q0 Q1 WWLB0 WWLB1 BL0 BL1 BLB0 BLB1 VRETENT VNON_RETENT VBOOST VSS}
 
 test array-4x4-drc {a 4 x 4 array of two groups meets Magic's full rules} -body {
-    birlk::array -rows 4 -cols 4 -local 2 -name array4x4
+    birlk::array -rows 4 -cols 4 -local 2 -name array4x4 -macro {}
     set gds [file join $birlktest::scratch array4x4.gds]
     gds write $gds
     birlktest::violations [birlktest::child [birlktest::drc_script $gds array4x4]]
 } -result 0
 
+test array-2x2-nodes {every storage node is named in the array's own top cell} -body {
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro {}
+    birlktest::extract array2x2
+    set text [birlktest::read_text [file join $birlktest::scratch array2x2.spice]]
+    set found {}
+    foreach net {S0_0 SB0_0 S0_1 SB0_1 S1_0 SB1_0 S1_1 SB1_1} {
+        lappend found [regexp -nocase "\\m$net\\M" $text]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
+# MACRO
+
+test array-macro-name {a macro name of two words is refused before anything is drawn} -body {
+    catch {birlk::array -rows 2 -cols 2 -local 2 -name refused_core -macro {two words}} problem
+    list $problem [cellname list exists refused_core]
+} -match glob -result {{*-macro must be one word without a slash, got "two words"*} 0}
+
+test array-macro-same-name {a macro named like its core array is refused} -body {
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro array2x2
+} -returnCodes error -match glob -result {*need two names, both are "array2x2"*}
+
+test array-macro-ports {the small macro's ports come in the order of the schematic, and its corner nodes are named} -body {
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro birlk2x2
+    birlktest::extract birlk2x2
+    set text [birlktest::read_text [file join $birlktest::scratch birlk2x2.spice]]
+    list [birlktest::ports $text] [regexp -nocase {\mS1_1\M} $text] [regexp -nocase {\mSB0_0\M} $text]
+} -result {{WSEL0 WSEL1 RSEL0 RSEL1 WE D0 D1 Q0 Q1 SLEEP_B VRETENT VNON_RETENT VBOOST VSS} 1 1}
+
+test array-macro-drc {the small macro meets Magic's full rules} -body {
+    birlk::array -rows 2 -cols 2 -local 2 -name array2x2 -macro birlk2x2
+    set gds [file join $birlktest::scratch birlk2x2.gds]
+    gds write $gds
+    birlktest::violations [birlktest::child [birlktest::drc_script $gds birlk2x2]]
+} -result 0
+
 # The arrays place bit10t and rcascade, which the cell tests delete and redraw.
-foreach name {array2x2 array4x4 rstrip rbottom} {
+foreach name {birlk2x2 array2x2 array4x4 rstrip rbottom} {
     birlk::drop $name
 }
 

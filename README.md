@@ -2,7 +2,7 @@
 
 birlk is a retention memory for a sensor-node chip on SKY130. It is built around the low-leakage 10T cell of "A 1.85fW/bit Ultra Low Leakage 10T SRAM with Speed Compensation Scheme" (section II), redrawn under the kit's ordinary logic rules. The cell core is drawn in thick-oxide devices with PMOS access devices whose n-well sits on the boosted supply VBOOST, and the four-transistor read port is power gated with VNON_RETENT in standby.
 
-The layouts come from `birlk`, a Magic Tcl package of layout primitives under `magic/`. Schematics and testbenches are xschem under `xschem/`, netlisted in batch to plain ngspice decks. The design is "birlk architecture"; the faults found in it are tracked in `doc/design_review.rst`, the sizing is `doc/sizing.md`, the hold bench `doc/hold.md`, the array with its read path `doc/read.md` and the boost domain cells (level converter, wordline keeper, bitline driver) `doc/boost.md`.
+The layouts come from `birlk`, a Magic Tcl package of layout primitives under `magic/`. Schematics and testbenches are xschem under `xschem/`, netlisted in batch to plain ngspice decks. The design is "birlk architecture"; the faults found in it are tracked in `doc/design_review.rst`, the sizing is `doc/sizing.md`, the hold bench `doc/hold.md`, the array with its read path `doc/read.md`, the boost domain cells (level converter, wordline keeper, bitline driver) `doc/boost.md`, the macro `birlk16x16` with its boosted write `doc/write.md`, and the datasheet so far `doc/datasheet.md`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make test       # own tests: the Tcl library, the measures and the sizing code
 make signoff    # build every layout and netlist from source, then signoff run on both configurations
 ```
 
-`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. The schematic of `array16x16` and the read testbench are typed out by `python3 scripts/array_schematic.py`, whose outputs are committed; `--check` tells whether they are up to date, and the Python tests run it. `make signoff` runs `signoff run signoff/birlk.toml` (the specification) and `signoff run signoff/crossings.toml` (our own rows at the skew corners sf and fs), each whole, and writes the time of each check to `runs/ci_times_birlk.csv` and `runs/ci_times_crossings.csv`. `.ci/run` installs the system packages, runs `make test` and `make signoff`, fails if either fails, and prints `signoff/pending`, `tests/misses.md` and the CPU files.
+`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. The schematic of `array16x16` and the read testbench are typed out by `python3 scripts/array_schematic.py`, and the flat schematic of the macro `birlk16x16` with the write and boost testbenches by `python3 scripts/macro_schematic.py`. Their outputs are committed; `--check` tells whether they are up to date, and the Python tests run it. `make signoff` runs `signoff run signoff/birlk.toml` (the specification) and `signoff run signoff/crossings.toml` (our own rows at the skew corners sf and fs), each whole, and writes the time of each check to `runs/ci_times_birlk.csv` and `runs/ci_times_crossings.csv`. `.ci/run` installs the system packages, runs `make test` and `make signoff`, fails if either fails, and prints `signoff/pending`, `tests/misses.md` and the CPU files.
 
 `make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. It is not part of CI. Run it whenever a bench, its cell, its corners or its rows change, and commit the file.
 
@@ -32,6 +32,8 @@ birlk::cell rcascade
 birlk::gate -type nand -inputs 2 -n {dev nfet_01v8_lvt w 2 l 0.15} -p {dev pfet_01v8_lvt w 1 l 0.35} -name my_nand2
 birlk::array -rows 16 -cols 16 -local 8
 ```
+
+The last line draws the core array `array16x16` and the macro `birlk16x16` around it; `-macro {}` draws the core alone, and `-name` and `-macro` rename the two cells.
 
 Started elsewhere, the first `birlk::` command stops with a message that names the folder to start from. The index is written only where no other program's `tclIndex` is found; `tclsh magic/autoload.tcl FOLDER` writes it to another folder on Tcl's `auto_path`.
 

@@ -1,0 +1,104 @@
+# The macro birlk16x16 and its boosted write
+
+`birlk16x16` is the 16 x 16 macro: `array16x16` with one wordline keeper `wlkeeper` a row and one bitline boost driver `bldrv` a column. `birlk::array -rows 16 -cols 16 -local 8` draws the core array and then the macro around it (`magic/array.tcl`, `magic/macro.tcl`); `-macro {}` draws the core alone. Its schematic is typed out flat by `scripts/macro_schematic.py`, together with the write and boost testbenches, and the Python tests check that the committed files match the script.
+
+## Floorplan
+
+The keeper and the driver are far wider or taller than the pitch that they serve (the driver is 156.8 um wide against a 10.81 um column, the keeper 19.6 um tall against a 3.21 um row), so neither is tiled in the pitch yet. Both are stacked beside the array and wired to it.
+
+- The drivers are stacked above the array, column 0 nearest. Each bitline leaves the array's upper edge on metal2, changes to metal4 and rises at its own x over the drivers below its own, whose metal3 tracks it crosses, to its driver's BL or BLB track.
+- The nets that every driver shares (WE, SLEEP_B, VNON_RETENT, VBOOST, VSS) run on metal4 buses left of the stack. The supply buses drop over the read periphery to the metal3 rails of the output strip.
+- The keepers are stacked right of the array, from above the output strip's rails. Each WWLB leaves the array's right edge on its row rail and rises in a channel of sixteen metal4 lines to the gap above its keeper, where the keeper's six ports turn onto metal3 lines.
+- SLEEP_B crosses from the driver buses to the keeper buses on metal5, the only metal5 of the macro.
+
+The macro is 351.0 x 458.1 um (0.161 mm2), of which the core array takes 17,809 um2. The stacks lengthen the wires: in the extraction WWLB0 carries 67 fF of wiring and WWLB15 105 fF, and the bitlines 53 to 87 fF. Folding the driver and the keeper into the pitch is later work.
+
+| port | edge | layer |
+|---|---|---|
+| WSEL0 to WSEL15 | right, on the keepers' lines | metal3 |
+| RSEL0 to RSEL15, VRETENT, VNON_RETENT, VBOOST, VSS | left, on the array's rails | metal3 |
+| WE, D0 to D15, SLEEP_B | left, on the drivers' tracks | metal3 |
+| Q0 to Q15 | lower | metal2 |
+
+Every storage node of the array is labelled in the top cell of both `array16x16` and `birlk16x16`, as `S<row>_<column>` (Q) and `SB<row>_<column>` (QB), on a minimum square of metal1 over the cell's own. A bench's probes and initial conditions then find them under a layout fault too, where only top-cell labels name nets. Before this, the read bench's `.ic` lines were ignored under `rbuf_enable_inverted` (ngspice warns and goes on), so that fault ran from an operating point with undefined data.
+
+`signoff run signoff/birlk.toml` passes drc, lvs and pex on the macro.
+
+## Write testbench
+
+`xschem/write_tb.sch` holds VRETENT and VNON_RETENT at 0.8 V, VBOOST at 1.3 V and SLEEP_B at 3.3 V, every RSEL low, and writes four words: row 0 with pattern 0, row 0 with pattern 1, row 15 with pattern 0 and row 15 with pattern 1. Pattern 0 stores 1 in the even columns and 0 in the odd ones (1 in column 0, 0 in column 15), pattern 1 is its inverse. Each written row starts from pattern 1, so each of the four writes flips every cell of its row, and the second write of a row flips cells that the first one has just written.
+
+- D and WE change 40 ns before WSEL rises, WSEL stays high for 200 ns (the write row's limit), and WE falls 20 ns after WSEL, which parks both bitlines at VSS.
+- `measure/write.py` times every write of the four corner cells (rows 0 and 15, columns 0 and 15) from WSEL at 50% to the later of the rising storage node at 90% of VRETENT and the falling node at 10% of VRETENT. It prints the worst as `time_ns`.
+- A write counts as completed only if the cell still holds the new value 300 ns after WSEL rose, 100 ns after WSEL fell. A write that does not complete, or a cell that already holds the value when WSEL rises, is counted as the window, 300 ns, and in `stalled`.
+- The charge that the circuit pushes back into the VRETENT source during a write, from WSEL rising to WE falling, is `vretent_pc` (largest of the four writes), and the peak of that reverse current is `vretent_peak_ua`.
+
+The rising node alone is not enough. With the access device boosted, Q reaches 90% within 20 ns at ss and -40 C, but QB is pulled down only by its 0.42/4 thick-oxide pull-down, whose gate is the rising node, and it reaches 10% 35 ns later. A written "1" node stays above VRETENT after the write (about 1.0 V, 200 ns after WSEL fell, at ss and -40 C), so the next write of the opposite value starts against a stronger pull-down. The bench's second write of each row covers that case.
+
+The transient starts from the initial conditions without an operating point (`uic`). With every storage node held by `.ic`, the operating point of the extracted macro took 45 s of CPU at tt and did not converge within 20 minutes at ff and -40 C. The supplies and the sixteen WWLB nets start at their levels too, and the storage nodes settle within 10 ns, 30 mV from their initial values, long before the first WSEL at 60 ns. The figures at ss and -40 C agreed within 0.01 ns with and without `uic`.
+
+Steps of at most 10 ns keep a run at about 75 s of CPU. At tt and -40 C steps of at most 2 ns gave 33.65 ns against 35.64 ns, so the figures read about 6% late; the falling node's slow tail is interpolated across long steps.
+
+## Write figures
+
+From `signoff run signoff/birlk.toml` on the extracted macro (`runs/write_signoff.csv`):
+
+| corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
+|---|---|---|---|
+| tt | 35.635 | 28.658 | 26.758 |
+| ss | 53.758 | 39.883 | 33.759 |
+| ff | 24.327 | 22.524 | 21.620 |
+
+The worst is 53.8 ns at ss and -40 C against the 200 ns of the write row, and no write stalled. In every write the falling node set the time.
+
+The charge pushed back into VRETENT per write, and its peak current, from the same run:
+
+| corner | -40 C (pC, uA) | 27 C (pC, uA) | 125 C (pC, uA) |
+|---|---|---|---|
+| tt | 4.03, 27.2 | 6.21, 36.7 | 9.09, 50.4 |
+| ss | 2.20, 17.4 | 3.96, 26.1 | 6.50, 37.4 |
+| ff | 6.61, 40.8 | 9.08, 50.6 | 12.21, 67.3 |
+
+A write of 16 columns with WSEL held for 200 ns pushes up to 12.2 pC into VRETENT, at ff and 125 C, with a peak of 67.3 uA (4.2 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak.
+
+## Boost testbench
+
+`xschem/boost_tb.sch` writes row 0 twice with VBOOST at 1.3 V, lowers VBOOST to VSUPPLY (0.8 V) over 100 ns, and writes the same two words again, at the typical corner only. The unboosted writes get 1 us of set-up, so that the slow bitline driver has its bitline up before WSEL, and a window of 4 us. `measure/write.py --boost` prints the worst of each phase and their ratio as `speedup`. Were the unboosted write to stall, the speedup would be the window over the boosted time, a lower bound, with `unboosted_stalled` set.
+
+In the sign-off run the boosted writes took 28.50 ns and the unboosted ones 2048.0 ns, which completed inside the window, so `speedup` is 71.87 against the stretch row's 5. Without the boost the level converters of the keeper and the driver switch slowly (`doc/boost.md`), and the bitline reaches only 0.8 V.
+
+## Hand estimate
+
+`runs/write_estimate/estimate.py` estimates the write at tt and 27 C from single-device currents (`runs/write_estimate/run.sh` runs `currents.sp`) and the extracted capacitances of the four corner cells.
+
+- The keeper's own bench gives 8.91 ns from WSEL at 50% to WWLB at 0.35 V, where the access device starts to conduct, with 35 fF on WWLB. The macro's wordline carries 80 fF (row 0) and 119 fF (row 15), wiring from the extraction plus sixteen access gates, and the extra load is discharged by the keeper's stack at 48 uA, which adds 0.9 and 1.6 ns.
+- The rising node (12.6 fF for Q, 17.6 fF for QB, wiring plus gates and drains) charges to 0.72 V through the access device at 4.36 uA, in 2.1 and 2.9 ns.
+- The falling node starts once the rising one is half way up and discharges to 0.08 V through its pull-down, whose gate is taken at 1.2 V (0.55 uA), in 24.2 ns for QB.
+
+The estimate is 34.8 ns against 28.7 ns simulated at tt and 27 C. `tests/python/test_write_estimate.py` extracts the macro again and requires the ratio of the two to lie between 0.5 and 2.
+
+## Faults
+
+`lvlconv_stuck_vsupply` puts the gates of BL's pull-up and pull-down in `bldrv` on VNON_RETENT, so the stack sees the converter's output held at VSUPPLY. BL then never rises, and every write of a 1 stalls, as does the following write of a 0 into the cell that kept its 0.
+
+In the faults check of the sign-off run the write time was 300 ns, the window, with 6 of 8 writes stalled, at every corner and temperature (`runs/write_faults.csv`). It moves past 200 ns everywhere, so the fault is caught.
+
+`pulldown_thin_oxide_write` applies `tests/faults/pulldown_thin_oxide.patch`, which makes both storage pull-downs `nfet_01v8` of the same size in layout and schematic alike. At ss and -40 C on the extracted macro the first write of each row completed (56 to 75 ns), but the second write stalled in all four cells: with the written "1" node at about 1.0 V on its gate, the thin-oxide pull-down holds the low node at 0.19 to 0.26 V against the boosted access device. The write row fails at 300 ns, so the fault is listed against `spec:write_time`.
+
+The faults check of the sign-off run gave (`runs/write_faults.csv`):
+
+| corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
+|---|---|---|---|
+| tt | 61.465 | 25.285 | 20.715 |
+| ss | 300 (4 stalled) | 40.712 | 26.360 |
+| ff | 25.837 | 18.204 | 16.290 |
+
+At the other eight points the thin-oxide pull-down writes about as fast as the healthy cell, or faster, because it also pulls the falling node down harder. The fault is caught by the one point at ss and -40 C.
+
+## Minimum boost
+
+MINIn the sign-off run the boosted writes took 28.50 ns and the unboosted ones 2048.0 ns, which completed inside the window, so `speedup` is 71.87 against the stretch row's 5. Without the boost the level converters of the keeper and the driver switch slowly (`doc/boost.md`), and the bitline reaches only 0.8 V.
+
+## CPU
+
+`make bench-cpu` for the two benches (`runs/bench_cpu.csv`, six runs in parallel) measured 914 s of CPU for the nine write runs, 102 s a run with the extraction's share, and 200 s for the one boost run, which simulates 11.4 us. The architecture's budget gave the write and boost rows 6 minutes for ten short transients; they take 18.6 minutes, three times that. A standalone ngspice run of the deck at tt and -40 C took 77 s, about 55 s of it in the transient itself (ngspice's `rusage`); the rest of the 102 s is loading the models and the netlist of 4,000 devices and 23,700 capacitors, and the run's share of the extraction. The two write faults simulate the write row once more each, another 30 minutes of CPU, against 25 minutes that the budget gave all faults together.
