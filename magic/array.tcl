@@ -631,7 +631,7 @@ proc birlk::array::label_nodes {rows cols rowplaces lines cell} {
         for {set column 0} {$column < $cols} {incr column} {
             foreach node {Q QB} net [list S${row}_$column SB${row}_$column] {
                 lassign [node_point $node $row $column $rowplaces $lines $cell] x y
-                birlk::macro::label_on $net metal1 [birlk::square $x $y $size]
+                birlk::label_on $net metal1 [birlk::square $x $y $size]
             }
         }
     }

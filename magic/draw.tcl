@@ -127,6 +127,20 @@ proc birlk::pin {text layer x y index} {
     port make $index
 }
 
+# A label on a piece of metal that copies the child's own at that point, since Magic names a
+# net in the top cell only from the top cell's paint
+proc birlk::label_on {text layer box {index {}}} {
+    rect $layer {*}$box
+    lassign $box x1 y1 x2 y2
+    set x [birlk::grid [expr {($x1 + $x2) / 2.0}]]
+    set y [birlk::grid [expr {($y1 + $y2) / 2.0}]]
+    box values ${x}i ${y}i ${x}i ${y}i
+    label $text c $layer
+    if {$index ne {}} {
+        port make $index
+    }
+}
+
 # Rectangle helpers: {x1 y1 x2 y2} lists
 proc birlk::grow {area dx {dy {}}} {
     if {$dy eq {}} { set dy $dx }

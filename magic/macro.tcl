@@ -48,20 +48,6 @@ proc birlk::macro::line3 {y x1 x2} {
     rect metal3 [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-# A label on a piece of metal that copies the child's own at that point, since Magic names a
-# net in the top cell only from the top cell's paint
-proc birlk::macro::label_on {text layer box {index {}}} {
-    rect $layer {*}$box
-    lassign $box x1 y1 x2 y2
-    set x [birlk::grid [expr {($x1 + $x2) / 2.0}]]
-    set y [birlk::grid [expr {($y1 + $y2) / 2.0}]]
-    box values ${x}i ${y}i ${x}i ${y}i
-    label $text c $layer
-    if {$index ne {}} {
-        port make $index
-    }
-}
-
 proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
     variable channel
     variable rise
@@ -150,7 +136,7 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
         }
         foreach {net port} $names {
             set y [expr {$yd + [lindex [dict get $tracks $net] 1]}]
-            label_on $port metal3 [list $left [expr {$y - $half}] 0.4 [expr {$y + $half}]] \
+            birlk::label_on $port metal3 [list $left [expr {$y - $half}] 0.4 [expr {$y + $half}]] \
                 [expr {[lsearch -exact $ports $port] + 1}]
         }
     }
@@ -192,7 +178,7 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
                     bus $xw $yw $y
                 }
                 WSEL {
-                    label_on WSEL$row metal3 [list $xp [expr {$y - $half}] $xedge [expr {$y + $half}]] \
+                    birlk::label_on WSEL$row metal3 [list $xp [expr {$y - $half}] $xedge [expr {$y + $half}]] \
                         [expr {[lsearch -exact $ports WSEL$row] + 1}]
                 }
                 default {
@@ -233,13 +219,13 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
         set index [expr {[lsearch -exact $ports $port] + 1}]
         if {[regexp {^RSEL(\d+)$} $port -> row]} {
             set y [dict get [birlk::array::row_lines $rowplaces $lines $row] RSEL]
-            label_on $port metal3 [list $left [expr {$y - $half}] [expr {$left + 0.6}] [expr {$y + $half}]] $index
+            birlk::label_on $port metal3 [list $left [expr {$y - $half}] [expr {$left + 0.6}] [expr {$y + $half}]] $index
         } elseif {[regexp {^Q(\d+)$} $port -> column]} {
             set x [birlk::array::column_x $column [dict get $drawn q] $width]
-            label_on $port metal2 [list [expr {$x - $m2half}] 0 [expr {$x + $m2half}] 0.6] $index
+            birlk::label_on $port metal2 [list [expr {$x - $m2half}] 0 [expr {$x + $m2half}] 0.6] $index
         } elseif {$port in {VRETENT VNON_RETENT VBOOST VSS}} {
             set y [dict get $rails $port]
-            label_on $port metal3 [list $left [expr {$y - $half}] [expr {$left + 0.6}] [expr {$y + $half}]] $index
+            birlk::label_on $port metal3 [list $left [expr {$y - $half}] [expr {$left + 0.6}] [expr {$y + $half}]] $index
         }
     }
 

@@ -227,20 +227,25 @@ def outputs():
     }
 
 
+def write_outputs(outputs, check, script):
+    """Writes each output, or with check tells which committed one differs; 1 if any does."""
+    stale = []
+    for path, content in outputs.items():
+        if check:
+            if not path.is_file() or path.read_text() != content:
+                stale.append(path.relative_to(REPO) if path.is_relative_to(REPO) else path)
+        else:
+            path.write_text(content)
+    for path in stale:
+        print(f"{script}: {path} differs from what the script writes", file=sys.stderr)
+    return 1 if stale else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="writes the array16x16 schematic, its symbol and the read testbench")
     parser.add_argument("--check", action="store_true", help="exit 1 if a committed output differs")
     args = parser.parse_args(argv)
-    stale = []
-    for path, content in outputs().items():
-        if args.check:
-            if not path.is_file() or path.read_text() != content:
-                stale.append(path.relative_to(REPO))
-        else:
-            path.write_text(content)
-    for path in stale:
-        print(f"array_schematic.py: {path} differs from what the script writes", file=sys.stderr)
-    return 1 if stale else 0
+    return write_outputs(outputs(), args.check, "array_schematic.py")
 
 
 if __name__ == "__main__":

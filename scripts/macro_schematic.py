@@ -181,16 +181,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="writes the birlk16x16 schematic, its symbol and its write benches")
     parser.add_argument("--check", action="store_true", help="exit 1 if a committed output differs")
     args = parser.parse_args(argv)
-    stale = []
-    for path, content in outputs().items():
-        if args.check:
-            if not path.is_file() or path.read_text() != content:
-                stale.append(path.relative_to(REPO))
-        else:
-            path.write_text(content)
-    for path in stale:
-        print(f"macro_schematic.py: {path} differs from what the script writes", file=sys.stderr)
-    return 1 if stale else 0
+    return array.write_outputs(outputs(), args.check, "macro_schematic.py")
 
 
 if __name__ == "__main__":

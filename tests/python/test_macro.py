@@ -19,6 +19,16 @@ def test_committed_outputs_match_the_script():
     assert macro_schematic.main(["--check"]) == 0
 
 
+def test_check_fails_on_a_stale_or_missing_output(tmp_path, capsys):
+    stale, missing = tmp_path / "stale.sch", tmp_path / "missing.sch"
+    stale.write_text("old\n")
+    outputs = {stale: "new\n", missing: "new\n"}
+    assert macro_schematic.array.write_outputs(outputs, True, "macro_schematic.py") == 1
+    assert "stale.sch differs" in capsys.readouterr().err and stale.read_text() == "old\n"
+    assert macro_schematic.array.write_outputs(outputs, False, "macro_schematic.py") == 0
+    assert macro_schematic.array.write_outputs(outputs, True, "macro_schematic.py") == 0
+
+
 def test_ports_follow_the_port_table():
     names = [name for name, _ in macro_schematic.ports()]
     assert names[:16] == [f"WSEL{row}" for row in range(16)]

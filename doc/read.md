@@ -40,7 +40,7 @@ The tiler refuses rows or columns that are no multiple of the group size, sizes 
 
 ## Read testbench
 
-`xschem/read_tb.sch` holds the array at 0.8 V with VBOOST 1.3 V, every WWLB at VBOOST and every bitline parked at VSS, the state that the bitline driver leaves between writes. Each Q carries 10 fF. The stored data are set by `.ic` on every storage node: the checkerboard d(r, c) = (r + c + 1) mod 2, then its inverse after `alterparam` and `reset` in the same run. Rows 15, 0, 7, 8 and 15 are read in turn, RSEL high for 60 ns each, 20 ns apart. With this pattern each read of rows 0, 7, 8 and 15 follows a read of the opposite value in both column 0 and column 15, and the two transients give both values in every measured row and column, 16 measured reads in all.
+`xschem/read_tb.sch` holds the array at 0.8 V with VBOOST 1.3 V, every WWLB at VBOOST and every bitline parked at VSS, the state that the bitline driver leaves between writes. Each Q carries 10 fF. The stored data are set by `.ic` on every storage node, which the array labels in its top cell so that the lines still apply under a layout fault: the checkerboard d(r, c) = (r + c + 1) mod 2, then its inverse after `alterparam` and `reset` in the same run. Rows 15, 0, 7, 8 and 15 are read in turn, RSEL high for 60 ns each, 20 ns apart. With this pattern each read of rows 0, 7, 8 and 15 follows a read of the opposite value in both column 0 and column 15, and the two transients give both values in every measured row and column, 16 measured reads in all.
 
 `measure/read.py` takes each read from RSEL at 50% to Q at 50% towards the expected bit. A read counts only if Q held the opposite value when it started, crossed inside the window and still shows the bit at the window's end. Otherwise it is reported as stalled with the window length, 60 ns, as its figure, so the row fails with a number (review R9). It prints `access_ns`, the worst read, and `stalled`, the number of stalled reads.
 
@@ -81,7 +81,7 @@ The estimate lies within 3% of the simulated read of 0 and 24% above the read of
 
 ## CPU time
 
-At first a run of the read bench on the extracted array took about 190 s of CPU, 150 s of which went into ngspice's expansion of the kit's subcircuit models, which grows with the square of the device count (300 lvt devices 1.2 s, 1200 devices 27 s). The kit's own ngspice start-up, `set ngbehavior=hsa` and `set ng_nomodcheck`, brings the expansion of the array down to 6 s, and it now stands in `[spice] init` of both configurations. The hold figures did not move with it (156.6 and 142.17 mV). With the idle steps of up to 2 ns, a run takes about 85 s (two transients of 392 time points and about 35 s each). `runs/bench_cpu.csv` has the CPU time of the whole read bench, 820.6 s for its 9 runs (91 s a run with 8 runs in parallel), and `runs/read_cpu.txt` the breakdown and the extraction of `array16x16`. The same measurement taken while other work loaded the machine gave 147 s a run, so the figure moves by half with the load.
+At first a run of the read bench on the extracted array took about 190 s of CPU, 150 s of which went into ngspice's expansion of the kit's subcircuit models, which grows with the square of the device count (300 lvt devices 1.2 s, 1200 devices 27 s). The kit's own ngspice start-up, `set ngbehavior=hsa` and `set ng_nomodcheck`, brings the expansion of the array down to 6 s, and it now stands in `[spice] init` of both configurations. The hold figures did not move with it (156.6 and 142.17 mV). With the idle steps of up to 2 ns, a run takes about 85 s (two transients of 392 time points and about 35 s each). `runs/bench_cpu.csv` has the CPU time of the whole read bench, 820.6 s for its 9 runs at first (91 s a run with 8 runs in parallel) and 875.3 s (97 s a run with 6 in parallel) after every storage node got a top-cell label, and `runs/read_cpu.txt` the breakdown and the extraction of `array16x16`. The same measurement taken while other work loaded the machine gave 147 s a run, so the figure moves by half with the load.
 
 The 9 runs of the read row cost far more than the 4 minutes that the plan set aside for them, and the fault `rbuf_enable_inverted` runs them again. That is a finding for the budget: every bench on the array or the macro carries the model evaluation of about 2,900 devices at every time point. The whole `.ci/run` on a clean clone, held to two cores with `taskset`, still took 32 min 19 s, of which the read row and its fault took about 21 min (the spec check of the specification less that of the crossings, which runs the hold bench alone, plus the faults check) (`runs/ci_wall.txt`), so the 60 minutes of the architecture hold for now, while the pattern rows of the macro are still to come.
 
