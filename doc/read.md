@@ -87,7 +87,7 @@ The 9 runs of the read row cost far more than the 4 minutes that the plan set as
 
 ## Fault
 
-`rbuf_enable_inverted` (`tests/faults/rbuf_enable_inverted.patch`) swaps the two outputs of row 0's driver in layout and schematic alike, so the ports of row 0 are enabled while the row is idle and disabled while it is read, and the group select sees row 0 selected when it is not. In the sign-off run the patched copy read 60 ns, the window, at all nine points of the row, against 50 ns. A `signoff sim` run of the patched copy at the typical corner showed 14, 12 and 12 of the 16 reads stalled at -40, 27 and 125 C.
+`rbuf_enable_inverted` (`tests/faults/rbuf_enable_inverted.patch`) swaps the two outputs of row 0's driver in layout and schematic alike, so the ports of row 0 are enabled while the row is idle and disabled while it is read, and the group select sees row 0 selected when it is not. In the sign-off run the patched copy read 60 ns, the window, at all nine points of the row, against 50 ns. A `signoff sim` run of the patched copy at the typical corner showed 14, 12 and 12 of the 16 reads stalled at -40, 27 and 125 C. In those runs the storage nodes had no top-cell labels, so ngspice ignored the bench's `.ic` lines under the fault (it warns and goes on) and the data were those of the operating point. Since every storage node is labelled in the top cell, the `.ic` lines apply under the fault too, and the faults check of `signoff run signoff/birlk.toml` at 1e9e725 again gave 60 ns at all nine points.
 
 ## Open items
 
