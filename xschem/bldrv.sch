@@ -55,12 +55,12 @@ C {lab_pin.sym} 1420 -270 0 1 {name=l_GKA_d sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1380 -300 0 0 {name=l_GKA_g sig_type=std_logic lab=SLEEP_B}
 C {lab_pin.sym} 1420 -330 0 1 {name=l_GKA_s sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1420 -300 0 1 {name=l_GKA_b sig_type=std_logic lab=VBOOST}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=PUA1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=PUA1 L=0.25 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l_PUA1_d sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1580 -300 0 0 {name=l_PUA1_g sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1620 -330 0 1 {name=l_PUA1_s sig_type=std_logic lab=VHB}
 C {lab_pin.sym} 1620 -300 0 1 {name=l_PUA1_b sig_type=std_logic lab=VHB}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=PUA2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=PUA2 L=0.25 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l_PUA2_d sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1780 -300 0 0 {name=l_PUA2_g sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1820 -330 0 1 {name=l_PUA2_s sig_type=std_logic lab=VHB}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 1220 -70 0 1 {name=l_GKB_d sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1180 -100 0 0 {name=l_GKB_g sig_type=std_logic lab=SLEEP_B}
 C {lab_pin.sym} 1220 -130 0 1 {name=l_GKB_s sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1220 -100 0 1 {name=l_GKB_b sig_type=std_logic lab=VBOOST}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=PUB1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=PUB1 L=0.25 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=l_PUB1_d sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1380 -100 0 0 {name=l_PUB1_g sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1420 -130 0 1 {name=l_PUB1_s sig_type=std_logic lab=VHB}
 C {lab_pin.sym} 1420 -100 0 1 {name=l_PUB1_b sig_type=std_logic lab=VHB}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=PUB2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=PUB2 L=0.25 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -70 0 1 {name=l_PUB2_d sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1580 -100 0 0 {name=l_PUB2_g sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1620 -130 0 1 {name=l_PUB2_s sig_type=std_logic lab=VHB}

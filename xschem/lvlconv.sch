@@ -4,22 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP0 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP0 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l_MP0_d sig_type=std_logic lab=AB}
 C {lab_pin.sym} 180 -300 0 0 {name=l_MP0_g sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 -330 0 1 {name=l_MP0_s sig_type=std_logic lab=VNON_RETENT}
 C {lab_pin.sym} 220 -300 0 1 {name=l_MP0_b sig_type=std_logic lab=VNON_RETENT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=MN0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=MN0 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l_MN0_d sig_type=std_logic lab=AB}
 C {lab_pin.sym} 480 -300 0 0 {name=l_MN0_g sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 -270 0 1 {name=l_MN0_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -300 0 1 {name=l_MN0_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MN1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MN1 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l_MN1_d sig_type=std_logic lab=N1}
 C {lab_pin.sym} 780 -300 0 0 {name=l_MN1_g sig_type=std_logic lab=A}
 C {lab_pin.sym} 820 -270 0 1 {name=l_MN1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -300 0 1 {name=l_MN1_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -300 0 0 {name=MN2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -300 0 0 {name=MN2 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l_MN2_d sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1080 -300 0 0 {name=l_MN2_g sig_type=std_logic lab=AB}
 C {lab_pin.sym} 1120 -270 0 1 {name=l_MN2_s sig_type=std_logic lab=VSS}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 220 130 0 1 {name=l_MP2_d sig_type=std_logic lab=X2}
 C {lab_pin.sym} 180 100 0 0 {name=l_MP2_g sig_type=std_logic lab=YB}
 C {lab_pin.sym} 220 70 0 1 {name=l_MP2_s sig_type=std_logic lab=VH}
 C {lab_pin.sym} 220 100 0 1 {name=l_MP2_b sig_type=std_logic lab=VH}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=MQ1 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MQ1 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l_MQ1_d sig_type=std_logic lab=YB}
 C {lab_pin.sym} 480 100 0 0 {name=l_MQ1_g sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 70 0 1 {name=l_MQ1_s sig_type=std_logic lab=X1}
 C {lab_pin.sym} 520 100 0 1 {name=l_MQ1_b sig_type=std_logic lab=VH}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MQ2 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MQ2 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l_MQ2_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 780 100 0 0 {name=l_MQ2_g sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 70 0 1 {name=l_MQ2_s sig_type=std_logic lab=X2}
