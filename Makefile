@@ -4,9 +4,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 PYTHON ?= python3
 
 CELLS := rbuf4t bit10t rcascade array16x16 lvlconv wlkeeper bldrv birlk16x16
-BENCHES := hold_tb read_tb lvlconv_tb wlkeeper_tb bldrv_tb write_tb boost_tb
+BENCHES := hold_tb read_tb lvlconv_tb wlkeeper_tb bldrv_tb write_tb boost_tb write_pattern_tb
 SIGNOFF_BENCHES := signoff/birlk.toml:hold signoff/birlk.toml:read signoff/birlk.toml:lvlconv \
 	signoff/birlk.toml:wlkeeper signoff/birlk.toml:bldrv signoff/birlk.toml:write signoff/birlk.toml:boost \
+	signoff/birlk.toml:write_pattern \
 	signoff/crossings.toml:hold
 SIGNOFF_CONFIGS := birlk:birlk crossings:birlk_crossings
 JOBS ?= $(shell nproc)

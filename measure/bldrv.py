@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import thin_stress
 import wrdata
 
 # BENCH SCHEDULE, in ns at the 50% points of the bench's sources
@@ -14,6 +15,12 @@ GUARD_NS = 2.0                # ending this long before the window's next edge
 LEAK_NS = 5000.0              # currents are averaged over the last part of each hold
 RISE = 0.9                    # of VBOOST
 WAVES = "bldrv_wave.txt"
+CELL_WAVES = "bldrv_cell.txt"   # the selected cell switched onto the bitlines
+CELL_COLUMNS = ("time", "v(we)", "v(bl)", "v(blb)", "v(vnon_retent)", "v(vboost)", "v(q)", "v(qb)")
+CELL_END_NS = 3200.0
+RISE_BAND_V = 0.02              # rising bitline within this of VBOOST
+RISE_WINDOW_NS = 500.0
+STRESS = "bldrv_stress.txt"
 COLUMNS = ("time", "v(we)", "v(bl)", "v(blb)", "v(vnon_retent)", "v(vboost)", "v(sleep_b)", "i(vhbl)", "i(vhblb)")
 STANDBY_VBOOST = 0.7
 MIN_POINTS = 50
@@ -87,6 +94,26 @@ def judge_write(waves, line, start, stop):
     return {"line": line, "ns": upward[-1] - start if complete else stop - start, "complete": complete}
 
 
+def judge_rise(waves, line, start):
+    """WE at 50% to the rising bitline within 20 mV of VBOOST for good, or the window."""
+    time = waves["time"]
+    end = start + RISE_WINDOW_NS
+    vboost = window(time, waves["v(vboost)"], start, end)
+    line_wave = window(time, waves[f"v({line.lower()})"], start, end)
+    stamps = [at for at in time if start <= at <= end]
+    distances = [abs(boost - value) for boost, value in zip(vboost, line_wave)]
+    ns = wrdata.settle(stamps, distances, start, end, RISE_BAND_V, BenchError)
+    return {"line": line, "ns": ns, "complete": ns < RISE_WINDOW_NS}
+
+
+def measure_cell(waves):
+    """rise_ns of both writes with the selected cell on the bitlines."""
+    if waves["time"][-1] < CELL_END_NS - 1.0:
+        raise BenchError(f"the run with the cell ends at {waves['time'][-1]:.1f} ns, before {CELL_END_NS:.0f} ns")
+    starts = enable_edges(waves)
+    return [judge_rise(waves, line, start) for (line, _, _), start in zip(WRITES, starts)]
+
+
 def average(time, wave, start, stop):
     """Time average of wave from start to stop, by the trapezoid rule."""
     points = [(at, value) for at, value in zip(time, wave) if start <= at <= stop]
@@ -142,13 +169,24 @@ def report(results):
     lines.append(f"delay_ns = {max(write['ns'] for write in results['writes']):.4g}")
     lines.append(f"stalled = {sum(not write['complete'] for write in results['writes'])}")
     lines.append(f"leak_na = {max(value for _, value in results['leaks']) * 1e9:.6g}")
+    if "rises" in results:
+        for rise in results["rises"]:
+            flag = "" if rise["complete"] else "  STALLED (not within 20 mV of VBOOST in the window)"
+            lines.append(f"{rise['line']} with the selected cell within 20 mV of VBOOST in {rise['ns']:.3f} ns{flag}")
+        lines.append(f"rise_ns = {max(rise['ns'] for rise in results['rises']):.4g}")
     return lines
 
 
 # POST SCRIPT
 
 def measure_folder(folder):
-    return measure(read_waves(Path(folder) / WAVES))
+    results = measure(read_waves(Path(folder) / WAVES))
+    cell = read_table(Path(folder) / CELL_WAVES, CELL_COLUMNS)
+    if len(cell["time"]) < MIN_POINTS:
+        raise BenchError(f"{CELL_WAVES}: {len(cell['time'])} points, at least {MIN_POINTS} needed")
+    cell["time"] = [value * 1e9 for value in cell["time"]]
+    results["rises"] = measure_cell(cell)
+    return results
 
 
 def run_folder(argv):
@@ -156,7 +194,12 @@ def run_folder(argv):
 
 
 def main(argv):
-    print("\n".join(report(measure_folder(run_folder(argv)))))
+    folder = run_folder(argv)
+    print("\n".join(report(measure_folder(folder))))
+    try:
+        print("\n".join(thin_stress.report(thin_stress.measure_folder(folder, STRESS))))
+    except thin_stress.StressError as error:
+        raise BenchError(str(error)) from None
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import thin_stress  # noqa: E402
+import wrdata  # noqa: E402
 from lvlconv import MeasureError, crossings, read_waves, sample  # noqa: E402
 
 # BENCH SCHEDULE
@@ -15,6 +17,9 @@ STANDBY_NS = 500.0      # VBOOST has reached 0.7 V by then
 COLUMNS = ["time", "v(wsel)", "v(wwlb)", "v(vboost)", "v(vnon_retent)", "v(sleep_b)"]
 SWITCHING = (("wlkeeper_active.txt", ""), ("wlkeeper_unboosted.txt", "unboosted_"))
 STANDBY = "wlkeeper_standby.txt"
+STRESS = "wlkeeper_stress.txt"
+SELECT_BAND_V = 0.02    # WWLB within this of VSS once selected
+RELEASE_BAND_V = 0.05   # WWLB within this of VBOOST once released
 
 
 def select_edges(waves):
@@ -57,6 +62,19 @@ def measure_switching(waves):
     return {"delay_ns": max(delays), "stalled": stalled, **levels}
 
 
+def measure_bands(waves):
+    """select_ns: WSEL rising to WWLB within 20 mV of VSS; release_ns: WSEL falling to WWLB within
+    50 mV of VBOOST. Each is the window when WWLB is outside its band as the window closes."""
+    time = waves["time"]
+    rise, fall = select_edges(waves)
+    boost = sample(time, waves["v(vboost)"], fall)
+    wwlb = waves["v(wwlb)"]
+    select = wrdata.settle(time, [abs(value) for value in wwlb], rise, rise + WINDOW_NS, SELECT_BAND_V, MeasureError)
+    release = wrdata.settle(time, [abs(boost - value) for value in wwlb], fall, fall + WINDOW_NS, RELEASE_BAND_V,
+                            MeasureError)
+    return {"select_ns": select, "release_ns": release}
+
+
 def measure_standby(waves):
     """Lowest WWLB once the standby levels are reached."""
     time = waves["time"]
@@ -73,16 +91,19 @@ def measure_folder(folder):
     folder = Path(folder)
     figures = {}
     for name, prefix in SWITCHING:
-        for key, value in measure_switching(read_waves(folder / name, COLUMNS)).items():
+        waves = read_waves(folder / name, COLUMNS)
+        for key, value in measure_switching(waves).items():
             figures[prefix + key] = value
+        if not prefix:
+            figures.update(measure_bands(waves))
     figures["standby_mv"] = measure_standby(read_waves(folder / STANDBY, COLUMNS))
     return figures
 
 
 def report(figures):
     lines = []
-    for key in ("delay_ns", "high_mv", "low_mv", "stalled", "unboosted_delay_ns", "unboosted_high_mv",
-                "unboosted_low_mv", "unboosted_stalled", "standby_mv"):
+    for key in ("delay_ns", "high_mv", "low_mv", "stalled", "select_ns", "release_ns", "unboosted_delay_ns",
+                "unboosted_high_mv", "unboosted_low_mv", "unboosted_stalled", "standby_mv"):
         if key not in figures:
             raise MeasureError(f"no figure {key}")
         value = figures[key]
@@ -97,6 +118,10 @@ def main(argv):
     if not folder:
         raise MeasureError("give the run folder or set SIGNOFF_DIR")
     print("\n".join(report(measure_folder(folder))))
+    try:
+        print("\n".join(thin_stress.report(thin_stress.measure_folder(folder, STRESS))))
+    except thin_stress.StressError as error:
+        raise MeasureError(str(error)) from None
 
 
 if __name__ == "__main__":

@@ -58,6 +58,21 @@ def crossings(time, wave, level):
     return found
 
 
+def settle(time, distances, start, end, band, error=WaveError):
+    """Time from start to a distance from a rail entering band for good, or the window (end - start)
+    when it is still outside band as the window closes."""
+    points = [(at, value) for at, value in zip(time, distances) if start <= at <= end]
+    if len(points) < 2:
+        raise error(f"fewer than two samples between {start:.1f} and {end:.1f} ns")
+    if points[-1][1] > band:
+        return end - start
+    outside = [index for index, (_, value) in enumerate(points) if value > band]
+    if not outside:
+        return 0.0
+    (t1, d1), (t2, d2) = points[outside[-1]], points[outside[-1] + 1]
+    return t1 + (d1 - band) / (d1 - d2) * (t2 - t1) - start
+
+
 def run_folder(argv, script, error=WaveError):
     """The run folder of a post script: its one argument, or SIGNOFF_DIR."""
     if len(argv) > 1:

@@ -23,6 +23,15 @@ FALL_LEVEL = 0.1        # of VRETENT, on the falling storage node
 WAVES = "write_waves.txt"
 MIN_POINTS = 20
 
+# WRITE BENCH AT THE PATTERN'S SUPPLY
+# At 0.6 V and VBOOST 1.1 V the slow corner in the cold writes in hundreds of ns, so WSEL stays
+# high long enough for a write of 400 ns to be measured and the window runs past its fall.
+PATTERN_SETUP_NS = 100.0
+PATTERN_PULSE_NS = 450.0
+PATTERN_WINDOW_NS = 550.0
+PATTERN_PERIOD_NS = 700.0
+PATTERN_WAVES = "write_pattern_waves.txt"
+
 # BOOST BENCH SCHEDULE
 BOOST_RAMP_NS = 100.0
 RAMP_DELAY_NS = 60.0    # second boosted write's WE falling to the start of the ramp
@@ -59,6 +68,13 @@ def writes():
     """The four words of the write bench, each flipping the cells of its row."""
     order = [(row, pattern) for row in WRITE_ROWS for pattern in (0, 1)]
     return [planned(row, pattern, START_NS + index * PERIOD_NS) for index, (row, pattern) in enumerate(order)]
+
+
+def pattern_writes():
+    """The four words of the write bench with the long pulses of the pattern's supply."""
+    order = [(row, pattern) for row in WRITE_ROWS for pattern in (0, 1)]
+    return [planned(row, pattern, START_NS + index * PATTERN_PERIOD_NS, "pattern", PATTERN_SETUP_NS,
+                    PATTERN_PULSE_NS, PATTERN_WINDOW_NS) for index, (row, pattern) in enumerate(order)]
 
 
 def stop_ns(writes):
@@ -208,9 +224,9 @@ def worst(results):
     return max(result["ns"] for result in results), sum(result["reason"] is not None for result in results)
 
 
-def measure_write_folder(folder):
-    schedule = writes()
-    waves = read_waves(Path(folder) / WAVES, wave_columns(), schedule)
+def measure_write_folder(folder, schedule=None, name=WAVES):
+    schedule = writes() if schedule is None else schedule
+    waves = read_waves(Path(folder) / name, wave_columns(), schedule)
     results = measure_writes(waves, schedule)
     charges = []
     for index, write in enumerate(schedule):
@@ -258,18 +274,21 @@ def boost_report(results):
 # POST SCRIPT
 
 def run_folder(argv):
-    """The run folder and whether it holds the boost bench."""
-    boost = "--boost" in argv
-    rest = [argument for argument in argv if argument != "--boost"]
-    if any(argument.startswith("-") for argument in rest):
-        raise WriteError("usage: write.py [--boost] [FOLDER]")
-    return wrdata.run_folder(rest, "write.py [--boost]", WriteError), boost
+    """The run folder and the bench it holds: write, boost or pattern."""
+    flags = [argument for argument in argv if argument.startswith("-")]
+    rest = [argument for argument in argv if not argument.startswith("-")]
+    if len(flags) > 1 or any(flag not in ("--boost", "--pattern") for flag in flags):
+        raise WriteError("usage: write.py [--boost | --pattern] [FOLDER]")
+    bench = flags[0][2:] if flags else "write"
+    return wrdata.run_folder(rest, "write.py [--boost | --pattern]", WriteError), bench
 
 
 def main(argv):
-    folder, boost = run_folder(argv)
-    if boost:
+    folder, bench = run_folder(argv)
+    if bench == "boost":
         lines = boost_report(measure_boost_folder(folder))
+    elif bench == "pattern":
+        lines = write_report(*measure_write_folder(folder, pattern_writes(), PATTERN_WAVES))
     else:
         lines = write_report(*measure_write_folder(folder))
     print("\n".join(lines))

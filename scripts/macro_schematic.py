@@ -153,6 +153,17 @@ def write_bench():
         writes, "write_waves.txt", write.wave_columns(), write.stop_ns(writes), 10.0)
 
 
+def write_pattern_bench():
+    writes = write.pattern_writes()
+    return bench(
+        "Write testbench of birlk16x16 at the pattern's supply: rows 0 and 15, pattern 0 then pattern 1",
+        ["VRETENT and VNON_RETENT at vdd, VBOOST at vboost, SLEEP_B at vsleep, every RSEL low.",
+         "D and WE change 100 ns before WSEL, which stays high 450 ns; each write's window is 550 ns.",
+         "The transient starts from the .ic values without an operating point (uic), as the write bench does.",
+         "measure/write.py --pattern prints time_ns, stalled, vretent_pc and vretent_peak_ua."],
+        writes, write.PATTERN_WAVES, write.wave_columns(), write.stop_ns(writes), 10.0)
+
+
 def boost_bench():
     writes = write.boost_writes()
     start, end = write.boost_ramp()
@@ -174,6 +185,7 @@ def outputs():
         XSCHEM / "birlk16x16.sym": array.symbol(ports(), SCRIPT),
         XSCHEM / "write_tb.sch": write_bench(),
         XSCHEM / "boost_tb.sch": boost_bench(),
+        XSCHEM / "write_pattern_tb.sch": write_pattern_bench(),
     }
 
 

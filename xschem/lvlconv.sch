@@ -64,6 +64,16 @@ C {lab_pin.sym} 1120 130 0 1 {name=l_MS_d sig_type=std_logic lab=YB}
 C {lab_pin.sym} 1080 100 0 0 {name=l_MS_g sig_type=std_logic lab=VNON_RETENT}
 C {lab_pin.sym} 1120 70 0 1 {name=l_MS_s sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1120 100 0 1 {name=l_MS_b sig_type=std_logic lab=VBOOST}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=MK L=0.5 W=1.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l_MK_d sig_type=std_logic lab=N2}
+C {lab_pin.sym} 180 300 0 0 {name=l_MK_g sig_type=std_logic lab=YB}
+C {lab_pin.sym} 220 330 0 1 {name=l_MK_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 300 0 1 {name=l_MK_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MD L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 270 0 1 {name=l_MD_d sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 300 0 0 {name=l_MD_g sig_type=std_logic lab=VH}
+C {lab_pin.sym} 520 330 0 1 {name=l_MD_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 300 0 1 {name=l_MD_b sig_type=std_logic lab=VSS}
 C {ipin.sym} -100 -300 0 0 {name=p_A lab=A}
 C {ipin.sym} -100 -260 0 0 {name=p_SLEEP_B lab=SLEEP_B}
 C {opin.sym} -100 -220 0 0 {name=p_Y lab=Y}

@@ -23,14 +23,14 @@ C {lab_pin.sym} 580 -200 0 0 {name=l_MPO_g sig_type=std_logic lab=Y}
 C {lab_pin.sym} 620 -230 0 1 {name=l_MPO_s sig_type=std_logic lab=VHK}
 C {lab_pin.sym} 620 -200 0 1 {name=l_MPO_b sig_type=std_logic lab=VHK}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MNO L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l_MNO_d sig_type=std_logic lab=WWLB}
+C {lab_pin.sym} 920 -230 0 1 {name=l_MNO_d sig_type=std_logic lab=M}
 C {lab_pin.sym} 880 -200 0 0 {name=l_MNO_g sig_type=std_logic lab=Y}
-C {lab_pin.sym} 920 -170 0 1 {name=l_MNO_s sig_type=std_logic lab=M}
+C {lab_pin.sym} 920 -170 0 1 {name=l_MNO_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -200 0 1 {name=l_MNO_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -200 0 0 {name=MNS L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l_MNS_d sig_type=std_logic lab=M}
+C {lab_pin.sym} 1220 -230 0 1 {name=l_MNS_d sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1180 -200 0 0 {name=l_MNS_g sig_type=std_logic lab=SLEEP_B}
-C {lab_pin.sym} 1220 -170 0 1 {name=l_MNS_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -170 0 1 {name=l_MNS_s sig_type=std_logic lab=M}
 C {lab_pin.sym} 1220 -200 0 1 {name=l_MNS_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=MPK L=0.5 W=1.2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 1 {name=l_MPK_d sig_type=std_logic lab=WWLB}
