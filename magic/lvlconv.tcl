@@ -1,68 +1,85 @@
 namespace eval birlk::lvlconv {
     variable sizes {
         MP0 {dev pfet_01v8_lvt w 1.2 l 0.35}
-        MN0 {dev nfet_01v8_lvt w 2.0 l 0.15}
-        MN1 {dev nfet_01v8_lvt w 4.0 l 0.15}
-        MN2 {dev nfet_01v8_lvt w 4.0 l 0.15}
-        MC1 {dev nfet_g5v0d10v5 w 2.0 l 0.5}
-        MC2 {dev nfet_g5v0d10v5 w 2.0 l 0.5}
-        MP1 {dev pfet_g5v0d10v5 w 2.0 l 0.5}
-        MP2 {dev pfet_g5v0d10v5 w 2.0 l 0.5}
-        MQ1 {dev pfet_g5v0d10v5 w 2.4 l 0.5}
-        MQ2 {dev pfet_g5v0d10v5 w 2.4 l 0.5}
+        MN0 {dev nfet_01v8_lvt w 4.0 l 0.15}
+        MN1 {dev nfet_01v8_lvt w 8.0 l 0.15}
+        MN2 {dev nfet_01v8_lvt w 8.0 l 0.15}
+        MC1 {dev nfet_g5v0d10v5 w 2.0 l 2.0}
+        MC2 {dev nfet_g5v0d10v5 w 2.0 l 2.0}
+        MH {dev nfet_g5v0d10v5 w 2.0 l 0.5}
+        MP1 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        MP2 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        MQ1 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        MQ2 {dev pfet_01v8_lvt w 1.2 l 0.35}
         MS {dev pfet_g5v0d10v5 w 1.2 l 1.0}
     }
     variable ports {A SLEEP_B Y YB VNON_RETENT VBOOST VSS}
     variable column 0.6   ;# between metal2 lines of different nets
     variable inset 0.3    ;# of a source or drain contact from the diffusion edge
-    variable clearance 2.5 ;# nwell.8 between the VNON_RETENT well and the VBOOST well, with margin
+    variable clearance 2.5 ;# nwell.8 between a thin-oxide well and a VBOOST well, with margin
+    variable finger 2.0   ;# a short device wider than two of these is folded into fingers at least this wide
+    variable fold 0.5     ;# the longest L that is folded, so that the row stays as low as its long devices
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
         ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
         ::birlk::grow ::birlk::square ::birlk::span
 }
 
 # CHECKS
-# Each device has its polarity, its oxide and its input role fixed by the circuit. MP1 and MP2
-# are one pair, so they share kind, W and L, and W is split over two fingers each.
+# Each device has its polarity, its oxide and its input role fixed by the circuit. Each
+# device, or each finger of a folded one, holds its source and drain contacts apart.
 proc birlk::lvlconv::check {sizes command} {
     set roles {
         MP0 {p thin} MN0 {n thin} MN1 {n thin} MN2 {n thin}
-        MC1 {n thick} MC2 {n thick} MP1 {p thick} MP2 {p thick} MQ1 {p thick} MQ2 {p thick} MS {p thick}
+        MC1 {n thick} MC2 {n thick} MH {n thick}
+        MP1 {p thin} MP2 {p thin} MQ1 {p thin} MQ2 {p thin} MS {p thick}
     }
     dict for {name role} $roles {
         birlk::check_role $command $sizes $name {*}$role
-        if {$name ni {MP1 MP2}} {
-            set least [expr {2 * $birlk::lvlconv::inset + $birlk::lvlconv::column}]
-            if {[dict get $sizes $name w] < $least - 1e-9} {
-                error "$command: W of $name must be at least $least um to hold its source and drain contacts apart"
-            }
-        }
+        birlk::lvlconv::check_width $command $sizes $name
     }
-    foreach field {dev w l} {
-        if {[dict get $sizes MP1 $field] ne [dict get $sizes MP2 $field]} {
-            error "$command: MP1 and MP2 are one pair, so they must have the same $field"
-        }
+}
+
+# W of a device is at least the two contact insets and a column apart
+proc birlk::lvlconv::check_width {command sizes name} {
+    set least [expr {2 * $birlk::lvlconv::inset + $birlk::lvlconv::column}]
+    if {[dict get $sizes $name w] < $least - 1e-9} {
+        error "$command: W of $name must be at least $least um to hold its source and drain contacts apart"
     }
-    set finger [expr {[dict get $sizes MP1 w] / 2.0}]
-    set dev [dict get $sizes MP1 dev]
-    if {$finger < [birlk::wmin $dev] - 1e-9} {
-        error "$command: W of MP1 is split over two fingers, so it must be at least [expr {2 * [birlk::wmin $dev]}] um"
-    }
-    birlk::check_size $command "finger W of MP1" $finger [birlk::wmin $dev]
 }
 
 # DEVICES
+# The number of fingers of a device: a device of L up to `fold` is split into as many
+# fingers of at least `finger` as its W holds on the 5 nm grid; a longer one stays whole.
+proc birlk::lvlconv::fingers {size} {
+    set w [dict get $size w]
+    if {[dict get $size l] > $birlk::lvlconv::fold + 1e-9} {
+        return 1
+    }
+    for {set count [expr {int(floor($w / $birlk::lvlconv::finger + 1e-9))}]} {$count > 1} {incr count -1} {
+        set part [expr {double($w) / $count * 200}]
+        if {abs($part - round($part)) < 1e-6} {
+            return $count
+        }
+    }
+    return 1
+}
+
 # A device with its gate spine on the right; source and drain contacts sit inset from the
-# diffusion's edges so that each terminal has a metal2 column of its own.
+# diffusion's edges so that each terminal has a metal2 column of its own. A folded device has
+# its sources and its drains each on one column.
 proc birlk::lvlconv::device {size x0 y0 nets} {
     lassign $nets source gate drain
-    set w [dict get $size w]
-    set drawn [birlk::device -dev [dict get $size dev] -w $w -l [dict get $size l] -at [list $x0 $y0] -well 0]
+    set count [fingers $size]
+    set w [expr {double([dict get $size w]) / $count}]
+    set w [expr {round($w * 200) / 200.0}]
+    set drawn [birlk::device -dev [dict get $size dev] -w $w -l [dict get $size l] -fingers $count \
+        -at [list $x0 $y0] -well 0]
     set inset $birlk::lvlconv::inset
     set terminals {}
     foreach net [list $source $drain] key {source drain} x [list [expr {$x0 + $inset}] [expr {$x0 + $w - $inset}]] {
-        set box [lindex [dict get $drawn $key] 0]
-        lappend terminals [list $net $x [mid [lindex $box 1] [lindex $box 3]] li]
+        foreach box [dict get $drawn $key] {
+            lappend terminals [list $net $x [mid [lindex $box 1] [lindex $box 3]] li]
+        }
     }
     set pad [dict get $drawn gate]
     set xg [mid [lindex $pad 0] [lindex $pad 2]]
@@ -79,36 +96,23 @@ proc birlk::lvlconv::tap {kind net x y} {
     return [dict create terminal [list $net $x $y li] diff $box]
 }
 
-# The latch pair. A is MP1 (gate Y, drain X1), B is MP2 (gate YB, drain X2), VBOOST is the
-# shared source. The gate pads leave on li past the drain spines to columns of their own.
-proc birlk::lvlconv::latch {size x0 y0} {
-    set column $birlk::lvlconv::column
-    set strip [birlk::strip]
-    set finger [expr {[dict get $size w] / 2.0}]
-    set drawn [birlk::pair -dev [dict get $size dev] -w $finger -l [dict get $size l] -fingers 2 \
-        -dummies 0 -at [list $x0 $y0] -well 0]
-    set terminals {}
-    foreach side {a b} net {X1 X2} gate {Y YB} {
-        set drain [dict get $drawn drain$side]
-        set xd [mid [lindex $drain 0] [lindex $drain 2]]
-        lappend terminals [list $net $xd [expr {[lindex $drain 3] - [lindex [viapad] 1] / 2.0}] m1]
-        set pad [dict get $drawn gate$side]
-        set yg [mid [lindex $pad 1] [lindex $pad 3]]
-        set half [expr {[rule licon.1] / 2.0}]
-        if {$side eq "a"} {
-            set xg [expr {$xd - $column - $strip}]
-            rect li [expr {$xg - $half}] [expr {$yg - $half}] [lindex $pad 2] [expr {$yg + $half}]
-        } else {
-            set xg [expr {$xd + $column + $strip}]
-            rect li [lindex $pad 0] [expr {$yg - $half}] [expr {$xg + $half}] [expr {$yg + $half}]
-        }
-        lappend terminals [list $gate $xg $yg li]
+# A row of devices from x, each {name nets}, after a tap of kind on net. Returns the terminals,
+# the diffusions (the tap's first), the tops and the next free column.
+proc birlk::lvlconv::group {sizes x y0 kind net devices} {
+    lassign [tapsize] tapx tapy
+    set tapped [tap $kind $net $x [expr {$y0 + $tapy / 2.0}]]
+    set terminals [list [dict get $tapped terminal]]
+    set diffs [list [dict get $tapped diff]]
+    set tops {}
+    set x [expr {$x + $birlk::lvlconv::column + 0.2}]
+    foreach {name nets} $devices {
+        set drawn [device [dict get $sizes $name] $x $y0 $nets]
+        lappend terminals {*}[dict get $drawn terminals]
+        lappend diffs [dict get $drawn diff]
+        lappend tops [lindex [dict get $drawn diff] 3]
+        set x [dict get $drawn next]
     }
-    set source [dict get $drawn source]
-    lappend terminals [list VBOOST [mid [lindex $source 0] [lindex $source 2]] [lindex $source 3] m2]
-    set diff [list $x0 $y0 [expr {$x0 + $finger}] [lindex [dict get $drawn bbox] 3]]
-    return [dict create terminals $terminals diff $diff bbox [dict get $drawn bbox] \
-        next [expr {[lindex $terminals 3 1] + $column}]]
+    return [dict create terminals $terminals diffs $diffs tops $tops next $x]
 }
 
 # ROUTING
@@ -158,9 +162,11 @@ proc birlk::lvlconv::route {command terminals tracks} {
 
 # CELL
 # One row of devices from left to right: the VNON_RETENT well with the inverter's PMOS, the
-# thin NMOS devices, the thick cascodes, the VBOOST well with MS, the latch pair, MQ1, MQ2 and
-# its tap, then the port columns. Every net has a metal3 track above the row, and each port
-# leaves its track on metal2 to a pin on the upper edge.
+# thin NMOS devices, the VH well with the latch, the thick NMOS devices with the header MH,
+# the VBOOST well with MS and its tap, then the port columns. The thick NMOS devices stand
+# between the two kinds of well, so they keep nwell.8 apart with no space of their own. Every
+# net has a metal3 track above the row, and each port leaves its track on metal2 to a pin on
+# the upper edge.
 proc birlk::lvlconv::draw {command sizes} {
     set column $birlk::lvlconv::column
     set y0 1.0
@@ -170,76 +176,52 @@ proc birlk::lvlconv::draw {command sizes} {
     set tops {}
 
     # VNON_RETENT WELL
-    set x 0.6
-    set tapped [tap pfet_01v8_lvt VNON_RETENT $x [expr {$y0 + $tapy / 2.0}]]
-    lappend terminals [dict get $tapped terminal]
-    set x [expr {$x + $column + 0.2}]
-    set drawn [device [dict get $sizes MP0] $x $y0 {VNON_RETENT A AB}]
+    set drawn [group $sizes 0.6 $y0 pfet_01v8_lvt VNON_RETENT {MP0 {VNON_RETENT A AB}}]
     lappend terminals {*}[dict get $drawn terminals]
-    set enclosure [rule diff/tap.8]
-    set well [grow [span [list [dict get $tapped diff] [dict get $drawn diff]]] [expr {$enclosure + 0.1}]]
+    lappend tops {*}[dict get $drawn tops]
+    set well [grow [span [dict get $drawn diffs]] [expr {[rule diff/tap.8] + 0.1}]]
     rect nwell {*}$well
-    lappend tops [lindex [dict get $drawn diff] 3]
 
     # THIN NMOS
     set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule diff/tap.9] + 0.3 + $tapx / 2.0)}]
-    set tapped [tap nfet_01v8_lvt VSS $x [expr {$y0 + $tapy / 2.0}]]
-    lappend terminals [dict get $tapped terminal]
-    set x [expr {$x + $column + 0.2}]
-    foreach {name nets} {MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2}} {
-        set drawn [device [dict get $sizes $name] $x $y0 $nets]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        set x [dict get $drawn next]
-    }
+    set drawn [group $sizes $x $y0 nfet_01v8_lvt VSS {MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2}}]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
 
-    # THICK CASCODES
-    # A substrate tap of their own keeps them inside the latch-up distance of LU.2.
-    set x [expr {$x + [birlk::bit10t::lv_to_mv] + 0.6 + $tapx / 2.0}]
-    set tapped [tap nfet_g5v0d10v5 VSS $x [expr {$y0 + $tapy / 2.0}]]
-    lappend terminals [dict get $tapped terminal]
-    set x [expr {$x + $column + 0.2}]
-    foreach {name nets} {MC1 {N1 SLEEP_B YB} MC2 {N2 SLEEP_B Y}} {
-        set drawn [device [dict get $sizes $name] $x $y0 $nets]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        set x [dict get $drawn next]
-    }
+    # VH WELL
+    # The latch on the switched rail, thin oxide in a well of its own with a thin tap
+    set enclosure [expr {[rule diff/tap.8] + 0.1}]
+    set x [expr {max([dict get $drawn next],
+        [lindex [dict get $drawn diffs] end 2] + [rule diff/tap.9] + 0.1 + $enclosure + $tapx / 2.0)}]
+    set drawn [group $sizes $x $y0 pfet_01v8_lvt VH {MP1 {VH Y X1} MQ1 {X1 A YB} MP2 {VH YB X2} MQ2 {X2 AB Y}}]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
+    set well [grow [span [dict get $drawn diffs]] $enclosure]
+    rect nwell {*}$well
+
+    # THICK NMOS
+    # The header and the cascodes, with a substrate tap of their own inside the latch-up
+    # distance of LU.2, kept hvi.5 and more from the thin well
+    set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule hvi.5] + [rule psd.5b] + 0.2 + $tapx / 2.0)}]
+    set drawn [group $sizes $x $y0 nfet_g5v0d10v5 VSS {MH {VH SLEEP_B VBOOST} MC1 {N1 SLEEP_B YB} MC2 {N2 SLEEP_B Y}}]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
 
     # VBOOST WELL
-    set x [expr {$x + [rule hvdifftap.18] + [rule diff/tap.17] + 0.6}]
-    set wells {}
+    set x [expr {[dict get $drawn next] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.6}]
     set drawn [device [dict get $sizes MS] $x $y0 {VBOOST VNON_RETENT YB}]
     lappend terminals {*}[dict get $drawn terminals]
-    lappend wells [dict get $drawn diff]
     lappend tops [lindex [dict get $drawn diff] 3]
-    set x [dict get $drawn next]
-
-    set strip [birlk::strip]
-    set offset [expr {2 * $column + $strip + [rule poly.8] + [rule poly.2] + [rule licon.1] + 2 * [rule licon.8] + $strip}]
-    set drawn [latch [dict get $sizes MP1] [expr {$x + $offset}] $y0]
-    lappend terminals {*}[dict get $drawn terminals]
-    lappend wells [dict get $drawn diff]
-    lappend tops [lindex [dict get $drawn bbox] 3]
-    set x [dict get $drawn next]
-
-    foreach {name nets} {MQ1 {X1 A YB} MQ2 {X2 AB Y}} {
-        set drawn [device [dict get $sizes $name] $x $y0 $nets]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend wells [dict get $drawn diff]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        set x [dict get $drawn next]
-    }
-    set x [expr {$x + 0.2}]
+    set wells [list [dict get $drawn diff]]
+    set x [expr {[dict get $drawn next] + 0.2}]
     set tapped [tap pfet_g5v0d10v5 VBOOST $x [expr {$y0 + $tapy / 2.0}]]
     lappend terminals [dict get $tapped terminal]
     lappend wells [dict get $tapped diff]
-    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
-    set well [grow [span $wells] $enclosure]
+    set well [grow [span $wells] [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]]
     rect nwell {*}$well
 
     # PORT COLUMNS
-    # They stand right of the latch, so the tracks of Y and YB stay short.
+    # They stand right of the output devices, so the tracks of Y and YB stay short.
     set xports {}
     set x [expr {$x + $column}]
     foreach net $ports {
@@ -254,7 +236,7 @@ proc birlk::lvlconv::draw {command sizes} {
     set tracks {}
     # Y and YB each lie between two supply tracks, which keeps the Miller coupling between them
     # and to the inputs off the latch.
-    foreach net {N1 A X1 SLEEP_B AB VSS Y VNON_RETENT YB VBOOST X2 N2} {
+    foreach net {N1 A X1 SLEEP_B AB VSS Y VNON_RETENT YB VBOOST VH X2 N2} {
         dict set tracks $net $y
         set y [expr {$y + $pitch}]
     }

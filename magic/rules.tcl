@@ -21,6 +21,7 @@ namespace eval birlk {
 
         nwell.1            0.84
         hvi.2a             0.70
+        hvi.5              0.70
         hvntm.3            0.185
         hvntm.4            0.185
 

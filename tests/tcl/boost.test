@@ -8,6 +8,9 @@ foreach {label call message} {
     lvlconv-device   {birlk::cell lvlconv -sizes {MX {w 1}}}          {*unknown device MX*}
     lvlconv-narrow   {birlk::cell lvlconv -sizes {MN1 {w 0.41}}}      {*W of MN1 = 0.41 um is below the kit's minimum of 0.42 um*}
     lvlconv-oxide    {birlk::cell lvlconv -sizes {MC1 {dev nfet_01v8}}} {*MC1 must be a thick-oxide NMOS kind*}
+    lvlconv-header   {birlk::cell lvlconv -sizes {MH {dev nfet_01v8_lvt}}} {*MH must be a thick-oxide NMOS kind*}
+    lvlconv-latch    {birlk::cell lvlconv -sizes {MP1 {dev pfet_g5v0d10v5}}} {*MP1 must be a thin-oxide PMOS kind*}
+    lvlconv-contacts {birlk::cell lvlconv -sizes {MS {w 1.0}}}        {*W of MS must be at least 1.2 um to hold its source and drain contacts apart*}
     lvlconv-option   {birlk::cell lvlconv -pitch 3}                   {*unknown option -pitch*}
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
@@ -16,6 +19,19 @@ foreach {label call message} {
 } {
     test boost-$label "a refused call is stopped with a clear error: $call" -body $call \
         -returnCodes error -match glob -result $message
+}
+
+# FOLDED DEVICES
+# A short device is split into fingers of at least 2 um that lie on the 5 nm grid; a long one stays whole.
+
+foreach {label size fingers} {
+    wide      {w 8.0 l 0.15}  4
+    uneven    {w 8.01 l 0.15} 3
+    narrow    {w 3.9 l 0.15}  1
+    long      {w 4.0 l 2.0}   1
+} {
+    test boost-fingers-$label "a device of $size has $fingers fingers" -body [list birlk::lvlconv::fingers $size] \
+        -result $fingers
 }
 
 test boost-refused-nothing {a refused converter creates no cell} -body {
