@@ -16,7 +16,6 @@ namespace eval birlk::lvlconv {
     variable ports {A SLEEP_B Y YB VNON_RETENT VBOOST VSS}
     variable column 0.6   ;# between metal2 lines of different nets
     variable inset 0.3    ;# of a source or drain contact from the diffusion edge
-    variable clearance 2.5 ;# nwell.8 between a thin-oxide well and a VBOOST well, with margin
     variable finger 2.0   ;# a short device wider than two of these is folded into fingers at least this wide
     variable fold 0.5     ;# the longest L that is folded, so that the row stays as low as its long devices
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
@@ -48,11 +47,15 @@ proc birlk::lvlconv::check_width {command sizes name} {
 }
 
 # DEVICES
-# The number of fingers of a device: a device of L up to `fold` is split into as many
-# fingers of at least `finger` as its W holds on the 5 nm grid; a longer one stays whole.
-proc birlk::lvlconv::fingers {size} {
+# The number of fingers of a device: a device of L up to fold (by default the cell's) is split
+# into as many fingers of at least `finger` as its W holds on the 5 nm grid; a longer one stays
+# whole.
+proc birlk::lvlconv::fingers {size {fold {}}} {
+    if {$fold eq {}} {
+        set fold $birlk::lvlconv::fold
+    }
     set w [dict get $size w]
-    if {[dict get $size l] > $birlk::lvlconv::fold + 1e-9} {
+    if {[dict get $size l] > $fold + 1e-9} {
         return 1
     }
     for {set count [expr {int(floor($w / $birlk::lvlconv::finger + 1e-9))}]} {$count > 1} {incr count -1} {
@@ -67,9 +70,9 @@ proc birlk::lvlconv::fingers {size} {
 # A device with its gate spine on the right; source and drain contacts sit inset from the
 # diffusion's edges so that each terminal has a metal2 column of its own. A folded device has
 # its sources and its drains each on one column.
-proc birlk::lvlconv::device {size x0 y0 nets} {
+proc birlk::lvlconv::device {size x0 y0 nets {fold {}}} {
     lassign $nets source gate drain
-    set count [fingers $size]
+    set count [fingers $size $fold]
     set w [expr {double([dict get $size w]) / $count}]
     set w [expr {round($w * 200) / 200.0}]
     set drawn [birlk::device -dev [dict get $size dev] -w $w -l [dict get $size l] -fingers $count \
@@ -98,7 +101,7 @@ proc birlk::lvlconv::tap {kind net x y} {
 
 # A row of devices from x, each {name nets}, after a tap of kind on net. Returns the terminals,
 # the diffusions (the tap's first), the tops and the next free column.
-proc birlk::lvlconv::group {sizes x y0 kind net devices} {
+proc birlk::lvlconv::group {sizes x y0 kind net devices {fold {}}} {
     lassign [tapsize] tapx tapy
     set tapped [tap $kind $net $x [expr {$y0 + $tapy / 2.0}]]
     set terminals [list [dict get $tapped terminal]]
@@ -106,7 +109,7 @@ proc birlk::lvlconv::group {sizes x y0 kind net devices} {
     set tops {}
     set x [expr {$x + $birlk::lvlconv::column + 0.2}]
     foreach {name nets} $devices {
-        set drawn [device [dict get $sizes $name] $x $y0 $nets]
+        set drawn [device [dict get $sizes $name] $x $y0 $nets $fold]
         lappend terminals {*}[dict get $drawn terminals]
         lappend diffs [dict get $drawn diff]
         lappend tops [lindex [dict get $drawn diff] 3]
@@ -219,6 +222,7 @@ proc birlk::lvlconv::draw {command sizes} {
     lappend wells [dict get $tapped diff]
     set well [grow [span $wells] [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]]
     rect nwell {*}$well
+    set well [lmap value $well { format %.3f $value }]
 
     # PORT COLUMNS
     # They stand right of the output devices, so the tracks of Y and YB stay short.
@@ -247,7 +251,7 @@ proc birlk::lvlconv::draw {command sizes} {
     route $command $terminals $tracks
 
     set pins [port_columns $ports $xports $tracks $top]
-    return [dict create width $right height $top pins $pins]
+    return [dict create width $right height $top pins $pins boost $well]
 }
 
 # Each port's metal2 runs from its track up to the upper edge, where the parent lands its

@@ -1,32 +1,38 @@
 namespace eval birlk::wlkeeper {
     variable sizes {
-        MPO {dev pfet_g5v0d10v5 w 2.0 l 0.5}
-        MNO {dev nfet_g5v0d10v5 w 2.0 l 0.5}
-        MNS {dev nfet_g5v0d10v5 w 2.0 l 0.5}
+        MHK {dev nfet_g5v0d10v5 w 4.0 l 0.5}
+        MPO {dev pfet_01v8 w 4.0 l 0.15}
+        MNO {dev nfet_01v8_lvt w 2.0 l 0.15}
+        MNS {dev nfet_g5v0d10v5 w 4.0 l 2.0}
         MPK {dev pfet_g5v0d10v5 w 1.2 l 0.5}
     }
     variable ports {WSEL SLEEP_B WWLB VNON_RETENT VBOOST VSS}
-    variable clearance 2.5 ;# from the converter's VBOOST well to the output stage's
+    variable clearance 2.5 ;# nwell.8 from the converter's VBOOST well to the keeper's, with margin
+    variable gap 0.2       ;# from the converter's right edge to the keeper's well
+    variable fold 4.0      ;# the output stage stands below the converter's tracks, so long devices fold too
     namespace import ::birlk::rule ::birlk::rect ::birlk::pin ::birlk::tapsize ::birlk::viapad \
         ::birlk::track ::birlk::grow ::birlk::span
 }
 
+# CHECKS
+# The headers MHK and MNS and the keeper MPK are thick oxide, the output pair MPO and MNO thin.
 proc birlk::wlkeeper::check {sizes command} {
-    foreach {name polarity} {MPO p MNO n MNS n MPK p} {
-        birlk::check_role $command $sizes $name $polarity thick
-        set least [expr {2 * $birlk::lvlconv::inset + $birlk::lvlconv::column}]
-        if {[dict get $sizes $name w] < $least - 1e-9} {
-            error "$command: W of $name must be at least $least um to hold its source and drain contacts apart"
-        }
+    foreach {name polarity oxide} {MHK n thick MPO p thin MNO n thin MNS n thick MPK p thick} {
+        birlk::check_role $command $sizes $name $polarity $oxide
+        birlk::lvlconv::check_width $command $sizes $name
     }
 }
 
 # CELL
-# The converter on the left, then the output stage in one row: a substrate tap, MNS and MNO,
-# the VBOOST well with MPO, the keeper MPK and its tap, and the port columns. The converter's
-# pins rise on metal2 from its upper edge to the tracks above it.
+# The converter on the left, then the output stage in one row: the VBOOST well with its tap and
+# the keeper MPK, a substrate tap with the thick NMOS devices MHK and MNS, the thin MNO, the VHK
+# well with its tap and MPO, and the port columns. The thick NMOS devices keep the VBOOST well
+# and the VHK well apart, and the keeper's well keeps nwell.8 from the converter's, which
+# `birlk::cell lvlconv` returns as boost. The converter's pins rise on metal2 from its upper
+# edge to the tracks above it.
 proc birlk::wlkeeper::draw {command sizes converter} {
     set column $birlk::lvlconv::column
+    set fold $birlk::wlkeeper::fold
     set y0 1.0
     lassign [tapsize] tapx tapy
     set terminals {}
@@ -41,37 +47,47 @@ proc birlk::wlkeeper::draw {command sizes converter} {
         lappend terminals [list $net $x $y m2]
     }
 
-    # OUTPUT STAGE
-    set x [expr {[dict get $converter width] + $birlk::wlkeeper::clearance + $tapx / 2.0}]
-    set tapped [birlk::lvlconv::tap nfet_g5v0d10v5 VSS $x [expr {$y0 + $tapy / 2.0}]]
-    lappend terminals [dict get $tapped terminal]
-    set x [expr {$x + $column + 0.2}]
-    foreach {name nets} {MNS {VSS SLEEP_B M} MNO {M Y WWLB}} {
-        set drawn [birlk::lvlconv::device [dict get $sizes $name] $x $y0 $nets]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        set x [dict get $drawn next]
-    }
-    set x [expr {$x + [rule hvdifftap.18] + [rule diff/tap.17] + 0.6}]
-    set wells {}
-    foreach {name nets} {MPO {VBOOST Y WWLB} MPK {VBOOST SLEEP_B WWLB}} {
-        set drawn [birlk::lvlconv::device [dict get $sizes $name] $x $y0 $nets]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        lappend wells [dict get $drawn diff]
-        set x [dict get $drawn next]
-    }
-    set x [expr {$x + 0.2}]
-    set tapped [birlk::lvlconv::tap pfet_g5v0d10v5 VBOOST $x [expr {$y0 + $tapy / 2.0}]]
-    lappend terminals [dict get $tapped terminal]
-    lappend wells [dict get $tapped diff]
-    set well [grow [span $wells] [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]]
+    # VBOOST WELL
+    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
+    set left [expr {max([dict get $converter width] + $birlk::wlkeeper::gap,
+        [lindex [dict get $converter boost] 2] + $birlk::wlkeeper::clearance)}]
+    set drawn [birlk::lvlconv::group $sizes [expr {$left + $enclosure + $tapx / 2.0}] $y0 \
+        pfet_g5v0d10v5 VBOOST {MPK {VBOOST SLEEP_B WWLB}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
+    set well [grow [span [dict get $drawn diffs]] $enclosure]
+    rect nwell {*}$well
+
+    # THICK NMOS
+    # The header MHK and MNS, with a substrate tap diff/tap.20 from the keeper's diffusion that
+    # keeps MNO inside LU.2 as well
+    set x [expr {max([dict get $drawn next],
+        [lindex [dict get $drawn diffs] end 2] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.2 + $tapx / 2.0)}]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS {MHK {VHK SLEEP_B VBOOST} MNS {VSS SLEEP_B M}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
+
+    # THIN NMOS
+    set x [expr {[dict get $drawn next] + [birlk::bit10t::lv_to_mv] + 0.6}]
+    set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {M Y WWLB} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops [lindex [dict get $drawn diff] 3]
+
+    # VHK WELL
+    # The output PMOS on the switched rail, thin oxide in a well of its own with a thin tap
+    set enclosure [expr {[rule diff/tap.8] + 0.1}]
+    set x [expr {max([dict get $drawn next],
+        [lindex [dict get $drawn diff] 2] + [rule diff/tap.9] + 0.1 + $enclosure + $tapx / 2.0)}]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 pfet_01v8 VHK {MPO {VHK Y WWLB}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lappend tops {*}[dict get $drawn tops]
+    set well [grow [span [dict get $drawn diffs]] $enclosure]
     rect nwell {*}$well
 
     # PORT COLUMNS
     set ports $birlk::wlkeeper::ports
     set xports {}
-    set x [expr {$x + $column}]
+    set x [dict get $drawn next]
     foreach net $ports {
         dict set xports $net $x
         set x [expr {$x + $column}]
@@ -82,7 +98,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set pitch [expr {[track] + [rule m3.2]}]
     set y [expr {ceil(([tcl::mathfunc::max {*}$tops] + 1.0) * 100) / 100.0}]
     set tracks {}
-    foreach net {WSEL SLEEP_B VSS Y VNON_RETENT M VBOOST WWLB} {
+    foreach net {WSEL SLEEP_B VSS Y VNON_RETENT M VBOOST VHK WWLB} {
         dict set tracks $net $y
         set y [expr {$y + $pitch}]
     }

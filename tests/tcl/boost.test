@@ -13,6 +13,9 @@ foreach {label call message} {
     lvlconv-contacts {birlk::cell lvlconv -sizes {MS {w 1.0}}}        {*W of MS must be at least 1.2 um to hold its source and drain contacts apart*}
     lvlconv-option   {birlk::cell lvlconv -pitch 3}                   {*unknown option -pitch*}
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
+    wlkeeper-output  {birlk::cell wlkeeper -sizes {MPO {dev pfet_g5v0d10v5}}} {*MPO must be a thin-oxide PMOS kind*}
+    wlkeeper-header  {birlk::cell wlkeeper -sizes {MHK {dev nfet_01v8}}} {*MHK must be a thick-oxide NMOS kind*}
+    wlkeeper-narrow  {birlk::cell wlkeeper -sizes {MNO {w 1.0}}}      {*W of MNO must be at least 1.2 um to hold its source and drain contacts apart*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
     bldrv-device     {birlk::cell bldrv -sizes {PU0 {l 0.5}}}         {*unknown device PU0*}
     bldrv-option     {birlk::cell bldrv -pitch 3}                     {*unknown option -pitch*}
@@ -22,16 +25,18 @@ foreach {label call message} {
 }
 
 # FOLDED DEVICES
-# A short device is split into fingers of at least 2 um that lie on the 5 nm grid; a long one stays whole.
+# A short device is split into fingers of at least 2 um that lie on the 5 nm grid, and a long
+# one stays whole unless the cell folds long devices too.
 
-foreach {label size fingers} {
-    wide      {w 8.0 l 0.15}  4
-    uneven    {w 8.01 l 0.15} 3
-    narrow    {w 3.9 l 0.15}  1
-    long      {w 4.0 l 2.0}   1
+foreach {label size fold fingers} {
+    wide      {w 8.0 l 0.15}  {}  4
+    uneven    {w 8.01 l 0.15} {}  3
+    narrow    {w 3.9 l 0.15}  {}  1
+    long      {w 4.0 l 2.0}   {}  1
+    keeper    {w 4.0 l 2.0}   4.0 2
 } {
-    test boost-fingers-$label "a device of $size has $fingers fingers" -body [list birlk::lvlconv::fingers $size] \
-        -result $fingers
+    test boost-fingers-$label "a device of $size folded up to L $fold has $fingers fingers" \
+        -body [list birlk::lvlconv::fingers $size $fold] -result $fingers
 }
 
 test boost-refused-nothing {a refused converter creates no cell} -body {

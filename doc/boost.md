@@ -32,7 +32,9 @@ The price is a second thick-oxide PMOS in each pull-up. At -40 C and VBOOST 1.1 
 
 ### Layout
 
-The devices stand in one row: the VNON_RETENT well with MP0 and its n-tap, the substrate tap and the thin NMOS devices, a thick-oxide substrate tap with MC1 and MC2 (without it the cascodes are more than 15 um from a p-tap, LU.2), then the VBOOST well with MS, the pair, MQ1, MQ2 and its thick-oxide n-tap. Each terminal rises on metal2 to its net's metal3 track above the row. Y and YB each lie between two supply tracks, and the port columns stand right of the latch, so both tracks are short. Each port runs on metal2 from its track to a pin on the upper edge, where a parent lands its via1. The cell is 45.1 um by 13.24 um (sign-off area 567 um2). `birlk::cell lvlconv` returns its width, height and the pin points.
+The devices stand in one row: the VNON_RETENT well with its n-tap and MP0, a substrate tap with MN0, MN1 and MN2, the VH well with its thin-oxide n-tap, MP1, MQ1, MP2 and MQ2, a thick-oxide substrate tap with MH, MC1 and MC2, then the VBOOST well with MS and its thick-oxide n-tap. The thick NMOS devices hold the VH well and the VBOOST well more than the 2.0 um of nwell.8 apart, so that rule costs no width. Their tap stands 1.025 um from the VH well, against the 0.825 um that Magic asks between thick-oxide diffusion and a thin-oxide well. Each NMOS group has its own substrate tap within the 15 um of LU.2.
+
+Devices with L up to 0.5 um are folded into fingers of at least 2 um, so MN0 has two fingers and MN1 and MN2 have four each. A folded device has all its sources on one metal2 column and all its drains on another. Each terminal rises on metal2 to its net's metal3 track above the row. Y and YB each lie between two supply tracks, and the port columns stand right of the VBOOST well, so both tracks are short. Each port runs on metal2 from its track to a pin on the upper edge, where a parent lands its via1. The cell is 41.0 um by 13.03 um (sign-off area 507 um2). `birlk::cell lvlconv` returns its width, height and pin points, and the box of its VBOOST well as `boost`.
 
 An earlier floorplan with Y and YB on neighbouring tracks and the ports at the left edge coupled 4.4 fF between Y and YB and had 202 ns at ss, -40 C and 0.6 V. Separating the tracks brought that to 172 ns, and the wider pull-ups of the table to 167 ns.
 
@@ -119,7 +121,7 @@ At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 4.123 ns and the sc
 
 WSEL goes through the converter to Y, and the output stage makes WWLB = NOT Y. MPO (gate Y) pulls WWLB up from VBOOST, and MNO (gate Y) in series with MNS (gate SLEEP_B) pulls it down. The keeper MPK, from VBOOST to WWLB with its gate on SLEEP_B, is cut off with |Vgs| of about 2 V in active mode and holds WWLB at VBOOST in standby. YB of the converter is not used. All four devices are `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, 2/0.5 except MPK (1.2/0.5). MNO at 3/0.5 and MNS at 4/0.5 gave 20.41 ns against 20.34 ns at ss and -40 C, since the converter sets the delay, so the smaller devices stayed.
 
-The output stage lies right of the converter, 2.5 um from its VBOOST well, with a thick-oxide substrate tap, MNS, MNO, its own VBOOST well with MPO, MPK and a thick-oxide n-tap, then the port columns. The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 65.05 um by 19.58 um (1230 um2).
+The output stage lies right of the converter in one row: the VBOOST well with its thick-oxide n-tap and MPK, a thick-oxide substrate tap with MHK and MNS, MNO, then the VHK well with its thin-oxide n-tap and MPO, and the port columns. The keeper's well is kept 2.5 um (nwell.8 with margin) from the converter's VBOOST well (`boost`). That well lies left of the converter's port columns, so the keeper's well starts 0.2 um from the converter's edge. MHK and MNS hold the VBOOST well and the VHK well apart, and their tap also covers MNO within LU.2. The output stage is lower than the converter's tracks, so its devices are folded into fingers of 2 um whatever their length (two each for MHK, MNS and MPO). The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 62.66 um by 20.0 um (1211 um2).
 
 ### Testbench
 
