@@ -1,58 +1,118 @@
 namespace eval birlk::bldrv {
     variable sizes {
-        SN {dev nfet_g5v0d10v5 w 1.5 l 0.5}
-        SP {dev pfet_g5v0d10v5 w 1.5 l 0.5}
-        PU1 {dev pfet_g5v0d10v5 w 4.0 l 0.5}
-        PU2 {dev pfet_g5v0d10v5 w 4.0 l 0.5}
+        MHB {dev nfet_g5v0d10v5 w 16.0 l 1.0}
+        MF {dev nfet_g5v0d10v5 w 2.0 l 4.0}
+        NP1 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        NP2 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        NN1 {dev nfet_01v8_lvt w 1.2 l 0.15}
+        NN2 {dev nfet_01v8_lvt w 1.2 l 0.15}
+        GK {dev pfet_g5v0d10v5 w 0.42 l 0.5}
+        PU {dev pfet_01v8 w 4.0 l 0.35}
+        PD2 {dev nfet_g5v0d10v5 w 1.0 l 0.5}
         PD1 {dev nfet_g5v0d10v5 w 2.0 l 4.0}
-        PD2 {dev nfet_g5v0d10v5 w 2.0 l 0.5}
-    }
-    variable gates {
-        bldrv_inv inv 1 {nfet {dev nfet_01v8_lvt w 1.0 l 0.15} pfet {dev pfet_01v8_lvt w 2.0 l 0.35}}
-        bldrv_nor2 nor 2 {nfet {dev nfet_01v8_lvt w 1.0 l 0.15} pfet {dev pfet_01v8_lvt w 4.0 l 0.35}}
     }
     variable ports {D WE SLEEP_B BL BLB VNON_RETENT VBOOST VSS}
-    variable clearance 2.1 ;# nwell.8 and the thick-oxide marker between blocks of different wells
+    variable clearance 2.5 ;# from a converter to its neighbours, nwell.8 with margin
+    variable boundary 1.0  ;# between blocks of different wells or oxides
     variable spacing 0.6   ;# between the gate bars of neighbouring columns
-    variable channel 0.55  ;# between the input jogs left of a gate
+    variable column 0.6    ;# between metal2 lines of different nets
     variable inset 0.35    ;# of a region's contact from the diffusion edge
     variable tapgap 0.6    ;# column to tap, so that the n implant of an NMOS column is not cut narrow (hvntm.1)
+    variable finger 4.0    ;# widest finger of the header MHB
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
         ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
-        ::birlk::strip ::birlk::grow ::birlk::square
+        ::birlk::strip ::birlk::grow ::birlk::square ::birlk::span
 }
 
 # COLUMNS
-# A chain of devices along y from (x0, y0), one W and L. Regions are nets, or {} where the
-# diffusion is shared by two gates in series and left without contact. Each gate is {net side},
-# or {net side L} where its length is not L.
-# The gates of one side share a poly bar that stays poly.2 clear of the other side's end caps,
-# with its contact in the middle of the bar. Contacted regions get an mcon at the region's
-# place in -at, an offset from x0 by net. Returns the pins {net x y} and the diffusion box.
-proc birlk::bldrv::column {kind x0 y0 w l regions gates at} {
-    set command "birlk::bldrv::column"
+# A column is a chain of devices along y from (x0, y0), given as a dict:
+#   dev, w, l   the kind and the default W and L
+#   regions     nets from the bottom up, or {} where two gates in series share an uncontacted region
+#   gates       {net side} or {net side L W}, side left or right
+#   at          the x offset of each region net's contact from x0
+#   tap         optional {kind net offset}: a well tap below the column
+# Gates of unequal W share their left edge. The gates of one side share a poly bar that stays
+# poly.2 clear of the other side's end caps, with its contact in the middle of the bar. An
+# offset outside the diffusion puts the mcon on the diffusion and runs metal1 out to the
+# offset, where the pin is.
+
+proc birlk::bldrv::bar {} {
+    list [expr {[rule poly.8] + [rule poly.2]}] [expr {[rule licon.1] + 2 * [rule licon.8]}]
+}
+
+proc birlk::bldrv::widths {spec} {
+    lmap gate [dict get $spec gates] {
+        expr {[llength $gate] > 3 ? [lindex $gate 3] : [dict get $spec w]}
+    }
+}
+
+# The x offsets of a column from x0: {left right} of everything drawn, then {left right} of its pins
+proc birlk::bldrv::extent {spec} {
+    lassign [bar] clear width
+    set wide [tcl::mathfunc::max {*}[widths $spec]]
+    set half [expr {[lindex [viapad] 0] / 2.0}]
+    set left [expr {-[rule poly.8]}]
+    set right [expr {$wide + [rule poly.8]}]
+    set pins {}
+    foreach gate [dict get $spec gates] {
+        if {[lindex $gate 1] eq "left"} {
+            set left [expr {min($left, -$clear - $width)}]
+            lappend pins [mid -$clear [expr {-$clear - $width}]]
+        } else {
+            set right [expr {max($right, $wide + $clear + $width)}]
+            lappend pins [mid [expr {$wide + $clear}] [expr {$wide + $clear + $width}]]
+        }
+    }
+    dict for {net x} [dict get $spec at] {
+        lappend pins $x
+    }
+    if {[dict exists $spec tap]} {
+        lappend pins [lindex [dict get $spec tap] 2]
+        set side [expr {[lindex [tapsize] 0] / 2.0}]
+        set left [expr {min($left, [lindex [dict get $spec tap] 2] - $side)}]
+        set right [expr {max($right, [lindex [dict get $spec tap] 2] + $side)}]
+    }
+    set low [tcl::mathfunc::min {*}$pins]
+    set high [tcl::mathfunc::max {*}$pins]
+    list [expr {min($left, $low - $half)}] [expr {max($right, $high + $half)}] $low $high
+}
+
+proc birlk::bldrv::column {command spec x0 y0} {
+    set regions [dict get $spec regions]
+    set gates [dict get $spec gates]
+    set at [dict get $spec at]
+    set kind [dict get $spec dev]
     if {[llength $regions] != [llength $gates] + 1} {
         error "$command: [llength $gates] gates need [expr {[llength $gates] + 1}] regions, got [llength $regions]"
     }
+    set widths [widths $spec]
+    set wide [tcl::mathfunc::max {*}$widths]
+
+    # CHAIN
     set shared [expr {2 * [rule licon.11] + [rule licon.1]}]
-    set open [expr {[rule poly.2] + 0.09}]
     set items {}
-    foreach net $regions gate [concat $gates [list {}]] {
-        if {$net eq {}} {
-            lappend items [dict create contact 0 length $open]
-        } else {
+    set index 0
+    foreach net $regions {
+        if {$net ne {}} {
             lappend items [dict create contact 1 length $shared]
+        } else {
+            set open [expr {[rule poly.2] + 0.09}]
+            if {[lindex $widths $index-1] != [lindex $widths $index]} {
+                set open [expr {max($open, [rule poly.4] + [rule poly.7])}]
+            }
+            lappend items [dict create contact 0 length $open]
         }
-        if {$gate ne {}} {
-            set length [expr {[llength $gate] > 2 ? [lindex $gate 2] : $l}]
-            lappend items [dict create w $w l $length]
+        if {$index < [llength $gates]} {
+            set gate [lindex $gates $index]
+            set length [expr {[llength $gate] > 2 ? [lindex $gate 2] : [dict get $spec l]}]
+            lappend items [dict create w [lindex $widths $index] l $length]
         }
+        incr index
     }
     set chain [birlk::chain $kind $x0 $y0 $items]
 
     # GATE BARS
-    set clear [expr {[rule poly.8] + [rule poly.2]}]
-    set width [expr {[rule licon.1] + 2 * [rule licon.8]}]
+    lassign [bar] clear width
     set pins {}
     foreach side {left right} {
         set rows {}
@@ -72,15 +132,14 @@ proc birlk::bldrv::column {kind x0 y0 w l regions gates at} {
             error "$command: the $side gates carry more than one net ([join [lsort -unique $nets] {, }])"
         }
         if {$side eq "right"} {
-            set inner [expr {$x0 + $w + $clear}]
+            set inner [expr {$x0 + $wide + $clear}]
             set outer [expr {$inner + $width}]
-            set edge [expr {$x0 + $w}]
         } else {
             set inner [expr {$x0 - $clear}]
             set outer [expr {$inner - $width}]
-            set edge $x0
         }
         foreach box $rows {
+            set edge [dict get $box [expr {$side eq "right" ? "x2" : "x1"}]]
             rect poly $edge [dict get $box y1] $outer [dict get $box y2]
         }
         set y1 [dict get [lindex $rows 0] y1]
@@ -94,10 +153,9 @@ proc birlk::bldrv::column {kind x0 y0 w l regions gates at} {
     }
 
     # REGION CONTACTS
-    set index 0
-    foreach net $regions {
-        set region [lindex [dict get $chain regions] $index]
-        incr index
+    set room [expr {[rule licon.5c] - [rule li.5] + [rule ct.1] / 2.0}]
+    set half [strip]
+    foreach net $regions region [dict get $chain regions] {
         if {$net eq {}} {
             continue
         }
@@ -107,11 +165,29 @@ proc birlk::bldrv::column {kind x0 y0 w l regions gates at} {
         set cut [lindex [dict get $region cuts] 0]
         set x [expr {$x0 + [dict get $at $net]}]
         set y [mid [lindex $cut 1] [lindex $cut 3]]
-        mcon $x $y
+        set x1 [dict get $region x1]
+        set x2 [dict get $region x2]
+        if {$x >= $x1 + $room - 1e-6 && $x <= $x2 - $room + 1e-6} {
+            mcon $x $y
+        } else {
+            set xc [mid $x1 $x2]
+            mcon $xc $y
+            rect metal1 [expr {min($x, $xc) - $half}] [expr {$y - $half}] [expr {max($x, $xc) + $half}] [expr {$y + $half}]
+        }
         lappend pins [list $net $x $y]
     }
-    set diff [list $x0 $y0 [expr {$x0 + $w}] [dict get $chain top]]
-    return [dict create pins $pins diff $diff]
+
+    # TAP
+    set boxes [list [list $x0 $y0 [expr {$x0 + $wide}] [dict get $chain top]]]
+    if {[dict exists $spec tap]} {
+        lassign [dict get $spec tap] tapkind net offset
+        set tapy [lindex [tapsize] 1]
+        set y [expr {floor(($y0 - $birlk::bldrv::tapgap - $tapy / 2.0) * 200 + 1e-6) / 200.0}]
+        set tapped [tap $tapkind $net [expr {$x0 + $offset}] $y]
+        lappend pins [dict get $tapped pin]
+        lappend boxes [dict get $tapped diff]
+    }
+    return [dict create pins $pins diff $boxes top [dict get $chain top]]
 }
 
 # A well tap centred at (x, y) with its mcon; returns its pin and its diffusion box
@@ -127,8 +203,9 @@ proc birlk::bldrv::tap {kind net x y} {
 
 # ROUTING
 # Every pin {net x y} gets a via1, a metal2 line up to its net's metal3 track and a via2
-# there. A pin {net x y m2} is already on metal2 and gets no via1. Each track runs over all of its pins. Lines of different nets must keep m2.2
-# apart, and a pair that does not stops the drawing before anything is painted.
+# there. A pin {net x y m2} is already on metal2 and gets no via1. Each track runs over all
+# of its pins. Lines of different nets must keep m2.2 apart, and a pair that does not stops
+# the drawing before anything is painted.
 proc birlk::bldrv::route {command pins tracks {reach {}}} {
     set line [expr {[lindex [viapad] 0] / 2.0}]
     set pad2 [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
@@ -217,25 +294,39 @@ proc birlk::bldrv::pins_of {command drawn x y names {layer m1}} {
     return $found
 }
 
-# A metal1 jog from a pin out to x, where the pin moves to
-proc birlk::bldrv::jog {pin x} {
-    lassign $pin net px py
-    set half [strip]
-    rect metal1 [expr {min($px, $x) - $half}] [expr {$py - $half}] [expr {max($px, $x) + $half}] [expr {$py + $half}]
-    return [list $net $x $py]
+# CHECKS
+# The header is folded into equal fingers no wider than the finger variable, each holding
+# three contact columns (VHB, the substrate tap and VBOOST).
+proc birlk::bldrv::fingers {sizes} {
+    set w [dict get $sizes MHB w]
+    set count [expr {int(ceil($w / $birlk::bldrv::finger - 1e-9))}]
+    return [list $count [expr {$w / $count}]]
 }
 
 proc birlk::bldrv::check {sizes command} {
-    foreach {name polarity} {SN n SP p PU1 p PU2 p PD1 n PD2 n} {
-        birlk::check_role $command $sizes $name $polarity thick
-        # Two contacts of different nets share each region, so it must hold both pads.
-        set least [expr {2 * $birlk::bldrv::inset + 0.5}]
+    set roles {
+        MHB {n thick} MF {n thick} NP1 {p thin} NP2 {p thin} NN1 {n thin} NN2 {n thin}
+        GK {p thick} PU {p thin} PD2 {n thick} PD1 {n thick}
+    }
+    dict for {name role} $roles {
+        birlk::check_role $command $sizes $name {*}$role
+    }
+    # Two contacts of different nets stand side by side in these columns.
+    set least [expr {2 * $birlk::bldrv::inset + 0.5}]
+    foreach name {MF NP1 NP2 NN1 NN2 PU PD1} {
         if {[dict get $sizes $name w] < $least - 1e-9} {
             error "$command: W of $name must be at least $least um to hold two contacts side by side"
         }
     }
-    foreach {one two} {PU1 PU2 PD1 PD2} {
-        foreach field {dev w} {
+    lassign [fingers $sizes] count finger
+    if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
+        error "$command: W of MHB does not split into $count fingers on the 5 nm grid"
+    }
+    if {$finger < $least + 0.5 - 1e-9} {
+        error "$command: W of MHB is folded into fingers of $finger um, which need at least [expr {$least + 0.5}] um for three contacts side by side"
+    }
+    foreach {one two fields} {NP1 NP2 {dev w} NN1 NN2 {dev w} PD1 PD2 {dev}} {
+        foreach field $fields {
             if {[dict get $sizes $one $field] ne [dict get $sizes $two $field]} {
                 error "$command: $one and $two are one chain, so they need one $field"
             }
@@ -244,11 +335,10 @@ proc birlk::bldrv::check {sizes command} {
 }
 
 # CELL
-# From left to right: the four input gates, the two converters, then the thick-oxide part on
-# VBOOST: the sleep inverter's NMOS, BL's pull-down, the VBOOST well with BL's pull-up, the
-# sleep inverter's PMOS and BLB's pull-up, and BLB's pull-down. Each output stack is drawn
-# twice in one column, mirrored about the shared bitline contact. All nets meet on metal3
-# tracks above the cell.
+# From left to right: the converters for D and WE, the header MHB and the footer MF, the thin
+# NMOS stacks of both NAND gates, the VHB well with their PMOS and the pull-ups, the thick
+# pull-down stacks, and the VBOOST well with the keepers. All nets meet on metal3 tracks above
+# the cell.
 proc birlk::cells::bldrv {args} {
     set command "birlk::cell bldrv"
     set options [birlk::options $command $args {sizes {}}]
@@ -257,22 +347,84 @@ proc birlk::cells::bldrv {args} {
     return [birlk::bldrv::draw $command $sizes]
 }
 
-proc birlk::bldrv::draw {command sizes} {
-    foreach name {SN SP PU1 PU2 PD1 PD2} {
-        foreach field {w l} {
+# The columns in groups of one well or oxide, left to right
+proc birlk::bldrv::groups {sizes} {
+    set inset $birlk::bldrv::inset
+    foreach name [dict keys $sizes] {
+        foreach field {dev w l} {
             set $field$name [dict get $sizes $name $field]
         }
     }
-    set clearance $birlk::bldrv::clearance
-    set spacing $birlk::bldrv::spacing
-    set inset $birlk::bldrv::inset
-
-    # SUBCELLS
-    set drawn {}
-    foreach {name type inputs devices} $birlk::bldrv::gates {
-        dict set drawn $name [birlk::gate -type $type -inputs $inputs \
-            -n [dict get $devices nfet] -p [dict get $devices pfet] -name $name]
+    lassign [fingers $sizes] count finger
+    set regions {}
+    set gates {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend regions [expr {$index % 2 ? "VBOOST" : "VHB"}]
+        lappend gates {SLEEP_B right}
     }
+    lappend regions [expr {$count % 2 ? "VBOOST" : "VHB"}]
+    set groups {}
+
+    # HEADER AND FOOTER
+    lappend groups thick [list \
+        [dict create dev $devMHB w $finger l $lMHB regions $regions gates $gates \
+            at [dict create VHB $inset VBOOST [expr {$finger - $inset}]] \
+            tap [list $devMHB VSS [mid 0 $finger]]] \
+        [dict create dev $devMF w $wMF l $lMF regions {VSS NF} gates {{SLEEP_B right}} \
+            at [dict create VSS $inset NF [expr {$wMF - $inset}]] tap [list $devMF VSS $inset]]]
+
+    # THIN NMOS
+    set nmos [list [dict create tap [list $devNN1 VSS]]]
+    foreach {gate data} {GA YD GB YDB} {
+        lappend nmos [dict create dev $devNN1 w $wNN1 l $lNN1 regions [list NF {} $gate] \
+            gates [list [list YW right $lNN2] [list $data left $lNN1]] \
+            at [dict create NF $inset $gate [expr {$wNN1 - $inset}]]]
+    }
+    lappend groups thin $nmos
+
+    # VHB WELL
+    set pmos {}
+    foreach {gate data} {GA YD GB YDB} {
+        lappend pmos [dict create dev $devNP1 w $wNP1 l $lNP1 regions [list VHB $gate VHB] \
+            gates [list [list $data left $lNP1] [list YW right $lNP2]] \
+            at [dict create VHB $inset $gate [expr {$wNP1 - $inset}]] tap [list $devNP1 VHB $inset]]
+    }
+    foreach {gate line} {GA BL GB BLB} {
+        lappend pmos [dict create dev $devPU w $wPU l $lPU regions [list VHB $line VHB] \
+            gates [list [list $gate left] [list $gate left]] \
+            at [dict create VHB $inset $line [expr {$wPU - $inset}]] tap [list $devPU VHB $inset]]
+    }
+    lappend groups lowwell $pmos
+
+    # PULL-DOWNS
+    set pulldowns {}
+    foreach {gate line} {GA BL GB BLB} {
+        lappend pulldowns [dict create dev $devPD1 w $wPD1 l $lPD1 regions [list VSS {} $line] \
+            gates [list {SLEEP_B right} [list $gate left $lPD2 $wPD2]] \
+            at [dict create VSS [expr {$wPD1 - $inset}] $line $inset] \
+            tap [list $devPD1 VSS [expr {$wPD1 - $inset}]]]
+    }
+    lappend groups thick $pulldowns
+
+    # VBOOST WELL
+    # Both keepers share one chain with VBOOST in the middle. The chain is too narrow for more
+    # than one contact column, so VBOOST and GA leave on metal1 to columns left of it.
+    set middle [mid 0 $wGK]
+    set jog [expr {$birlk::bldrv::column + 0.1}]
+    set xv [expr {$middle - $jog}]
+    lappend groups highwell [list \
+        [dict create dev $devGK w $wGK l $lGK regions {GA VBOOST GB} gates {{SLEEP_B right} {SLEEP_B right}} \
+            at [dict create GA [expr {$xv - $jog}] VBOOST $xv GB $middle] tap [list $devGK VBOOST $xv]]]
+    return $groups
+}
+
+proc birlk::bldrv::draw {command sizes} {
+    set clearance $birlk::bldrv::clearance
+    set y0 1.2
+    lassign [tapsize] tapx tapy
+    set half [expr {[lindex [viapad] 0] / 2.0}]
+
+    # CONVERTERS
     set converter [birlk::cell lvlconv]
     foreach key {width height pins} {
         if {![dict exists $converter $key]} {
@@ -280,106 +432,75 @@ proc birlk::bldrv::draw {command sizes} {
         }
     }
     birlk::start bldrv
-
-    # INPUT GATES
-    set channel $birlk::bldrv::channel
-    set x [expr {2 * $channel + 0.6}]
     set pins {}
     set tops {}
-    foreach {gate names} {
-        bldrv_inv {A0 D Y DB}
-        bldrv_inv {A0 WE Y WEB}
-        bldrv_nor2 {A0 DB A1 WEB Y HBL}
-        bldrv_nor2 {A0 D A1 WEB Y HBLB}
-    } {
-        set cell [dict get $drawn $gate]
-        birlk::bldrv::place $gate $x 0
-        dict set names VNON_RETENT VNON_RETENT
-        dict set names VSS VSS
-        # The inputs share one column, so each leaves on metal1 to a channel of its own.
-        dict for {name net} $names {
-            set pin [lindex [birlk::bldrv::pins_of $command $cell $x 0 [list $name $net]] 0]
-            if {[string match A* $name]} {
-                set index [string range $name 1 end]
-                set pin [birlk::bldrv::jog $pin [expr {$x - ($index + 1) * $channel}]]
-            }
-            lappend pins $pin
+    set x 0.4
+    foreach {input output} {D YD WE YW} {
+        set names [dict create A $input SLEEP_B SLEEP_B Y $output VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS]
+        if {$input eq "D"} {
+            dict set names YB YDB
         }
-        lappend tops [dict get $cell height]
-        set x [expr {$x + [dict get $cell width] + 2 * $channel + 0.4}]
-    }
-
-    # CONVERTERS
-    set x [expr {$x - 2 * $channel - 0.4 + $clearance}]
-    foreach input {HBL HBLB} {
-        set names [dict create A $input SLEEP_B SLEEP_B Y Y$input YB YB$input \
-            VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS]
         birlk::bldrv::place lvlconv $x 0
         # The converter's pins are on metal2 at its upper edge.
-        foreach pin [birlk::bldrv::pins_of $command $converter $x 0 $names m2] {
-            # Y is not used here.
-            if {[lindex $pin 0] ne "Y$input"} {
-                lappend pins $pin
-            }
-        }
+        lappend pins {*}[birlk::bldrv::pins_of $command $converter $x 0 $names m2]
         lappend tops [dict get $converter height]
         set x [expr {$x + [dict get $converter width] + $clearance}]
     }
 
-    # THICK-OXIDE COLUMNS
-    # Taps sit below the columns, on the column's supply contact line.
-    lassign [tapsize] tapx tapy
-    set y0 1.2
-    set ytap [expr {$y0 - $birlk::bldrv::tapgap - $tapy / 2.0}]
-    set ytap [expr {floor($ytap * 200 + 1e-6) / 200.0}]
-    set bar [expr {[rule poly.8] + [rule poly.2] + [rule licon.1] + 2 * [rule licon.8]}]
-    set x [expr {$x + $bar}]
-    set wells {}
-    set columns [list \
-        SN $wSN $lSN {VSS SLB} {{SLEEP_B right}} VSS out \
-        PD1 $wPD1 $lPD2 {VSS {} BL {} VSS} [list [list SLEEP_B right $lPD1] {YBHBL left} {YBHBL left} [list SLEEP_B right $lPD1]] VSS out \
-        PU1 $wPU1 $lPU2 {VBOOST {} BL {} VBOOST} [list [list SLB right $lPU1] {YBHBL left} {YBHBL left} [list SLB right $lPU1]] VBOOST in \
-        SP $wSP $lSP {VBOOST SLB} {{SLEEP_B right}} VBOOST in \
-        PU1 $wPU1 $lPU2 {VBOOST {} BLB {} VBOOST} [list [list SLB right $lPU1] {YBHBLB left} {YBHBLB left} [list SLB right $lPU1]] VBOOST in \
-        PD1 $wPD1 $lPD2 {VSS {} BLB {} VSS} [list [list SLEEP_B right $lPD1] {YBHBLB left} {YBHBLB left} [list SLEEP_B right $lPD1]] VSS out]
-    set previous {}
-    foreach {name w l regions gates supply side} $columns {
-        if {$previous ne {} && $previous ne $side} {
-            set x [expr {$x + [rule diff/tap.17] + [rule hvdifftap.18] + 1.0}]
+    # DEVICES
+    # Each column keeps the spacing of the gate bars from its neighbour and the metal2 column
+    # from its neighbour's pins; a change of well or oxide adds the boundary.
+    set right [expr {$x - $clearance}]
+    set last $right
+    set gap $clearance
+    foreach {group items} [birlk::bldrv::groups $sizes] {
+        set boxes {}
+        foreach spec $items {
+            if {[dict exists $spec regions]} {
+                lassign [birlk::bldrv::extent $spec] left edge low high
+            } else {
+                set left [expr {-max($tapx, 2 * $half) / 2.0}]
+                set edge [expr {-$left}]
+                set low 0
+                set high 0
+            }
+            set x0 [expr {max($right + $gap - $left, $last + $birlk::bldrv::column - $low)}]
+            set x0 [expr {ceil($x0 * 200 - 1e-6) / 200.0}]
+            set gap $birlk::bldrv::spacing
+            if {[dict exists $spec regions]} {
+                set drawn [birlk::bldrv::column $command $spec $x0 $y0]
+                lappend pins {*}[dict get $drawn pins]
+                lappend boxes {*}[dict get $drawn diff]
+                lappend tops [dict get $drawn top]
+            } else {
+                lassign [dict get $spec tap] kind net
+                set tapped [birlk::bldrv::tap $kind $net $x0 [expr {$y0 + $tapy / 2.0}]]
+                lappend pins [dict get $tapped pin]
+                lappend boxes [dict get $tapped diff]
+            }
+            set right [expr {$x0 + $edge}]
+            set last [expr {$x0 + $high}]
         }
-        set previous $side
-        set kind [dict get $sizes $name dev]
-        set other [lsearch -inline -not -all [lsort -unique $regions] $supply]
-        set other [lsearch -inline -not -all $other {}]
-        set at [dict create $supply $inset]
-        foreach net $other {
-            dict set at $net [expr {$w - $inset}]
-        }
-        set drawn_column [birlk::bldrv::column $kind $x $y0 $w $l $regions $gates $at]
-        lappend pins {*}[dict get $drawn_column pins]
-        set tapped [birlk::bldrv::tap $kind $supply [expr {$x + $inset}] $ytap]
-        lappend pins [dict get $tapped pin]
-        lappend tops [lindex [dict get $drawn_column diff] 3]
-        if {$side eq "in"} {
-            lappend wells [dict get $drawn_column diff] [dict get $tapped diff]
-        }
-        set x [expr {$x + $w + 2 * $bar + $spacing}]
-    }
-    set right [expr {$x - $spacing - $bar}]
 
-    # VBOOST WELL
-    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19])}]
-    rect nwell {*}[grow [birlk::span $wells] $enclosure]
+        # WELLS
+        if {$group in {lowwell highwell}} {
+            set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
+            set well [grow [span $boxes] $enclosure]
+            rect nwell {*}$well
+            set right [expr {max($right, [lindex $well 2])}]
+        }
+        set gap $birlk::bldrv::boundary
+    }
 
     # TRACKS
     set ytrack [expr {ceil(([tcl::mathfunc::max {*}$tops] + 0.8) * 100) / 100.0}]
-    set order {VSS VNON_RETENT D WE DB WEB HBL HBLB SLEEP_B SLB YBHBL YBHBLB BL BLB VBOOST}
+    set order {VSS VNON_RETENT D WE SLEEP_B YD YDB YW NF VHB GA GB BL BLB VBOOST}
     set tracks [birlk::bldrv::tracks $order $ytrack]
     set reach {}
     foreach net $birlk::bldrv::ports {
         dict set reach $net 0.2
     }
-    set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $pins { lindex $pin 1 }]] + 0.3)}]
+    set right [expr {$right + 0.3}]
     foreach net {VSS VNON_RETENT VBOOST} {
         dict lappend reach $net $right
     }
@@ -390,7 +511,11 @@ proc birlk::bldrv::draw {command sizes} {
     foreach net $birlk::bldrv::ports {
         pin $net metal3 0.2 [dict get $tracks $net] [incr index]
     }
-    set top [expr {[dict get $tracks VBOOST] + [track]}]
-    return [dict create width [expr {ceil(($right + 0.3) * 100) / 100.0}] height $top \
-        pins [dict map {net y} $tracks { list 0.2 $y }]]
+    set top [expr {round(([dict get $tracks VBOOST] + [track]) * 100) / 100.0}]
+    set width [expr {ceil(($right + 0.3) * 100) / 100.0}]
+    set pins {}
+    foreach net $birlk::bldrv::ports {
+        dict set pins $net [list 0.2 [dict get $tracks $net]]
+    }
+    return [dict create width $width height $top pins $pins]
 }
