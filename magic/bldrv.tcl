@@ -18,7 +18,7 @@ namespace eval birlk::bldrv {
     variable column 0.6    ;# between metal2 lines of different nets
     variable inset 0.35    ;# of a region's contact from the diffusion edge
     variable tapgap 0.6    ;# column to tap, so that the n implant of an NMOS column is not cut narrow (hvntm.1)
-    variable finger 4.0    ;# widest finger of the header MHB
+    variable finger 2.0    ;# widest finger of the header MHB, whose eight fingers stay lower than the converter
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
         ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
         ::birlk::strip ::birlk::grow ::birlk::square ::birlk::span
@@ -313,10 +313,13 @@ proc birlk::bldrv::check {sizes command} {
     }
     # Two contacts of different nets stand side by side in these columns.
     set least [expr {2 * $birlk::bldrv::inset + 0.5}]
-    foreach name {MF NP1 NP2 NN1 NN2 PU PD1} {
+    foreach name {MF NP1 NP2 NN1 NN2 PD1} {
         if {[dict get $sizes $name w] < $least - 1e-9} {
             error "$command: W of $name must be at least $least um to hold two contacts side by side"
         }
+    }
+    if {[dict get $sizes PU w] < $least + 0.5 - 1e-9} {
+        error "$command: W of PU must be at least [expr {$least + 0.5}] um to hold three contacts side by side"
     }
     lassign [fingers $sizes] count finger
     if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
@@ -389,11 +392,11 @@ proc birlk::bldrv::groups {sizes} {
             gates [list [list $data left $lNP1] [list YW right $lNP2]] \
             at [dict create VHB $inset $gate [expr {$wNP1 - $inset}]] tap [list $devNP1 VHB $inset]]
     }
-    foreach {gate line} {GA BL GB BLB} {
-        lappend pmos [dict create dev $devPU w $wPU l $lPU regions [list VHB $line VHB] \
-            gates [list [list $gate left] [list $gate left]] \
-            at [dict create VHB $inset $line [expr {$wPU - $inset}]] tap [list $devPU VHB $inset]]
-    }
+    # The pull-ups of both bitlines share one column, each pair of fingers around its own
+    # bitline contact.
+    lappend pmos [dict create dev $devPU w $wPU l $lPU regions {VHB BL VHB BLB VHB} \
+        gates {{GA left} {GA left} {GB right} {GB right}} \
+        at [dict create VHB $inset BL [expr {$wPU - $inset}] BLB [mid 0 $wPU]] tap [list $devPU VHB $inset]]
     lappend groups lowwell $pmos
 
     # PULL-DOWNS

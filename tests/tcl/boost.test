@@ -15,6 +15,7 @@ foreach {label call message} {
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
     bldrv-device     {birlk::cell bldrv -sizes {PU0 {l 0.5}}}         {*unknown device PU0*}
+    bldrv-header     {birlk::cell bldrv -sizes {MHB {w 16.01}}}       {*W of MHB does not split into 9 fingers on the 5 nm grid*}
     bldrv-option     {birlk::cell bldrv -pitch 3}                     {*unknown option -pitch*}
 } {
     test boost-$label "a refused call is stopped with a clear error: $call" -body $call \

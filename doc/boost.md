@@ -194,9 +194,17 @@ We load each bitline with 20 fF. Sixteen access-device drains (pfet_g5v0d10v5 0.
 
 ### Layout
 
-The cell is one row: the four input gates (`birlk::gate`, cells `bldrv_inv` and `bldrv_nor2`), the two converters placed as subcells, then the thick-oxide columns. Each output stack is one diffusion column with the bitline contact in the middle, mirrored about it, so the two parallel stacks of the schematic share their bitline contact. The pull-ups and SP share one VBOOST well with thick-oxide taps, and each NMOS column has its substrate tap below it. Blocks with different wells keep 2.1 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
+The cell is one row. The converters for D and WE are placed as subcells at the left, 2.5 um apart and 2.5 um from the devices, which follow from left to right in five blocks.
 
-With the converter drawn as it now stands the cell is 156.8 um by 23.2 um (3611 um2), most of it the two converters. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex.
+- The header MHB, folded into eight fingers of 2 um so that it stays lower than the converter, and the footer MF. Each has a thick-oxide substrate tap below it.
+- A thin substrate tap and the NMOS stacks of the two NAND gates, one column for each gate with NN2 below NN1.
+- The VHB well, a thin-oxide n-well with a thin n-tap below each column. It holds NP1 and NP2 of each gate in one column and the four pull-up fingers in another.
+- The pull-down stacks, one column for each bitline with PD2 above PD1, each with a thick-oxide substrate tap.
+- The VBOOST well with GKA and GKB in one chain and a thick-oxide n-tap.
+
+The two pull-up fingers of a bitline share one drain contact, so BL and BLB each have a single drain of 4 um by 0.28 um in the VHB well. The keepers are too narrow for two contact columns, so GA and VBOOST leave their chain on metal1. Blocks of different oxide or well keep 1 um apart, where Magic asks 0.825 um from thick-oxide diffusion to a thin-oxide well, and the pull-downs keep the VHB and VBOOST wells 9.6 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
+
+With the converter drawn as it now stands the cell is 125.64 um by 22.98 um (sign-off area 2879 um2), and the two converters take 87 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
 
 ### Testbench
 
