@@ -21,6 +21,11 @@ CONFIGS = ("signoff/birlk.toml",)
 
 # ROWS
 
+def rows_max(name):
+    rows = {row["name"]: row for row in tomllib.loads((REPO / CONFIGS[0]).read_text()).get("spec", [])}
+    return rows[name]["max"]
+
+
 def bounds():
     """The max of each cell_bldrv row, from the first configuration that holds them."""
     for name in CONFIGS:
@@ -66,8 +71,38 @@ def bitline(line, delay, short, low):
     return lambda at: steps(at, low, edges)
 
 
+def write_cell_run(path, settles=(10.0, 10.0), dips=(None, None), stop=bldrv.CELL_END_NS):
+    """The run with the selected cell: each bitline closes on VBOOST linearly from 100 mV short at
+    its WE edge and enters the 20 mV band settle ns later, or never when settle is None. A dip at
+    time t takes it 50 mV short for 2 ns."""
+    def line_wave(line, settle, dip):
+        up, down = next((up, down) for name, up, down in bldrv.WRITES if name == line)
+        span = None if settle is None else settle / 0.8
+
+        def wave(at):
+            if at < up or at > down + 1:
+                return 0.0
+            short = 0.1 if span is None else max(0.0, 0.1 * (1 - (at - up) / span))
+            if dip is not None and dip <= at <= dip + 2:
+                short = 0.05
+            return VBOOST - short
+        return wave
+
+    times = sorted({float(t) for t in range(0, int(stop) + 1)} | {t + 0.25 for t in range(0, int(stop))})
+    lines = {line: line_wave(line, settle, dip) for line, settle, dip in zip(("BL", "BLB"), settles, dips)}
+    names = list(bldrv.CELL_COLUMNS)
+    waves = {"v(we)": lambda at: steps(at, 0.0, ENABLE), "v(bl)": lines["BL"], "v(blb)": lines["BLB"],
+             "v(vnon_retent)": lambda at: VDD, "v(vboost)": lambda at: VBOOST,
+             "v(q)": lambda at: 0.0, "v(qb)": lambda at: VDD}
+    text = [" ".join(names)]
+    for at in times:
+        text.append(" ".join(f"{(at * 1e-9 if name == 'time' else waves[name](at)):.9e}" for name in names))
+    (path / bldrv.CELL_WAVES).write_text("\n".join(text) + "\n")
+
+
 def write_run(path, delays=(3.0, 3.0), shorts=(1e-5, 1e-5), lows=(1e-6, 1e-6), leaks=((2e-12, 2e-12), (4e-12, 4e-12)),
-              we=None, vboost_standby=0.7, stop=STOP, columns=None, drop_after=None):
+              we=None, vboost_standby=0.7, stop=STOP, columns=None, drop_after=None, settles=(10.0, 10.0)):
+    write_cell_run(path, settles)
     times = set(range(0, int(ACTIVE_END) + 1)) | {float(t) for t in range(int(ACTIVE_END), int(stop) + 1, 100)}
     times |= {t + 0.5 for t in range(0, int(ACTIVE_END))}
     for line, delay in zip(("BL", "BLB"), delays):
@@ -119,6 +154,47 @@ def figures(folder):
 
 
 # HEALTHY RUN
+
+def test_rise_with_the_cell_around_its_bound(tmp_path):
+    bound = rows_max("cell_bldrv_rise")
+    for settle in (bound - 0.5, bound + 0.5):
+        found = figures(write_run(tmp_path, settles=(settle, 5.0)))
+        assert found["rise_ns"] == pytest.approx(settle, abs=0.05)
+
+
+@pytest.mark.parametrize("settles", [(20.0, 40.0), (40.0, 20.0)])
+def test_slower_bitline_with_the_cell_sets_the_rise(tmp_path, settles):
+    assert figures(write_run(tmp_path, settles=settles))["rise_ns"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_bitline_that_never_settles_prints_the_rise_window(tmp_path):
+    write_run(tmp_path)
+    write_cell_run(tmp_path, settles=(None, 10.0))
+    lines = bldrv.report(bldrv.measure_folder(tmp_path))
+    assert "rise_ns = 500" in lines
+    assert any("BL with the selected cell" in line and "STALLED" in line for line in lines)
+
+
+def test_bitline_that_leaves_the_band_counts_from_its_last_entry(tmp_path):
+    write_run(tmp_path)
+    up = bldrv.WRITES[0][1]
+    write_cell_run(tmp_path, settles=(10.0, 10.0), dips=(up + 60.0, None))
+    assert figures(tmp_path)["rise_ns"] == pytest.approx(62.0 + 0.6, abs=0.7)
+
+
+def test_missing_cell_run_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / bldrv.CELL_WAVES).unlink()
+    with pytest.raises(bldrv.BenchError, match="no such file"):
+        bldrv.measure_folder(tmp_path)
+
+
+def test_cell_run_that_ends_early_fails(tmp_path):
+    write_run(tmp_path)
+    write_cell_run(tmp_path, stop=2000.0)
+    with pytest.raises(bldrv.BenchError, match="before 3200"):
+        bldrv.measure_folder(tmp_path)
+
 
 def test_clean_run_gives_every_figure(tmp_path):
     found = figures(write_run(tmp_path))

@@ -248,6 +248,7 @@ def test_extracted_delay_against_schematic(tmp_path):
 # WORDLINE KEEPER
 
 import wlkeeper  # noqa: E402
+import wrdata  # noqa: E402
 
 
 def write_keeper_active(path, select=8.0, release=4.0, boost=1.3, supply=0.8):
@@ -325,3 +326,52 @@ def test_keeper_missing_or_garbled_input_fails(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# WORDLINE KEEPER AT THE PATTERN'S SUPPLY
+
+def band_entry(step, band, boost):
+    """Where a RAMP-wide linear step of 50% time `step` enters a band of `band` V at its far rail."""
+    return step + RAMP / 2 - RAMP * band / boost
+
+
+def keeper_rows():
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((REPO / "signoff" / "birlk.toml").read_text())["spec"]}
+    return rows["cell_wlkeeper_select"]["max"], rows["cell_wlkeeper_release"]["max"]
+
+
+def test_keeper_band_times_just_inside_and_past_their_bounds(tmp_path):
+    select_max, release_max = keeper_rows()
+    boost = 1.1
+    for offset, name in ((-0.5, "inside"), (0.5, "past")):
+        found = keeper_folder(tmp_path / name, {"select": select_max + offset, "release": release_max + offset,
+                                                "boost": boost, "supply": 0.6})
+        assert found["select_ns"] == pytest.approx(band_entry(select_max + offset, wlkeeper.SELECT_BAND_V, boost), abs=0.01)
+        assert found["release_ns"] == pytest.approx(band_entry(release_max + offset, wlkeeper.RELEASE_BAND_V, boost), abs=0.01)
+        assert (found["select_ns"] > select_max) == (offset > 0)
+        assert (found["release_ns"] > release_max) == (offset > 0)
+
+
+def test_keeper_select_and_release_do_not_swap(tmp_path):
+    found = keeper_folder(tmp_path, {"select": 30.0, "release": 70.0, "boost": 1.1, "supply": 0.6})
+    assert found["select_ns"] == pytest.approx(band_entry(30.0, wlkeeper.SELECT_BAND_V, 1.1), abs=0.01)
+    assert found["release_ns"] == pytest.approx(band_entry(70.0, wlkeeper.RELEASE_BAND_V, 1.1), abs=0.01)
+    found = keeper_folder(tmp_path / "b", {"select": 70.0, "release": 30.0, "boost": 1.1, "supply": 0.6})
+    assert found["select_ns"] == pytest.approx(band_entry(70.0, wlkeeper.SELECT_BAND_V, 1.1), abs=0.01)
+
+
+def test_keeper_wordline_that_never_reaches_its_band_prints_the_window(tmp_path):
+    found = keeper_folder(tmp_path / "a", {"select": None, "boost": 1.1, "supply": 0.6})
+    assert found["select_ns"] == wlkeeper.WINDOW_NS
+    found = keeper_folder(tmp_path / "b", {"release": None, "boost": 1.1, "supply": 0.6})
+    assert found["release_ns"] == wlkeeper.WINDOW_NS
+
+
+def test_band_entry_counts_the_last_entry():
+    time = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
+    distances = [0.5, 0.01, 0.01, 0.2, 0.0, 0.0]
+    assert wrdata.settle(time, distances, 0.0, 50.0, 0.02) == pytest.approx(30.0 + 10.0 * 0.18 / 0.2)
+    assert wrdata.settle(time, [0.5, 0.4, 0.3, 0.2, 0.1, 0.05], 0.0, 50.0, 0.02) == 50.0
+    with pytest.raises(wrdata.WaveError):
+        wrdata.settle(time, distances, 60.0, 70.0, 0.02)

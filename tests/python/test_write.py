@@ -427,5 +427,51 @@ def test_run_folder_from_signoff_dir_or_argument(tmp_path):
     bare = dict(os.environ)
     bare.pop("SIGNOFF_DIR", None)
     assert_fails(post(env=bare), "set SIGNOFF_DIR")
-    assert_fails(post(tmp_path, tmp_path), "usage: write.py [--boost] [FOLDER]")
-    assert_fails(post("--boot", tmp_path), "usage: write.py [--boost] [FOLDER]")
+    assert_fails(post(tmp_path, tmp_path), "usage: write.py [--boost | --pattern] [FOLDER]")
+    assert_fails(post("--boot", tmp_path), "usage: write.py [--boost | --pattern] [FOLDER]")
+
+
+# WRITE AT THE PATTERN'S SUPPLY
+
+def pattern_bench(folder, shapes=None):
+    schedule = write.pattern_writes()
+    waves = bench_waves(schedule, write.WRITE_ROWS, shapes)
+    save(folder / write.PATTERN_WAVES, waves, write.wave_columns(), write.stop_ns(schedule))
+    return folder
+
+
+def pattern_row_max():
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((REPO / "signoff" / "birlk.toml").read_text())["spec"]}
+    return rows["cell_birlk16x16_write_pattern"]["max"]
+
+
+def test_pattern_schedule_holds_a_write_past_the_row_bound():
+    bound = pattern_row_max()
+    for planned in write.pattern_writes():
+        assert planned.fall_ns - planned.rise_ns > bound
+        assert planned.window_ns > planned.fall_ns - planned.rise_ns
+    starts = [planned.data_ns for planned in write.pattern_writes()]
+    ends = [planned.rise_ns + planned.window_ns for planned in write.pattern_writes()]
+    assert all(end <= start for end, start in zip(ends, starts[1:]))
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_pattern_write_just_inside_and_past_its_bound(tmp_path, slow):
+    bound = pattern_row_max()
+    for delay in (bound - 0.5, bound + 0.5):
+        out = post("--pattern", pattern_bench(tmp_path, {(slow, 15): delay}))
+        assert float(figures(out)["time_ns"]) == pytest.approx(delay, abs=0.05)
+        assert figures(out)["stalled"] == "0"
+
+
+def test_pattern_write_that_never_completes_prints_its_window(tmp_path):
+    out = post("--pattern", pattern_bench(tmp_path, {(3, 0): None}))
+    assert figures(out)["time_ns"] == f"{write.PATTERN_WINDOW_NS:.3f}"
+    assert figures(out)["stalled"] == "1"
+
+
+def test_pattern_bench_reads_only_its_own_file(tmp_path):
+    write_bench(tmp_path)
+    assert_fails(post("--pattern", tmp_path), "write_pattern_waves.txt: no such file")
+    assert_fails(post("--pattern", "--boost", tmp_path), "usage: write.py [--boost | --pattern] [FOLDER]")
