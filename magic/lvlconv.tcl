@@ -1,16 +1,18 @@
 namespace eval birlk::lvlconv {
     variable sizes {
-        MP0 {dev pfet_01v8_lvt w 1.2 l 0.35}
-        MN0 {dev nfet_01v8_lvt w 4.0 l 0.15}
-        MN1 {dev nfet_01v8_lvt w 8.0 l 0.15}
-        MN2 {dev nfet_01v8_lvt w 8.0 l 0.15}
+        MP0 {dev pfet_01v8_lvt w 2.0 l 0.35}
+        MN0 {dev nfet_01v8_lvt w 6.0 l 0.15}
+        MN1 {dev nfet_01v8_lvt w 12.0 l 0.15}
+        MN2 {dev nfet_01v8_lvt w 12.0 l 0.15}
+        MD {dev nfet_01v8 w 2.0 l 1.0}
         MC1 {dev nfet_g5v0d10v5 w 2.0 l 2.0}
         MC2 {dev nfet_g5v0d10v5 w 2.0 l 2.0}
         MH {dev nfet_g5v0d10v5 w 2.0 l 0.5}
+        MK {dev nfet_g5v0d10v5 w 1.2 l 0.5}
         MP1 {dev pfet_01v8_lvt w 1.2 l 0.35}
         MP2 {dev pfet_01v8_lvt w 1.2 l 0.35}
-        MQ1 {dev pfet_01v8_lvt w 1.2 l 0.35}
-        MQ2 {dev pfet_01v8_lvt w 1.2 l 0.35}
+        MQ1 {dev pfet_01v8 w 1.2 l 0.15}
+        MQ2 {dev pfet_01v8 w 1.2 l 0.15}
         MS {dev pfet_g5v0d10v5 w 1.2 l 1.0}
     }
     variable ports {A SLEEP_B Y YB VNON_RETENT VBOOST VSS}
@@ -28,8 +30,8 @@ namespace eval birlk::lvlconv {
 # device, or each finger of a folded one, holds its source and drain contacts apart.
 proc birlk::lvlconv::check {sizes command} {
     set roles {
-        MP0 {p thin} MN0 {n thin} MN1 {n thin} MN2 {n thin}
-        MC1 {n thick} MC2 {n thick} MH {n thick}
+        MP0 {p thin} MN0 {n thin} MN1 {n thin} MN2 {n thin} MD {n thin}
+        MC1 {n thick} MC2 {n thick} MH {n thick} MK {n thick}
         MP1 {p thin} MP2 {p thin} MQ1 {p thin} MQ2 {p thin} MS {p thick}
     }
     dict for {name role} $roles {
@@ -165,11 +167,11 @@ proc birlk::lvlconv::route {command terminals tracks} {
 
 # CELL
 # One row of devices from left to right: the VNON_RETENT well with the inverter's PMOS, the
-# thin NMOS devices, the VH well with the latch, the thick NMOS devices with the header MH,
-# the VBOOST well with MS and its tap, then the port columns. The thick NMOS devices stand
-# between the two kinds of well, so they keep nwell.8 apart with no space of their own. Every
-# net has a metal3 track above the row, and each port leaves its track on metal2 to a pin on
-# the upper edge.
+# thin NMOS devices with the VH decoupling MD, the VH well with the latch, the thick NMOS
+# devices with the header MH and the pull-down MK, the VBOOST well with MS and its tap, then
+# the port columns. The thick NMOS devices stand between the two kinds of well, so they keep
+# nwell.8 apart with no space of their own. Every net has a metal3 track above the row, and
+# each port leaves its track on metal2 to a pin on the upper edge.
 proc birlk::lvlconv::draw {command sizes} {
     set column $birlk::lvlconv::column
     set y0 1.0
@@ -186,8 +188,9 @@ proc birlk::lvlconv::draw {command sizes} {
     rect nwell {*}$well
 
     # THIN NMOS
+    # MD stands last, next to the VH well, to keep the VH track short.
     set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule diff/tap.9] + 0.3 + $tapx / 2.0)}]
-    set drawn [group $sizes $x $y0 nfet_01v8_lvt VSS {MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2}}]
+    set drawn [group $sizes $x $y0 nfet_01v8_lvt VSS {MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2} MD {VSS VH VSS}}]
     lappend terminals {*}[dict get $drawn terminals]
     lappend tops {*}[dict get $drawn tops]
 
@@ -203,10 +206,11 @@ proc birlk::lvlconv::draw {command sizes} {
     rect nwell {*}$well
 
     # THICK NMOS
-    # The header and the cascodes, with a substrate tap of their own inside the latch-up
-    # distance of LU.2, kept hvi.5 and more from the thin well
+    # The header, the cascodes and MK, with a substrate tap of their own inside the latch-up
+    # distance of LU.2, kept hvi.5 and more from the thin well. MK stands left of MC2, within
+    # the span that the N2 track already has.
     set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule hvi.5] + [rule psd.5b] + 0.2 + $tapx / 2.0)}]
-    set drawn [group $sizes $x $y0 nfet_g5v0d10v5 VSS {MH {VH SLEEP_B VBOOST} MC1 {N1 SLEEP_B YB} MC2 {N2 SLEEP_B Y}}]
+    set drawn [group $sizes $x $y0 nfet_g5v0d10v5 VSS {MH {VH SLEEP_B VBOOST} MC1 {N1 SLEEP_B YB} MK {VSS YB N2} MC2 {N2 SLEEP_B Y}}]
     lappend terminals {*}[dict get $drawn terminals]
     lappend tops {*}[dict get $drawn tops]
 

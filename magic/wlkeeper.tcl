@@ -15,7 +15,8 @@ namespace eval birlk::wlkeeper {
 }
 
 # CHECKS
-# The headers MHK and MNS and the keeper MPK are thick oxide, the output pair MPO and MNO thin.
+# The header MHK, the keeper MPK and MNS, the upper device of the pull-down, are thick oxide.
+# The output pair MPO and MNO is thin, with MNO at the foot of the pull-down.
 proc birlk::wlkeeper::check {sizes command} {
     foreach {name polarity oxide} {MHK n thick MPO p thin MNO n thin MNS n thick MPK p thick} {
         birlk::check_role $command $sizes $name $polarity $oxide
@@ -63,13 +64,13 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     # keeps MNO inside LU.2 as well
     set x [expr {max([dict get $drawn next],
         [lindex [dict get $drawn diffs] end 2] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.2 + $tapx / 2.0)}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS {MHK {VHK SLEEP_B VBOOST} MNS {VSS SLEEP_B M}} $fold]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS {MHK {VHK SLEEP_B VBOOST} MNS {M SLEEP_B WWLB}} $fold]
     lappend terminals {*}[dict get $drawn terminals]
     lappend tops {*}[dict get $drawn tops]
 
     # THIN NMOS
     set x [expr {[dict get $drawn next] + [birlk::bit10t::lv_to_mv] + 0.6}]
-    set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {M Y WWLB} $fold]
+    set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {VSS Y M} $fold]
     lappend terminals {*}[dict get $drawn terminals]
     lappend tops [lindex [dict get $drawn diff] 3]
 

@@ -10,11 +10,15 @@ foreach {label call message} {
     lvlconv-oxide    {birlk::cell lvlconv -sizes {MC1 {dev nfet_01v8}}} {*MC1 must be a thick-oxide NMOS kind*}
     lvlconv-header   {birlk::cell lvlconv -sizes {MH {dev nfet_01v8_lvt}}} {*MH must be a thick-oxide NMOS kind*}
     lvlconv-latch    {birlk::cell lvlconv -sizes {MP1 {dev pfet_g5v0d10v5}}} {*MP1 must be a thin-oxide PMOS kind*}
+    lvlconv-series   {birlk::cell lvlconv -sizes {MQ1 {dev pfet_g5v0d10v5}}} {*MQ1 must be a thin-oxide PMOS kind*}
+    lvlconv-pulldown {birlk::cell lvlconv -sizes {MK {dev nfet_01v8}}}   {*MK must be a thick-oxide NMOS kind*}
+    lvlconv-decap    {birlk::cell lvlconv -sizes {MD {dev nfet_g5v0d10v5}}} {*MD must be a thin-oxide NMOS kind*}
     lvlconv-contacts {birlk::cell lvlconv -sizes {MS {w 1.0}}}        {*W of MS must be at least 1.2 um to hold its source and drain contacts apart*}
     lvlconv-option   {birlk::cell lvlconv -pitch 3}                   {*unknown option -pitch*}
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
     wlkeeper-output  {birlk::cell wlkeeper -sizes {MPO {dev pfet_g5v0d10v5}}} {*MPO must be a thin-oxide PMOS kind*}
     wlkeeper-header  {birlk::cell wlkeeper -sizes {MHK {dev nfet_01v8}}} {*MHK must be a thick-oxide NMOS kind*}
+    wlkeeper-stack   {birlk::cell wlkeeper -sizes {MNS {dev nfet_01v8_lvt}}} {*MNS must be a thick-oxide NMOS kind*}
     wlkeeper-narrow  {birlk::cell wlkeeper -sizes {MNO {w 1.0}}}      {*W of MNO must be at least 1.2 um to hold its source and drain contacts apart*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
     bldrv-device     {birlk::cell bldrv -sizes {PU0 {l 0.5}}}         {*unknown device PU0*}
@@ -29,7 +33,7 @@ foreach {label call message} {
 # one stays whole unless the cell folds long devices too.
 
 foreach {label size fold fingers} {
-    wide      {w 8.0 l 0.15}  {}  4
+    wide      {w 12.0 l 0.15} {}  6
     uneven    {w 8.01 l 0.15} {}  3
     narrow    {w 3.9 l 0.15}  {}  1
     long      {w 4.0 l 2.0}   {}  1

@@ -32,9 +32,9 @@ The price is a second thick-oxide PMOS in each pull-up. At -40 C and VBOOST 1.1 
 
 ### Layout
 
-The devices stand in one row: the VNON_RETENT well with its n-tap and MP0, a substrate tap with MN0, MN1 and MN2, the VH well with its thin-oxide n-tap, MP1, MQ1, MP2 and MQ2, a thick-oxide substrate tap with MH, MC1 and MC2, then the VBOOST well with MS and its thick-oxide n-tap. The thick NMOS devices hold the VH well and the VBOOST well more than the 2.0 um of nwell.8 apart, so that rule costs no width. Their tap stands 1.025 um from the VH well, against the 0.825 um that Magic asks between thick-oxide diffusion and a thin-oxide well. Each NMOS group has its own substrate tap within the 15 um of LU.2.
+The devices stand in one row: the VNON_RETENT well with its n-tap and MP0, a substrate tap with MN0, MN1, MN2 and the VH decoupling device MD, the VH well with its thin-oxide n-tap, MP1, MQ1, MP2 and MQ2, a thick-oxide substrate tap with MH, MC1, MK and MC2, then the VBOOST well with MS and its thick-oxide n-tap. MD stands next to the VH well, which keeps the VH track short, and MK stands left of MC2, within the span of the N2 track. The thick NMOS devices hold the VH well and the VBOOST well more than the 2.0 um of nwell.8 apart, so that rule costs no width. Their tap stands 1.025 um from the VH well, against the 0.825 um that Magic asks between thick-oxide diffusion and a thin-oxide well. Each NMOS group has its own substrate tap within the 15 um of LU.2.
 
-Devices with L up to 0.5 um are folded into fingers of at least 2 um, so MN0 has two fingers and MN1 and MN2 have four each. A folded device has all its sources on one metal2 column and all its drains on another. Each terminal rises on metal2 to its net's metal3 track above the row. Y and YB each lie between two supply tracks, and the port columns stand right of the VBOOST well, so both tracks are short. Each port runs on metal2 from its track to a pin on the upper edge, where a parent lands its via1. The cell is 41.0 um by 13.03 um (sign-off area 507 um2). `birlk::cell lvlconv` returns its width, height and pin points, and the box of its VBOOST well as `boost`.
+Devices with L up to 0.5 um are folded into fingers of at least 2 um, so MN0 has three fingers and MN1 and MN2 have six each. The six fingers make MN1 and MN2 the tallest devices of the row, 0.3 um above the cascodes. A folded device has all its sources on one metal2 column and all its drains on another. Each terminal rises on metal2 to its net's metal3 track above the row. Y and YB each lie between two supply tracks, and the port columns stand right of the VBOOST well, so both tracks are short. Each port runs on metal2 from its track to a pin on the upper edge, where a parent lands its via1. The cell is 46.84 um by 13.33 um (sign-off area 593 um2). `birlk::cell lvlconv` returns its width, height and pin points, and the box of its VBOOST well as `boost`.
 
 An earlier floorplan with Y and YB on neighbouring tracks and the ports at the left edge coupled 4.4 fF between Y and YB and had 202 ns at ss, -40 C and 0.6 V. Separating the tracks brought that to 172 ns, and the wider pull-ups of the table to 167 ns.
 
@@ -121,7 +121,7 @@ At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 4.123 ns and the sc
 
 WSEL goes through the converter to Y, and the output stage makes WWLB = NOT Y. MPO (gate Y) pulls WWLB up from VBOOST, and MNO (gate Y) in series with MNS (gate SLEEP_B) pulls it down. The keeper MPK, from VBOOST to WWLB with its gate on SLEEP_B, is cut off with |Vgs| of about 2 V in active mode and holds WWLB at VBOOST in standby. YB of the converter is not used. All four devices are `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, 2/0.5 except MPK (1.2/0.5). MNO at 3/0.5 and MNS at 4/0.5 gave 20.41 ns against 20.34 ns at ss and -40 C, since the converter sets the delay, so the smaller devices stayed.
 
-The output stage lies right of the converter in one row: the VBOOST well with its thick-oxide n-tap and MPK, a thick-oxide substrate tap with MHK and MNS, MNO, then the VHK well with its thin-oxide n-tap and MPO, and the port columns. The keeper's well is kept 2.5 um (nwell.8 with margin) from the converter's VBOOST well (`boost`). That well lies left of the converter's port columns, so the keeper's well starts 0.2 um from the converter's edge. MHK and MNS hold the VBOOST well and the VHK well apart, and their tap also covers MNO within LU.2. The output stage is lower than the converter's tracks, so its devices are folded into fingers of 2 um whatever their length (two each for MHK, MNS and MPO). The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 62.66 um by 20.0 um (1211 um2).
+The output stage lies right of the converter in one row: the VBOOST well with its thick-oxide n-tap and MPK, a thick-oxide substrate tap with MHK and MNS, MNO, then the VHK well with its thin-oxide n-tap and MPO, and the port columns. In the pull-down MNS lies between WWLB and M and the thin MNO between M and VSS, so the thin device is at the foot of the stack. The keeper's well is kept 2.5 um (nwell.8 with margin) from the converter's VBOOST well (`boost`). That well lies left of the converter's port columns, so the keeper's well starts 0.2 um from the converter's edge. MHK and MNS hold the VBOOST well and the VHK well apart, and their tap also covers MNO within LU.2. The output stage is lower than the converter's tracks, so its devices are folded into fingers of 2 um whatever their length (two each for MHK, MNS and MPO). The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 68.5 um by 20.3 um (sign-off area 1345 um2).
 
 ### Testbench
 
@@ -284,7 +284,7 @@ With the converter's YB also written out, the tt and 27 C deck of that run showe
 - cell_lvlconv_delay_pattern is missed at ss and -40 C (166.8 ns against 100 ns).
 - The converter stalls at VBOOST equal to VSUPPLY below 125 C, except at ff and 27 C.
 - cell_wlkeeper_delay is missed at ss and -40 C (20.34 ns against 20 ns).
-- The converter and the driver are wide (45.1 um and 65.05 um) because every terminal has its own metal2 column.
+- The converter and the driver are wide (46.84 um and 68.5 um) because every terminal has its own metal2 column.
 - `bldrv` is 156.8 um wide against the 10.81 um column pitch, so the macro needs it folded or another floorplan.
 - The bitline driver, like the converter, does not drive at VBOOST equal to VSUPPLY below 125 C, so the unboosted reference of boost_speedup cannot be measured through the real drivers as they stand.
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
