@@ -178,3 +178,33 @@ The first landing held no margin at the sf corner in the cold, and a review of t
      - ``make layout`` printed 25.94 um2 for ``bit10t`` and the sign-off read 35.94 um2.
      - ``doc/sizing.md`` names both. The tiling pitch (now 34.70 um2) is the area per bit in the array, and the bounding box with the well and implant overhangs (now 47.28 um2 against 40 um2) is the sign-off's ``bit10t.area_um2``, which the ``bitcell_area`` row judges.
      - ``doc/sizing.md``, section Area.
+
+Periphery, floorplan and budget review
+--------------------------------------
+
+The macro's first landing stalled every write at the pattern's point (0.6 V, VBOOST 1.1 V, ss, -40 C), stood at 0.161 mm2 with the drivers and keepers in towers, and took 56 of its 60 CI minutes on two cores. One reviewer worked cases through the plan's change for it with short device and bare-core runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The budget's pattern line buys too few time points for five writes and eight reads, the 0.6 V macro write and the thin pull-down's nine-run write entry were missing from it, and a bare ``uic`` start of the core began with Q at 1.22 V.
+     - serious
+     - The pattern target is 90 s with shared events, one pattern run on the macro as built is measured before the pattern bench is written, the 0.6 V macro write is judged in CI at the slow corner only, and ``uic`` stays only where every fixed node is set and the figure equals the operating-point start within 1%.
+     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone. The measured pattern run, ``runs/ci_budget.md`` and the ``uic`` comparison for the new periphery are *planned* with the floorplan and budget work.
+   * - C2
+     - The thin pull-down cannot fail leakage, a missed ``[[fault]]`` blocks a release for good, and its write entry rests on the macro's boosted node.
+     - serious
+     - The second entry moves to retention at the skew corners; the leakage entry stays listed as a miss.
+     - *planned* with the floorplan and budget work (``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml``); the write entry ``pulldown_thin_oxide_write`` still stands in ``signoff/birlk.toml`` until then.
+   * - C3
+     - The periphery rows timed WWLB at 50% and the bitline at 90%, but at ss and -40 C a core does not flip with WWLB at 0.55 V, so every cell row could pass while the macro write fails.
+     - minor
+     - WWLB is timed to within 20 mV of VSS and back to within 50 mV of VBOOST, the bitline to within 20 mV of VBOOST with the selected cell on it, and the whole write at 0.6 V has a row of its own.
+     - ``cell_wlkeeper_select``, ``cell_wlkeeper_release``, ``cell_bldrv_rise`` and ``cell_birlk16x16_write_pattern`` in ``signoff/birlk.toml``; the converter, keeper and driver were redrawn for them (``doc/boost.md``).
