@@ -13,7 +13,7 @@ namespace eval birlk::lvlconv {
         MP2 {dev pfet_01v8_lvt w 1.2 l 0.35}
         MQ1 {dev pfet_01v8 w 1.2 l 0.15}
         MQ2 {dev pfet_01v8 w 1.2 l 0.15}
-        MS {dev pfet_g5v0d10v5 w 1.2 l 1.0}
+        MS {dev pfet_g5v0d10v5 w 2.4 l 0.5}
     }
     variable ports {A SLEEP_B Y YB VNON_RETENT VBOOST VSS}
     variable column 0.6   ;# between metal2 lines of different nets

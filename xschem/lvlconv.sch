@@ -59,7 +59,7 @@ C {lab_pin.sym} 820 130 0 1 {name=l_MQ2_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 780 100 0 0 {name=l_MQ2_g sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 70 0 1 {name=l_MQ2_s sig_type=std_logic lab=X2}
 C {lab_pin.sym} 820 100 0 1 {name=l_MQ2_b sig_type=std_logic lab=VH}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 100 0 0 {name=MS L=1 W=1.2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 100 0 0 {name=MS L=0.5 W=2.4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 1 {name=l_MS_d sig_type=std_logic lab=YB}
 C {lab_pin.sym} 1080 100 0 0 {name=l_MS_g sig_type=std_logic lab=VNON_RETENT}
 C {lab_pin.sym} 1120 70 0 1 {name=l_MS_s sig_type=std_logic lab=VBOOST}

@@ -12,23 +12,28 @@
 | YB | output | the complement of Y, VBOOST while VNON_RETENT is off |
 | VNON_RETENT, VBOOST, VSS | supply | |
 
-The input inverter INV0 (MN0 and MP0, lvt) makes AB from A on VNON_RETENT. Each output is pulled down by an lvt NMOS (MN1 with gate A for YB, MN2 with gate AB for Y) under a thick-oxide cascode gated by SLEEP_B (MC1, MC2). The cascodes cut both paths in standby and keep the lvt drains below VBOOST. The latch is the pair MP1 and MP2 (gate Y and gate YB, sources on VBOOST), drawn as one `birlk::pair`. MS, a thick-oxide PMOS from VBOOST to YB with its gate on VNON_RETENT, holds YB at VBOOST when the input domain is off and has |Vgs| of 0.5 V or less when it is on. Every device on VBOOST is thick-oxide.
+The input inverter (MN0 and MP0, lvt) makes AB from A on VNON_RETENT. Each output is pulled down by an lvt NMOS (MN1 with gate A for YB, MN2 with gate AB for Y) under a thick-oxide cascode gated by SLEEP_B (MC1, MC2). The latch is thin oxide. MP1 and MP2 (lvt, gates Y and YB) feed YB and Y through the series devices MQ1 and MQ2 (standard Vt, gates A and AB), all four in an n-well of their own on the switched rail VH. VH comes from VBOOST through the thick-oxide NMOS header MH, whose gate is SLEEP_B at 3.3 V in active mode. MD, a thin NMOS used as a capacitor, holds VH down when SLEEP_B rises (see Standby and its exit).
+
+Two thick-oxide devices set the state when the input domain is off. MS, a PMOS from VBOOST to YB with its gate on VNON_RETENT, pulls YB to VBOOST and has |Vgs| of 0.5 V or less while VNON_RETENT is up. MK, an NMOS from N2 to VSS with its gate on YB, then pulls Y low through MC2. Without MK nothing pulls Y down once AB has fallen with VNON_RETENT, and at 125 C the leakage of the lvt MP2 lifted Y and drove both bitlines of the driver to VBOOST with the input domain off (schematic run of the bitline driver's bench at tt and ff, 125 C).
 
 | device | kind | W/L (um) | between |
 |---|---|---|---|
-| MP0 | pfet_01v8_lvt | 1.2 / 0.35 | VNON_RETENT, AB |
-| MN0 | nfet_01v8_lvt | 2 / 0.15 | AB, VSS |
-| MN1, MN2 | nfet_01v8_lvt | 4 / 0.15 | N1, N2 and VSS |
-| MC1, MC2 | nfet_g5v0d10v5 | 2 / 0.5 | YB, Y and N1, N2 |
-| MP1, MP2 | pfet_g5v0d10v5 | 2 / 0.5, two fingers each | VBOOST and X1, X2 |
-| MQ1, MQ2 | pfet_g5v0d10v5 | 2.4 / 0.5 | X1, X2 and YB, Y |
-| MS | pfet_g5v0d10v5 | 1.2 / 1 | VBOOST, YB |
+| MP0 | pfet_01v8_lvt | 2 / 0.35 | VNON_RETENT, AB |
+| MN0 | nfet_01v8_lvt | 6 / 0.15 | AB, VSS |
+| MN1, MN2 | nfet_01v8_lvt | 12 / 0.15 | N1, N2 and VSS |
+| MC1, MC2 | nfet_g5v0d10v5 | 2 / 2 | YB, Y and N1, N2 |
+| MH | nfet_g5v0d10v5 | 2 / 0.5 | VBOOST, VH |
+| MP1, MP2 | pfet_01v8_lvt | 1.2 / 0.35 | VH and X1, X2 |
+| MQ1, MQ2 | pfet_01v8 | 1.2 / 0.15 | X1, X2 and YB, Y |
+| MS | pfet_g5v0d10v5 | 2.4 / 0.5 | VBOOST, YB |
+| MK | nfet_g5v0d10v5 | 1.2 / 0.5 | N2, VSS |
+| MD | nfet_01v8 | 2 / 1 | gate on VH, the rest on VSS |
 
-### Why the latch has series devices
+### Why the latch is thin oxide
 
-The first circuit had MP1 and MP2 straight on YB and Y, long enough to be weak. At ss and -40 C that ratio cannot be met. An `nfet_01v8_lvt` carries about 70 nA/um at a 0.6 V gate, while a 1/0.5 `pfet_g5v0d10v5` carries 390 nA at |Vgs| 1.1 V and about ten times more at 1.3 V. A 0.42/0.5 latch against an 8 um input stack left Y at 0.25 V after the falling edge at 0.6 V and VBOOST 1.1 V, and a longer latch device (0.42/1) did not rise past 0.68 V in 300 ns. We therefore put MQ1 (gate A) in series with MP1 and MQ2 (gate AB) in series with MP2. When A rises, MQ1 sees |Vgs| of VBOOST minus VNON_RETENT and lets MN1 pull YB down without a fight, and the same holds for MQ2 on the other edge. The input stack then needs no ratio against the latch, and the cell switches at every combination of 0.6 and 0.8 V with 1.1 and 1.3 V.
+The converter as first signed off had a thick-oxide latch on VBOOST (candidate A below). At ss and -40 C a `pfet_g5v0d10v5` carries 0.50 uA/um at |Vgs| = |Vds| = 1.1 V, against 31 uA/um for a `pfet_01v8_lvt` 0.35 um long and 13 uA/um for a `pfet_01v8` 0.15 um long (single-device operating points on the kit's models). With two thick devices in series in each pull-up, the rising output took 167 ns at 0.6 V and VBOOST 1.1 V on the extracted cell. A thin device may sit in the VBOOST domain only behind a switch that is off in standby and must never see more than 1.8 V. The header MH is that switch. SLEEP_B never reaches a thin gate.
 
-The price is a second thick-oxide PMOS in each pull-up. At -40 C and VBOOST 1.1 V these devices are below threshold (about 280 nA/um, a decade per 100 mV), so the rising output is slow at that corner.
+The input devices set what is left of the delay. An `nfet_01v8_lvt` carries only 0.076 uA/um at a 0.6 V gate at ss and -40 C, so MN1 and MN2 are 12 um wide. The series devices are standard Vt because an lvt series device with A at 0.6 V and VH at 1.1 V is still partly on and fights the input device (candidate B). The cascodes are 2 um long to cut the standby current at 125 C (a 0.5 um `nfet_g5v0d10v5` leaks 356 pA/um at ff, 125 C and 0.7 V, a 2 um one 25 pA/um).
 
 ### Layout
 
@@ -119,13 +124,13 @@ At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 4.123 ns and the sc
 | WWLB | output | write wordline, active low, VBOOST level |
 | VNON_RETENT, VBOOST, VSS | supply | |
 
-WSEL goes through the converter to Y, and the output stage makes WWLB = NOT Y. MPO (gate Y) pulls WWLB up from VBOOST, and MNO (gate Y) in series with MNS (gate SLEEP_B) pulls it down. The keeper MPK, from VBOOST to WWLB with its gate on SLEEP_B, is cut off with |Vgs| of about 2 V in active mode and holds WWLB at VBOOST in standby. YB of the converter is not used. All four devices are `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, 2/0.5 except MPK (1.2/0.5). MNO at 3/0.5 and MNS at 4/0.5 gave 20.41 ns against 20.34 ns at ss and -40 C, since the converter sets the delay, so the smaller devices stayed.
+WSEL goes through the converter to Y, and the output stage makes WWLB = NOT Y. MPO (`pfet_01v8` 4/0.15, gate Y) pulls WWLB up from the switched rail VHK, which the thick-oxide header MHK (4/0.5, gate SLEEP_B) takes from VBOOST. The pull-down is MNS (`nfet_g5v0d10v5` 4/2, gate SLEEP_B) on WWLB over MNO (`nfet_01v8_lvt` 2/0.15, gate Y) to VSS. The thin MNO stands at the foot of the stack so that its drain never floats at the wordline's level (see Standby and its exit). The keeper MPK (`pfet_g5v0d10v5` 1.2/0.5), from VBOOST to WWLB with its gate on SLEEP_B, is cut off with |Vgs| of about 2 V in active mode and holds WWLB at VBOOST in standby. YB of the converter is not used.
 
 The output stage lies right of the converter in one row: the VBOOST well with its thick-oxide n-tap and MPK, a thick-oxide substrate tap with MHK and MNS, MNO, then the VHK well with its thin-oxide n-tap and MPO, and the port columns. In the pull-down MNS lies between WWLB and M and the thin MNO between M and VSS, so the thin device is at the foot of the stack. The keeper's well is kept 2.5 um (nwell.8 with margin) from the converter's VBOOST well (`boost`). That well lies left of the converter's port columns, so the keeper's well starts 0.2 um from the converter's edge. MHK and MNS hold the VBOOST well and the VHK well apart, and their tap also covers MNO within LU.2. The output stage is lower than the converter's tracks, so its devices are folded into fingers of 2 um whatever their length (two each for MHK, MNS and MPO). The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 68.5 um by 20.3 um (sign-off area 1345 um2).
 
 ### Testbench
 
-`xschem/wlkeeper_tb.sch` loads WWLB with 35 fF: 16 access-device gates of `pfet_g5v0d10v5` 0.42/0.5 at about 0.85 fF each, and about 20 fF for 173 um of wordline across 16 columns of 10.81 um. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
+`xschem/wlkeeper_tb.sch` loads WWLB with 146 fF: the 32 access-device gates of a row (`pfet_g5v0d10v5` 0.42/0.5, about 0.85 fF each) and 119 fF of wiring. The wiring is that of WWLB14, the worst row of the extracted `birlk16x16` of the first landing (129.3 fF), less the 10.7 fF inside the keeper as it was then drawn. The bench first loaded 35 fF, which counted 16 gates instead of 32 and the array's wordline alone. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
 
 | row | figure | bound | at | from |
 |---|---|---|---|---|
@@ -166,33 +171,35 @@ Every port is labelled on its metal3 track at the left edge of the cell.
 
 ### Circuit
 
-The input logic sits in the VNON_RETENT domain and uses lvt devices, so that it works at 0.6 V at ss and -40 C.
+D and WE each go through a converter of their own (XD and XW), so that the path from WE to a bitline holds one converter and nothing else at the input level. D is set up before WE, so its converter is off the critical path.
 
-- Two inverters make DB and WEB.
-- Two NOR2 make HBL = NOR(DB, WEB) = D AND WE and HBLB = NOR(D, WEB) = (NOT D) AND WE.
+The rest of the cell sits in the switched domain VHB, which the thick-oxide header MHB (16/1, gate SLEEP_B) takes from VBOOST, and below it.
 
-Each of HBL and HBLB goes through its own `lvlconv`. Only the converter's YB output is used, which is at VBOOST while its input is low.
-
-The output stage is drawn in thick oxide on VBOOST, so nothing thin leaks from VBOOST in standby.
-
-- SLB is NOT SLEEP_B, from a thick-oxide inverter on VBOOST. It is at 0 V in active mode and at VBOOST in standby.
-- Each bitline has a pull-up stack from VBOOST (PU1 gated by SLB, then PU2 gated by YB) and a pull-down stack to VSS (PD2 gated by YB, then PD1 gated by SLEEP_B). YB low turns the pull-up on, YB at VBOOST turns the pull-down on.
-- In standby SLEEP_B at 0 V turns PD1 off and SLB at VBOOST turns PU1 off, so the bitline floats whatever YB does. The float therefore follows SLEEP_B directly and does not depend on the VNON_RETENT logic.
+- Each bitline has a NAND2 of the data output (YD for BL, YDB for BLB) and YW, in lvt devices. Its output G is low during a write that drives the bitline high. Its pull-down stack has the thick-oxide footer MF (gate SLEEP_B) on top and the two thin NMOS below.
+- G drives the thin pull-up PU (`pfet_01v8` 3/0.25, two fingers on one bitline contact) from VHB and the thick-oxide pull-down PD2 (gate G) over the long PD1 (gate SLEEP_B) to VSS.
+- GK, a thick-oxide PMOS from VBOOST to G with its gate on SLEEP_B, holds G at VBOOST in standby so that PU stays off.
+- MDB, a thin NMOS used as a capacitor, holds VHB down when SLEEP_B rises.
+- In standby SLEEP_B at 0 V turns off MHB, MF and PD1, so both bitlines float whatever the converters do. The float follows SLEEP_B directly and does not depend on the VNON_RETENT logic.
 
 | device | kind | W/L (um) | note |
 |---|---|---|---|
-| input inverters | nfet_01v8_lvt, pfet_01v8_lvt | 1/0.15, 2/0.35 | |
-| NOR2 | nfet_01v8_lvt, pfet_01v8_lvt | 1/0.15, 4/0.35 | series PMOS made wide for the rising HBL |
-| SN, SP | nfet_g5v0d10v5, pfet_g5v0d10v5 | 1.5/0.5 | SLB inverter |
-| PU1, PU2 | pfet_g5v0d10v5 | 4/0.5 | two stacks in parallel for each bitline |
-| PD2 | nfet_g5v0d10v5 | 2/0.5 | two stacks in parallel |
-| PD1 | nfet_g5v0d10v5 | 2/4 | long, see below |
+| MHB | nfet_g5v0d10v5 | 16 / 1 | header, eight fingers |
+| NP1, NP2 | pfet_01v8_lvt | 1.2 / 0.35 | NAND2 pull-ups |
+| MF | nfet_g5v0d10v5 | 1.2 / 1 | NAND2 footer |
+| NN1, NN2 | nfet_01v8_lvt | 1.2 / 0.15 | NAND2 pull-downs |
+| GK | pfet_g5v0d10v5 | 0.42 / 0.5 | holds G in standby |
+| PU | pfet_01v8 | 2 x 3 / 0.25 | bitline pull-up |
+| PD2 | nfet_g5v0d10v5 | 1 / 0.5 | bitline pull-down |
+| PD1 | nfet_g5v0d10v5 | 2 / 4 | long, see below |
+| MDB | nfet_01v8 | 3 / 2 | capacitor on VHB |
 
-PD1 is 4 um long because it sets the leakage of a bitline held at 0.7 V in standby. At tt and 125 C a 4/0.5 device leaked 270 pA at 0.7 V and a 4/4 device 2.9 pA, while its on current at 3.3 V gate drive (16 uA at 0.1 V) still makes it a small part of the pull-down resistance.
+PD1 is 4 um long because it sets the leakage of a bitline held at 0.7 V in standby. At tt and 125 C a 4/0.5 device leaked 270 pA at 0.7 V and a 4/4 device 2.9 pA, while its on current at 3.3 V gate drive still makes it a small part of the pull-down resistance.
+
+PU is 0.25 um long. At ss and -40 C a 0.25 um `pfet_01v8` carries 3.1 uA/um at |Vgs| 1.1 V against 1.0 uA/um at 0.35 um, and at ff and 125 C it leaks 28 pA/um with Vgs at 0 against 13 pA/um, most of that in the drain junction on the bitline (single-device operating points). The two fingers share their drain, which halves that junction. A 0.15 um device leaks 20 nA/um there and would empty VHB through the header in standby.
 
 #### Bitline load
 
-We load each bitline with 20 fF. Sixteen access-device drains (pfet_g5v0d10v5 0.42/0.5 with the extracted drain area of `bit10t`) take 3.2 fF, from an ngspice ramp at tt. The wiring of BLB0 in the extracted `array16x16` is 16.7 fF (BL0 12.8 fF), so the 55 um of metal2 weigh about five times the drains.
+We load each bitline with 68 fF. The wiring of BLB14, the worst of the 32 bitlines in the extracted `birlk16x16` of the first landing, is 104.0 fF, of which 38.9 fF lies inside the bitline driver as it was then drawn, so 65.0 fF lies between the driver and the cells. Fifteen unselected access-device drains take 3.0 fF (0.2 fF each, from an ngspice ramp at tt). The sixteenth cell is a real `bit10t`, switched onto the bitlines for the run of the `cell_bldrv_rise` row. The extracted driver brings its own wiring. The array alone has 16.7 fF on BLB0, so the floorplan on the array's pitch will lighten this load.
 
 ### Layout
 
