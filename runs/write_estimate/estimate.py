@@ -20,10 +20,10 @@ THICK_FF_UM2 = 2.97     # toxe 11.6 nm of the g5v0d10v5 models
 THIN_FF_UM2 = 8.8       # toxe 3.93 nm of the 01v8 models
 OVERLAP_FF_UM = 0.25    # gate overlap on each side of the channel
 JUNCTION_FF = 0.3       # one drain of the cell
-KEEPER_LOAD_FF = 35.0   # the wordline load of the keeper's own bench
+KEEPER_LOAD_FF = 146.0  # the wordline load of the keeper's own bench
 
 # Wordline keeper at tt and 27 C on its own bench: WSEL at 50% to WWLB at AX_ON, in ns
-KEEPER_NS = 8.91
+KEEPER_NS = 4.00
 
 
 class EstimateError(ValueError):

@@ -39,8 +39,8 @@ def test_wiring_sums_every_capacitor_of_a_net():
 
 
 def test_stages_by_hand():
-    # 1 fF of wiring on each node, no extra wordline load beyond the keeper bench's 35 fF.
-    wiring = {"s0_0": 1.0, "sb0_0": 1.0, "wwlb0": 35.0 - 16 * estimate.node_loads()[2]}
+    # 1 fF of wiring on each node, no extra wordline load beyond the keeper bench's own.
+    wiring = {"s0_0": 1.0, "sb0_0": 1.0, "wwlb0": estimate.KEEPER_LOAD_FF - 16 * estimate.node_loads()[2]}
     amps = {"access": 4.0, "pulldown": 0.0, "release": 0.5, "keeper": 50.0}
     q, qb, _ = estimate.node_loads()
     found = estimate.estimate(wiring, amps, 0, 0)

@@ -294,6 +294,41 @@ With the converter's YB also written out, the tt and 27 C deck of that run showe
 
 **Standby.** Both bitlines float. A floating bitline settles towards 0 V, where it drew at most 2.8 pA at 27 C and 14.3 pA at 125 C in the runs above. The larger current at 0.7 V flows to VSS, since the pull-up then has no voltage across it.
 
+## Candidates at the pattern's supply
+
+The converter was tried in three forms on the kit's models with 15 fF on each output (`python3 runs/boost_candidates/run.py`, results in `runs/boost_candidates/results.txt`). The standby current is the average current from VBOOST over the last 10 us of a 50 us standby at VBOOST 0.7 V, after SLEEP_B, VNON_RETENT and VBOOST have fallen in the mode order.
+
+| candidate | delay at 0.6 V, VBOOST 1.1 V, ss, -40 C | delay at 0.8 V, VBOOST 1.3 V, ss, -40 C | standby, tt 27 C | standby, tt 125 C | standby, ff 125 C |
+|---|---|---|---|---|---|
+| A, thick latch with thick series devices on VBOOST (as first signed off) | 133.4 ns | 8.56 ns | below 3 pA | 140 pA | 305 pA |
+| B, lvt latch behind the header MH, lvt series devices, 0.5 um cascodes | 20.0 ns | 2.07 ns | 1.6 pA | 360 pA | 764 pA |
+| C, B with the wider input stage, standard-Vt series devices, 2 um cascodes, MK and MD (as drawn) | 17.2 ns | 2.52 ns | 0.07 pA | 83 pA | 106 pA |
+
+A's average at tt and 27 C is -2.5 pA, which is the settling of the transient rather than a current. On the extracted cells the delay at 0.6 V and ss, -40 C went from 166.8 ns (A) to 40.9 ns (C), and the wordline driver's delay at 0.8 V from 20.34 ns to 5.38 ns (`signoff sim signoff/birlk.toml lvlconv` and `wlkeeper`).
+
+The bitline driver went the same way. Its first form had a NOR2 of D and WE at the input level ahead of each converter, which took 101 ns at 0.6 V and ss, -40 C before the converter saw its input, because an `nfet_01v8_lvt` at a 0.6 V gate carries 0.076 uA/um there. With a converter for D and one for WE and the NAND2 in the switched domain, WE reaches the pull-up through one converter. The pull-up was tried at 8/0.35, 8/0.25 and 2 x 3/0.25 on the schematic with the selected cell on a 68 fF bitline. The rise to within 20 mV of VBOOST took 52 ns, 29 ns and about 31 ns at ss and -40 C, and the current into a bitline held at 0 V in standby was 65 pA, 87 pA and below that at ff and 125 C, most of it the drain junction, which the drawn layout halves by sharing the drain.
+
+## Standby and its exit
+
+Every path from VBOOST to VSS in standby (SLEEP_B, VNON_RETENT at 0 V, VBOOST at 0.7 V) passes through a thick-oxide device that is off.
+
+| cell | path | off thick-oxide device |
+|---|---|---|
+| lvlconv | VBOOST, MH, VH, latch, Y or YB, cascode, MN1 or MN2, VSS | MH, and MC1 or MC2 |
+| lvlconv | VBOOST, MS (on), YB, MC1, N1, MN1, VSS | MC1 |
+| lvlconv | VBOOST, MS (on), YB, MQ1 and MP1, VH, MP2 and MQ2, Y, MC2, N2, MN2 or MK, VSS | MC2 |
+| wlkeeper | VBOOST, MPK (on), WWLB, MNS, M, MNO, VSS | MNS |
+| wlkeeper | VBOOST, MHK, VHK, MPO, WWLB, MNS, M, MNO, VSS | MHK and MNS |
+| bldrv | VBOOST, MHB, VHB, PU, bitline, PD2, PD1, VSS | MHB and PD1 |
+| bldrv | VBOOST, GK (on), G, MF, K, NN1 and NN2, VSS | MF |
+| bldrv | VBOOST, GK (on), G, NP1 or NP2, VHB, PU, bitline, PD2, PD1, VSS | PD1 |
+
+MD and MDB are gates on VH and VHB, and the thin n-wells on VH, VHK and VHB reach VSS only through their junctions to the substrate.
+
+In standby the switched rails are not pulled down. They float near VBOOST, fed through MS and the latch (VH), through GK and the NAND pull-ups (VHB) or through MPO from the kept wordline (VHK). The wordline can stand above the 0.7 V of VBOOST for a while after VBOOST falls, because MPO still connects it to VHK (819 mV at the most in the keeper bench's standby run), which leaves the access devices more firmly off.
+
+When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives couple their gate's step into the nodes below them before they conduct. A floating VH and a floating node between a thick footer and a thin device were lifted past 1.8 V on the schematic (2.06 V on MNO's source at ff, 27 C with MNO on top of MNS, 2.53 V on the NAND's foot in the bitline driver), so the thin devices now sit at the foot of their stacks, and MD and MDB hold the switched rails. The keeper bench and the driver bench each end with a select or a write, standby entry, standby and exit from VBOOST 1.3 V, and `measure/thin_stress.py` prints `thin_v`, the largest voltage between two terminals of any thin-oxide device in the extracted cell over that run. The rows `cell_wlkeeper_thin_v` and `cell_bldrv_thin_v` hold it at 1.8 V.
+
 ## Open items
 
 - cell_lvlconv_delay_pattern is missed at ss and -40 C (166.8 ns against 100 ns).
