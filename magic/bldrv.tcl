@@ -1,15 +1,16 @@
 namespace eval birlk::bldrv {
     variable sizes {
         MHB {dev nfet_g5v0d10v5 w 16.0 l 1.0}
-        MF {dev nfet_g5v0d10v5 w 2.0 l 4.0}
+        MF {dev nfet_g5v0d10v5 w 1.2 l 1.0}
         NP1 {dev pfet_01v8_lvt w 1.2 l 0.35}
         NP2 {dev pfet_01v8_lvt w 1.2 l 0.35}
         NN1 {dev nfet_01v8_lvt w 1.2 l 0.15}
         NN2 {dev nfet_01v8_lvt w 1.2 l 0.15}
         GK {dev pfet_g5v0d10v5 w 0.42 l 0.5}
-        PU {dev pfet_01v8 w 4.0 l 0.35}
+        PU {dev pfet_01v8 w 3.0 l 0.25}
         PD2 {dev nfet_g5v0d10v5 w 1.0 l 0.5}
         PD1 {dev nfet_g5v0d10v5 w 2.0 l 4.0}
+        MDB {dev nfet_01v8 w 3.0 l 2.0}
     }
     variable ports {D WE SLEEP_B BL BLB VNON_RETENT VBOOST VSS}
     variable clearance 2.5 ;# from a converter to its neighbours, nwell.8 with margin
@@ -18,7 +19,7 @@ namespace eval birlk::bldrv {
     variable column 0.6    ;# between metal2 lines of different nets
     variable inset 0.35    ;# of a region's contact from the diffusion edge
     variable tapgap 0.6    ;# column to tap, so that the n implant of an NMOS column is not cut narrow (hvntm.1)
-    variable finger 2.0    ;# widest finger of the header MHB, whose eight fingers stay lower than the converter
+    variable finger 2.0    ;# widest finger of MDB and of the header MHB, whose eight fingers stay lower than the converter
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
         ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
         ::birlk::strip ::birlk::grow ::birlk::square ::birlk::span
@@ -295,10 +296,10 @@ proc birlk::bldrv::pins_of {command drawn x y names {layer m1}} {
 }
 
 # CHECKS
-# The header is folded into equal fingers no wider than the finger variable, each holding
-# three contact columns (VHB, the substrate tap and VBOOST).
-proc birlk::bldrv::fingers {sizes} {
-    set w [dict get $sizes MHB w]
+# The header and the capacitor are folded into equal fingers no wider than the finger
+# variable. A header finger holds three contact columns (VHB, the substrate tap and VBOOST).
+proc birlk::bldrv::fingers {sizes name} {
+    set w [dict get $sizes $name w]
     set count [expr {int(ceil($w / $birlk::bldrv::finger - 1e-9))}]
     return [list $count [expr {$w / $count}]]
 }
@@ -306,7 +307,7 @@ proc birlk::bldrv::fingers {sizes} {
 proc birlk::bldrv::check {sizes command} {
     set roles {
         MHB {n thick} MF {n thick} NP1 {p thin} NP2 {p thin} NN1 {n thin} NN2 {n thin}
-        GK {p thick} PU {p thin} PD2 {n thick} PD1 {n thick}
+        GK {p thick} PU {p thin} PD2 {n thick} PD1 {n thick} MDB {n thin}
     }
     dict for {name role} $roles {
         birlk::check_role $command $sizes $name {*}$role
@@ -321,10 +322,13 @@ proc birlk::bldrv::check {sizes command} {
     if {[dict get $sizes PU w] < $least + 0.5 - 1e-9} {
         error "$command: W of PU must be at least [expr {$least + 0.5}] um to hold three contacts side by side"
     }
-    lassign [fingers $sizes] count finger
-    if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
-        error "$command: W of MHB does not split into $count fingers on the 5 nm grid"
+    foreach name {MHB MDB} {
+        lassign [fingers $sizes $name] count finger
+        if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
+            error "$command: W of $name does not split into $count fingers on the 5 nm grid"
+        }
     }
+    lassign [fingers $sizes MHB] count finger
     if {$finger < $least + 0.5 - 1e-9} {
         error "$command: W of MHB is folded into fingers of $finger um, which need at least [expr {$least + 0.5}] um for three contacts side by side"
     }
@@ -338,10 +342,10 @@ proc birlk::bldrv::check {sizes command} {
 }
 
 # CELL
-# From left to right: the converters for D and WE, the header MHB and the footer MF, the thin
-# NMOS stacks of both NAND gates, the VHB well with their PMOS and the pull-ups, the thick
-# pull-down stacks, and the VBOOST well with the keepers. All nets meet on metal3 tracks above
-# the cell.
+# From left to right: the converters for D and WE, the header MHB and the footers MFA and MFB,
+# the thin NMOS stacks of both NAND gates with the VHB capacitor MDB, the VHB well with their
+# PMOS and the pull-ups, the thick pull-down stacks, and the VBOOST well with the keepers. All
+# nets meet on metal3 tracks above the cell.
 proc birlk::cells::bldrv {args} {
     set command "birlk::cell bldrv"
     set options [birlk::options $command $args {sizes {}}]
@@ -358,7 +362,7 @@ proc birlk::bldrv::groups {sizes} {
             set $field$name [dict get $sizes $name $field]
         }
     }
-    lassign [fingers $sizes] count finger
+    lassign [fingers $sizes MHB] count finger
     set regions {}
     set gates {}
     for {set index 0} {$index < $count} {incr index} {
@@ -368,21 +372,37 @@ proc birlk::bldrv::groups {sizes} {
     lappend regions [expr {$count % 2 ? "VBOOST" : "VHB"}]
     set groups {}
 
-    # HEADER AND FOOTER
-    lappend groups thick [list \
-        [dict create dev $devMHB w $finger l $lMHB regions $regions gates $gates \
-            at [dict create VHB $inset VBOOST [expr {$finger - $inset}]] \
-            tap [list $devMHB VSS [mid 0 $finger]]] \
-        [dict create dev $devMF w $wMF l $lMF regions {VSS NF} gates {{SLEEP_B right}} \
-            at [dict create VSS $inset NF [expr {$wMF - $inset}]] tap [list $devMF VSS $inset]]]
+    # HEADER AND FOOTERS
+    # A footer has no VSS contact of its own, so its tap rises on a metal2 column left of the
+    # column of its stack node.
+    set thick [list [dict create dev $devMHB w $finger l $lMHB regions $regions gates $gates \
+        at [dict create VHB $inset VBOOST [expr {$finger - $inset}]] \
+        tap [list $devMHB VSS [mid 0 $finger]]]]
+    foreach {gate node} {GA KA GB KB} {
+        lappend thick [dict create dev $devMF w $wMF l $lMF regions [list $node $gate] gates {{SLEEP_B right}} \
+            at [dict create $node $inset $gate [expr {$wMF - $inset}]] \
+            tap [list $devMF VSS [expr {$inset - $birlk::bldrv::column}]]]
+    }
+    lappend groups thick $thick
 
     # THIN NMOS
     set nmos [list [dict create tap [list $devNN1 VSS]]]
-    foreach {gate data} {GA YD GB YDB} {
-        lappend nmos [dict create dev $devNN1 w $wNN1 l $lNN1 regions [list NF {} $gate] \
+    foreach {node data} {KA YD KB YDB} {
+        lappend nmos [dict create dev $devNN1 w $wNN1 l $lNN1 regions [list VSS {} $node] \
             gates [list [list YW right $lNN2] [list $data left $lNN1]] \
-            at [dict create NF $inset $gate [expr {$wNN1 - $inset}]]]
+            at [dict create VSS $inset $node [expr {$wNN1 - $inset}]]]
     }
+
+    # VHB CAPACITOR
+    lassign [fingers $sizes MDB] count finger
+    set regions VSS
+    set gates {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend regions VSS
+        lappend gates {VHB right}
+    }
+    lappend nmos [dict create dev $devMDB w $finger l $lMDB regions $regions gates $gates \
+        at [dict create VSS $inset] tap [list $devMDB VSS $inset]]
     lappend groups thin $nmos
 
     # VHB WELL
@@ -497,7 +517,7 @@ proc birlk::bldrv::draw {command sizes} {
 
     # TRACKS
     set ytrack [expr {ceil(([tcl::mathfunc::max {*}$tops] + 0.8) * 100) / 100.0}]
-    set order {VSS VNON_RETENT D WE SLEEP_B YD YDB YW NF VHB GA GB BL BLB VBOOST}
+    set order {VSS VNON_RETENT D WE SLEEP_B YD YDB YW KA KB VHB GA GB BL BLB VBOOST}
     set tracks [birlk::bldrv::tracks $order $ytrack]
     set reach {}
     foreach net $birlk::bldrv::ports {

@@ -198,15 +198,15 @@ We load each bitline with 20 fF. Sixteen access-device drains (pfet_g5v0d10v5 0.
 
 The cell is one row. The converters for D and WE are placed as subcells at the left, 2.5 um apart and 2.5 um from the devices, which follow from left to right in five blocks.
 
-- The header MHB, folded into eight fingers of 2 um so that it stays lower than the converter, and the footer MF. Each has a thick-oxide substrate tap below it.
-- A thin substrate tap and the NMOS stacks of the two NAND gates, one column for each gate with NN2 below NN1.
+- The header MHB, folded into eight fingers of 2 um so that it stays lower than the converter, then the footers MFA and MFB. Each has a thick-oxide substrate tap below it.
+- A thin substrate tap, the NMOS stacks of the two NAND gates and the capacitor MDB. Each stack is one column with NN2 at VSS below NN1 and the stack node KA or KB at the top. MDB is folded into two fingers of 1.5 um, which halves its width, and has its own substrate tap.
 - The VHB well, a thin-oxide n-well with a thin n-tap below each column. It holds NP1 and NP2 of each gate in one column and the four pull-up fingers in another.
 - The pull-down stacks, one column for each bitline with PD2 above PD1, each with a thick-oxide substrate tap.
 - The VBOOST well with GKA and GKB in one chain and a thick-oxide n-tap.
 
-The two pull-up fingers of a bitline share one drain contact, so BL and BLB each have a single drain of 4 um by 0.28 um in the VHB well. The keepers are too narrow for two contact columns, so GA and VBOOST leave their chain on metal1. Blocks of different oxide or well keep 1 um apart, where Magic asks 0.825 um from thick-oxide diffusion to a thin-oxide well, and the pull-downs keep the VHB and VBOOST wells 9.6 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
+A footer is thick oxide and its NMOS stack thin, so the two cannot share a diffusion. Each footer stands in the thick block and meets its stack node on a metal3 track. The footer has no VSS contact, and its tap rises on a metal2 column left of the stack node. The two pull-up fingers of a bitline share one drain contact, so BL and BLB each have a single drain of 3 um by 0.28 um in the VHB well. The keepers are too narrow for two contact columns, so GA and VBOOST leave their chain on metal1. Blocks of different oxide or well keep 1 um apart, where Magic asks 0.825 um from thick-oxide diffusion to a thin-oxide well, and the pull-downs keep the VHB and VBOOST wells 9.6 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
 
-With the converter drawn as it now stands the cell is 125.64 um by 22.98 um (sign-off area 2879 um2), and the two converters take 87 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
+With the converter drawn as it now stands the cell is 129.92 um by 23.61 um (sign-off area 3058 um2), and the two converters take 87 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
 
 ### Testbench
 
