@@ -206,7 +206,7 @@ The cell is one row. The converters for D and WE are placed as subcells at the l
 
 A footer is thick oxide and its NMOS stack thin, so the two cannot share a diffusion. Each footer stands in the thick block and meets its stack node on a metal3 track. The footer has no VSS contact, and its tap rises on a metal2 column left of the stack node. The two pull-up fingers of a bitline share one drain contact, so BL and BLB each have a single drain of 3 um by 0.28 um in the VHB well. The keepers are too narrow for two contact columns, so GA and VBOOST leave their chain on metal1. Blocks of different oxide or well keep 1 um apart, where Magic asks 0.825 um from thick-oxide diffusion to a thin-oxide well, and the pull-downs keep the VHB and VBOOST wells 9.6 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
 
-With the converter drawn as it now stands the cell is 129.92 um by 23.61 um (sign-off area 3058 um2), and the two converters take 87 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
+With the converter drawn as it now stands the cell is 141.6 um by 23.91 um (sign-off area 3376 um2), and the two converters take 99 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
 
 ### Testbench
 
