@@ -79,39 +79,39 @@ Every row runs all three corners at -40, 27 and 125 C. The sign-off command take
 
 ## Figures
 
-All figures below come from `signoff sim signoff/birlk.toml lvlconv -j 2` on the extracted cell after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed. Every edge completed at the rows' points.
+All figures below come from `signoff sim signoff/birlk.toml lvlconv -j 3` on the extracted cell as now drawn, after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed. Every edge completed at the rows' points.
 
 Delay at 0.8 V with VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 6.336 | 4.123 | 2.904 |
-| slow (ss) | 10.165 | 5.771 | 3.745 |
-| fast (ff) | 4.115 | 3.051 | 2.278 |
+| typical (tt) | 2.380 | 2.096 | 1.895 |
+| slow (ss) | 3.182 | 2.659 | 2.299 |
+| fast (ff) | 1.855 | 1.681 | 1.564 |
 
 Delay at 0.6 V with VBOOST 1.1 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 51.231 | 14.584 | 6.146 |
-| slow (ss) | 166.79 | 31.37 | 9.837 |
-| fast (ff) | 18.616 | 7.827 | 4.142 |
+| typical (tt) | 12.331 | 4.668 | 2.805 |
+| slow (ss) | 41.029 | 9.821 | 4.182 |
+| fast (ff) | 4.464 | 2.742 | 2.101 |
 
-The 0.6 V point misses its 100 ns bound at ss and -40 C. The rising output waits for MP2 and MQ2 in series at |Vgs| 1.1 V: YB falls 16 ns after A, and Y reaches 50% 150 ns later. The two other combinations are worst at ss and -40 C too (86.75 ns at 0.6 V with 1.3 V, 85.49 ns at 0.8 V with 1.1 V).
+The thick-oxide converter took 166.79 ns at ss and -40 C and 0.6 V, and 10.165 ns at 0.8 V (candidate A below).
 
-At every point of the level rows the outputs are within 0.14 mV of VBOOST (high_mv) and 0.35 mV of VSS (low_mv), and safe_mv is at most 0.363 mV (ff, 125 C, VBOOST 0.7 V).
+At every point of the level rows the outputs are within 1.51 mV of VBOOST (high_mv) and 8.79 mV of VSS (low_mv), both at ff, 125 C, 0.6 V and VBOOST 1.3 V, where the lvt latch leaks most. safe_mv is at most 9.37 mV (ff, -40 C, VBOOST 0.7 V). With MS at 1.2/1, YB sagged 63 mV at ff and 27 C with SLEEP_B low, while Y floated up from the switched rail and took its charge from YB, so MS became 2.4/0.5.
 
 ### VBOOST equal to VSUPPLY
 
-At 0.8 V with VBOOST 0.8 V the thick-oxide pull-ups have |Vgs| of 0.8 V. The converter completes at 125 C (tt 32.4 ns, ss 65.9 ns, ff 17.1 ns) and at ff and 27 C (151.4 ns, Y 16 mV below VBOOST). At every other point of the three corners Y stays 0.58 to 0.92 V below VBOOST after 300 ns, so an unboosted write through this converter does not complete at tt and 27 C. The unboosted reference of boost_speedup will see that.
+At 0.8 V with VBOOST 0.8 V the thin latch has |Vgs| of 0.8 V. The extracted converter now completes both edges at every corner and temperature (the `unboosted_` figures of the 0.8 V runs), in 245.11 ns at ss and -40 C with Y still 342 mV below VBOOST 1 ns before the window closes, and in 12.36 ns at tt and 27 C. The thick-oxide converter completed only at 125 C and at ff and 27 C.
 
 ### Input domain off
 
-With VNON_RETENT and A at 0 V, YB stays within 0.4 mV of VBOOST for 5 us at every corner and temperature, with SLEEP_B at 3.3 V and at 0 V, VBOOST 0.7, 1.1 and 1.3 V. An earlier form of this run started from YB at 0 V and ramped VBOOST from 0 V in 1 us. There MS could not restore YB at VBOOST 0.7 V in the cold within 5 us (YB 0.54 to 0.60 V below VBOOST at -40 C on all three corners, 0.40 and 0.55 V at 27 C on tt and ss). A power-up in standby from a latch in the wrong state is therefore not covered by the safe state at 0.7 V.
+With VNON_RETENT and A at 0 V, YB stays within 9.4 mV of VBOOST for 5 us at every corner and temperature, with SLEEP_B at 3.3 V and at 0 V, VBOOST 0.7, 1.1 and 1.3 V, and MK holds Y low through MC2 while SLEEP_B is high. An earlier form of this run started from YB at 0 V and ramped VBOOST from 0 V in 1 us. There MS could not restore YB at VBOOST 0.7 V in the cold within 5 us (YB 0.54 to 0.60 V below VBOOST at -40 C on all three corners, 0.40 and 0.55 V at 27 C on tt and ss). A power-up in standby from a latch in the wrong state is therefore not covered by the safe state at 0.7 V.
 
 ## Second simulation at tt
 
-At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 4.123 ns and the schematic (`signoff sim ... --schematic`) 2.463 ns, a ratio of 1.67. The extracted wiring adds about 10 fF to each output, against 5 fF of load. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 8.504 ns against 14.584 ns extracted.
+At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 2.096 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.44. The extracted wiring adds about 10 fF to each output, against 5 fF of load. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 4.668 ns extracted.
 
 ## Wordline driver
 
@@ -139,19 +139,27 @@ The output stage lies right of the converter in one row: the VBOOST well with it
 
 ### Figures
 
-From `signoff sim signoff/birlk.toml wlkeeper -j 2` on the extracted cell. Delay at 0.8 V with VBOOST 1.3 V (ns):
+From `signoff sim signoff/birlk.toml wlkeeper -j 3` on the extracted cell as now drawn, with the 146 fF load.
 
-| corner | -40 C | 27 C | 125 C |
+| figure | point | worst | where |
 |---|---|---|---|
-| typical (tt) | 12.557 | 8.325 | 5.921 |
-| slow (ss) | 20.336 | 11.801 | 7.712 |
-| fast (ff) | 8.181 | 6.071 | 4.597 |
+| delay_ns (WWLB at 50%) | 0.8 V, VBOOST 1.3 V | 5.405 ns | ss, -40 C (20.336 ns with the thick-oxide stage and 35 fF) |
+| select_ns (within 20 mV of VSS) | 0.6 V, VBOOST 1.1 V | 51.841 ns | ss, -40 C |
+| release_ns (within 50 mV of VBOOST) | 0.6 V, VBOOST 1.1 V | 74.514 ns | ss, -40 C |
+| thin_v | 0.8 V, VBOOST 1.3 V, stress run | 1.526 V | ss, -40 C |
+| standby_mv | 0.6 V, VBOOST 1.1 V before standby | 699.98 mV | tt, 125 C |
 
-The delay row is missed by 0.34 ns at ss and -40 C, on the falling edge, which waits for the converter's rising Y. The release takes 10.2 ns there. At 0.6 V with VBOOST 1.1 V the delay is 270.75 ns at ss and -40 C and 26.85 ns at tt and 27 C. At tt and 27 C the schematic gives 4.141 ns against 8.325 ns extracted.
+select_ns and release_ns at 0.6 V with VBOOST 1.1 V (ns):
 
-In standby WWLB stays at VBOOST (699.99 to 700 mV) at every corner and temperature. The same run on the schematic with MPK removed also gave 699.98 to 700 mV. MNS cuts the pull-down in standby, so without the keeper WWLB is left to leakage, which 5 us cannot show. A removed keeper is therefore not caught by this bench (review R7 expects that), and `keeper_hold` needs the fault that ties WWLB to VRETENT.
+| corner | select -40 C | select 27 C | select 125 C | release -40 C | release 27 C | release 125 C |
+|---|---|---|---|---|---|---|
+| typical (tt) | 17.860 | 9.119 | 7.537 | 25.433 | 10.091 | 5.898 |
+| slow (ss) | 51.841 | 15.452 | 9.723 | 74.514 | 20.718 | 8.669 |
+| fast (ff) | 8.269 | 6.318 | 6.184 | 10.195 | 5.902 | 4.432 |
 
-With VBOOST at VNON_RETENT the driver completes both edges only at 125 C and 0.8 V (38.1 ns on ff, 72.7 ns on tt, 148.9 ns on ss), because the converter stalls elsewhere.
+The release is the tighter of the two. It waits for the converter's Y to fall through MN2, whose gate AB comes from the input inverter at 0.6 V, and then for the 0.15 um `pfet_01v8` MPO to pull 146 fF up through the header.
+
+In standby WWLB stays at or above VBOOST (699.98 to 819.46 mV) at every corner and temperature. MNS cuts the pull-down in standby, so without the keeper WWLB is left to leakage, which 5 us cannot show. A removed keeper is therefore not caught by this bench (review R7 expects that), and `keeper_hold` needs the fault that ties WWLB to VRETENT.
 
 ## Bitline driver
 
