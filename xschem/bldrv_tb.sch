@@ -101,6 +101,6 @@ alterparam cell_on=0
 alterparam hold_on=0
 alterparam vboost=1.3
 reset
-tran 10n 107500n 0 10n
+tran 10n 107500n
 wrdata bldrv_stress.txt all
 .endc"}

@@ -225,15 +225,13 @@ With the converter drawn as it now stands the cell is 141.6 um by 23.91 um (sign
 
 ### Testbench
 
-`xschem/bldrv_tb.sch` drives the extracted cell through its ports. The run is one transient.
+`xschem/bldrv_tb.sch` drives the extracted cell through its ports in three transients.
 
-- D = 1 is written from 100 ns to 1100 ns and D = 0 from 2100 ns to 3100 ns, each write followed by 1 us of parking. A release at 0.6 V, ss and -40 C took longer than the 300 ns first allowed.
-- VNON_RETENT falls to 0 V at 4100 ns with SLEEP_B still at 3.3 V (the unpowered input domain).
-- SLEEP_B falls at 4500 ns and VBOOST drops to 0.7 V. Switches then hold both bitlines at 0 V for 50 us and at 0.7 V for 50 us.
+- The first holds the schedule of the driver's own rows. D = 1 is written from 100 ns to 1100 ns and D = 0 from 2100 ns to 3100 ns, each write followed by 1 us of parking. VNON_RETENT falls to 0 V at 4100 ns with SLEEP_B still at 3.3 V (the unpowered input domain). SLEEP_B falls at 4500 ns and VBOOST drops to 0.7 V. Switches then hold both bitlines at 0 V for 50 us and at 0.7 V for 50 us.
+- The second switches a selected `bit10t` (WWLB at 0 V, VRETENT at vdd) onto the bitlines and runs the two writes to 3200 ns, for `rise_ns`.
+- The third repeats the first from VBOOST 1.3 V with the bitlines floating, adds the standby exit in the mode order (VBOOST at 106.0 us, VNON_RETENT at 106.3 us, SLEEP_B at 106.4 us) and a write of 0 at 106.6 us, and writes every node for `measure/thin_stress.py`.
 
-The standby currents come from the transient because a DC operating point in that state did not converge at -40 C (gmin stepping and source stepping failed, and ngspice printed the unconverged values). The transient uses Gear integration, because with the trapezoid rule the current into a held bitline alternated by 15 nA from step to step.
-
-`measure/bldrv.py` prints these figures.
+The standby currents come from the transient because a DC operating point in that state did not converge at -40 C. The transient uses Gear integration, because with the trapezoid rule the current into a held bitline alternated by 15 nA from step to step.
 
 | figure | meaning |
 |---|---|
@@ -242,6 +240,8 @@ The standby currents come from the transient because a DC operating point in tha
 | delay_ns | WE at 50% to the rising bitline at 90% of VBOOST, worst of both writes, or the 1000 ns window when the bitline has not risen by its end |
 | stalled | the number of writes that did not rise |
 | leak_na | the largest bitline current averaged over the last 5 us of either hold, both bitlines |
+| rise_ns | WE at 50% to the rising bitline within 20 mV of VBOOST for good with the selected cell on it, worst of both writes, or the 500 ns window |
+| thin_v | the largest voltage between two terminals of a thin-oxide device in the third run |
 
 ### Rows
 
@@ -250,57 +250,49 @@ The standby currents come from the transient because a DC operating point in tha
 | cell_bldrv_high | at most 10 mV | vdd 0.6 and 0.8, vboost 1.1 and 1.3 | write_time |
 | cell_bldrv_low | at most 10 mV | vdd 0.6 and 0.8, vboost 1.1 and 1.3 | write_time |
 | cell_bldrv_delay | at most 20 ns | vdd 0.8, vboost 1.3 | write_time, a tenth of its 200 ns |
+| cell_bldrv_rise | at most 100 ns | vdd 0.6, vboost 1.1 | pattern, whose windows follow the slow corner |
 | cell_bldrv_leak | at most 0.05 nA | vdd 0.8, vboost 1.3 | standby_power |
+| cell_bldrv_thin_v | at most 1.8 V | vdd 0.8, vboost 1.3 | the thin-oxide device's limit |
 
 Each row runs every corner at -40, 27 and 125 C. Two bitlines at 50 pA and 0.7 V take 70 pW a column, 4.4 pW of each bit's 50 pW.
 
 ### Figures
 
-All figures are on the extracted cell, from `signoff sim signoff/birlk.toml bldrv -j 2`, which ran the 36 points of the rows. Every row was met and no write stalled.
+All figures are on the extracted cell, from `signoff run signoff/birlk.toml` on the cells as now drawn. Every row was met and no write stalled.
 
-Delay at VSUPPLY 0.8 V and VBOOST 1.3 V (ns):
-
-| corner | -40 C | 27 C | 125 C |
-|---|---|---|---|
-| typical (tt) | 10.26 | 7.05 | 5.23 |
-| slow (ss) | 17.69 | 10.47 | 6.93 |
-| fast (ff) | 6.62 | 5.11 | 4.05 |
-
-Delay at VSUPPLY 0.6 V and VBOOST 1.1 V (ns), not judged by a row:
+Delay to 90% of VBOOST at VSUPPLY 0.8 V and VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 124.3 | 34.8 | 13.9 |
-| slow (ss) | 496.1 | 90.0 | 25.1 |
-| fast (ff) | 40.5 | 16.3 | 8.6 |
+| typical (tt) | 6.815 | 5.715 | 5.105 |
+| slow (ss) | 8.776 | 7.091 | 6.098 |
+| fast (ff) | 5.383 | 4.732 | 4.330 |
 
-Standby bitline current (pA):
+Rise to within 20 mV of VBOOST with the selected cell, VSUPPLY 0.6 V and VBOOST 1.1 V (ns), row `cell_bldrv_rise`:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 2.84 | 2.43 | 28.5 |
-| slow (ss) | 3.29 | 3.07 | 26.7 |
-| fast (ff) | 2.70 | 2.80 | 30.6 |
+| typical (tt) | 30.13 | 12.90 | 8.35 |
+| slow (ss) | 68.37 | 20.43 | 10.81 |
+| fast (ff) | 16.34 | 9.18 | 6.96 |
 
-Over all 36 points high_mv was at most 0.0098 mV and low_mv at most 0.00083 mV.
+The thick-oxide driver took 496.1 ns to 90% of VBOOST at ss and -40 C with 20 fF and no cell; this one takes 64.53 ns to 90% with 68 fF and the cell.
 
-The same bench on the schematic (`--schematic --corner typical`, 0.8 V, VBOOST 1.3 V, 27 C) gave a delay of 3.38 ns against 7.05 ns extracted, so the wiring of the long metal3 tracks and of the converters doubles the delay. Most of the delay at 0.6 V is the input logic and the converter, whose lvt devices are near threshold there.
+Standby bitline current (pA), row `cell_bldrv_leak`:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| typical (tt) | 1.82 | 1.40 | 22.4 |
+| slow (ss) | 5.32 | 1.43 | 17.6 |
+| fast (ff) | 1.14 | 1.33 | 44.4 |
+
+The largest is the bitline held at 0 V at ff and 125 C, most of it the pull-up's drain junction, and it stands 11% under the row's bound. thin_v is at most 1.675 V (ss, -40 C). Over all 36 points high_mv was at most 1.42 mV and low_mv at most 0.30 mV.
 
 ### Special cases
 
-**Unpowered input domain.** With VNON_RETENT at 0 V and SLEEP_B at 3.3 V each converter holds YB at VBOOST, so both pull-downs are on and both bitlines stay at VSS. This window is part of low_mv at every point above.
+**Unpowered input domain.** With VNON_RETENT at 0 V and SLEEP_B at 3.3 V each converter holds YB at VBOOST and, through MK, Y at VSS, so both NAND outputs are high, both pull-downs are on and both bitlines stay at VSS. This window is part of low_mv at every point above.
 
-**VBOOST equal to VSUPPLY.** `signoff sim signoff/birlk.toml bldrv -j 2 --at vdd=0.8 --at vboost=0.8 --at temp=-40,27,125` shows that the driver is not fit for unboosted writes below 125 C. The thick-oxide pull-ups see only 0.8 V of gate drive, below their threshold, and the converter's YB rises slowly, so the pull-down turns on late.
-
-| corner | -40 C | 27 C | 125 C |
-|---|---|---|---|
-| typical (tt) | stalled, parked bitline at 486 mV | 761 ns for BL, BLB stalled | 46 ns |
-| slow (ss) | stalled | stalled | 93 ns |
-| fast (ff) | stalled | 287 ns | 26 ns |
-
-With the converter's YB also written out, the tt and 27 C deck of that run showed BL taking about 800 ns to reach VBOOST and YB about 1 us to return to VBOOST after WE falls. The unboosted write of the boost row at tt and 27 C will therefore be set by the driver, not by the cell.
-
-**Standby.** Both bitlines float. A floating bitline settles towards 0 V, where it drew at most 2.8 pA at 27 C and 14.3 pA at 125 C in the runs above. The larger current at 0.7 V flows to VSS, since the pull-up then has no voltage across it.
+**Standby.** Both bitlines float. SLEEP_B at 0 V turns off MHB, MF and PD1, and GK holds G at VBOOST, so PU stays off whatever the converters do.
 
 ## Candidates at the pattern's supply
 
@@ -314,7 +306,7 @@ The converter was tried in three forms on the kit's models with 15 fF on each ou
 
 A's average at tt and 27 C is -2.5 pA, which is the settling of the transient rather than a current. On the extracted cells the delay at 0.6 V and ss, -40 C went from 166.8 ns (A) to 40.9 ns (C), and the wordline driver's delay at 0.8 V from 20.34 ns to 5.38 ns (`signoff sim signoff/birlk.toml lvlconv` and `wlkeeper`).
 
-The bitline driver went the same way. Its first form had a NOR2 of D and WE at the input level ahead of each converter, which took 101 ns at 0.6 V and ss, -40 C before the converter saw its input, because an `nfet_01v8_lvt` at a 0.6 V gate carries 0.076 uA/um there. With a converter for D and one for WE and the NAND2 in the switched domain, WE reaches the pull-up through one converter. The pull-up was tried at 8/0.35, 8/0.25 and 2 x 3/0.25 on the schematic with the selected cell on a 68 fF bitline. The rise to within 20 mV of VBOOST took 52 ns, 29 ns and about 31 ns at ss and -40 C, and the current into a bitline held at 0 V in standby was 65 pA, 87 pA and below that at ff and 125 C, most of it the drain junction, which the drawn layout halves by sharing the drain.
+The bitline driver went the same way. As first drawn it had a NOR2 of D and WE at the input level ahead of each converter. On the kit's models with the new converter, that NOR2 still took 101 ns at 0.6 V and ss, -40 C to hand WE on to the converter, because an `nfet_01v8_lvt` at a 0.6 V gate carries 0.076 uA/um there. With a converter for D and one for WE and the NAND2 in the switched domain, WE reaches the pull-up through one converter. The pull-up was tried at 8/0.35, 8/0.25 and 2 x 3/0.25 on the schematic with the selected cell on a 68 fF bitline. The rise to within 20 mV of VBOOST took 52 ns, 29 ns and 30 ns at ss and -40 C, and the current into a bitline held at 0 V in standby at ff and 125 C was 65 pA, 87 pA and 92 pA, most of it the drain junction, which the schematic counts once for each finger. The drawn layout shares the drain, and the extracted cell draws 44.4 pA there.
 
 ## Standby and its exit
 
@@ -339,10 +331,8 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 
 ## Open items
 
-- cell_lvlconv_delay_pattern is missed at ss and -40 C (166.8 ns against 100 ns).
-- The converter stalls at VBOOST equal to VSUPPLY below 125 C, except at ff and 27 C.
-- cell_wlkeeper_delay is missed at ss and -40 C (20.34 ns against 20 ns).
-- The converter and the driver are wide (46.84 um and 68.5 um) because every terminal has its own metal2 column.
-- `bldrv` is 156.8 um wide against the 10.81 um column pitch, so the macro needs it folded or another floorplan.
-- The bitline driver, like the converter, does not drive at VBOOST equal to VSUPPLY below 125 C, so the unboosted reference of boost_speedup cannot be measured through the real drivers as they stand.
+- The converter, the wordline driver and the bitline driver are wide (46.84 um, 68.5 um and 141.6 um) because every terminal has its own metal2 column, against a 10.81 um column and a 3.21 um row pitch. The macro needs them folded or another floorplan.
+- The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
+- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 68.4 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
+- The unboosted bitline write at ss and -40 C and 0.8 V does not complete within the driver bench's window on the schematic (the unboosted reference of boost_speedup is judged at tt and 27 C, where it completes).
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
