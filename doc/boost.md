@@ -334,5 +334,4 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 - The converter, the wordline driver and the bitline driver are wide (46.84 um, 68.5 um and 141.6 um) because every terminal has its own metal2 column, against a 10.81 um column and a 3.21 um row pitch. The macro needs them folded or another floorplan.
 - The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
 - The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 68.4 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
-- The unboosted bitline write at ss and -40 C and 0.8 V does not complete within the driver bench's window on the schematic (the unboosted reference of boost_speedup is judged at tt and 27 C, where it completes).
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
