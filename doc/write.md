@@ -41,41 +41,51 @@ Steps of at most 10 ns keep a run at about 75 s of CPU. At tt and -40 C steps of
 
 ## Write figures
 
-From `signoff run signoff/birlk.toml` on the extracted macro (`runs/write_signoff.csv`):
+From `signoff run signoff/birlk.toml` on the extracted macro with the boost domain cells redrawn for the pattern's supply (`runs/write_signoff.csv`):
 
 | corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
 |---|---|---|---|
-| tt | 35.635 | 28.658 | 26.758 |
-| ss | 53.758 | 39.883 | 33.759 |
-| ff | 24.327 | 22.524 | 21.620 |
+| tt | 22.890 | 21.942 | 21.946 |
+| ss | 34.287 | 28.420 | 26.982 |
+| ff | 17.143 | 17.058 | 18.040 |
 
-The worst is 53.8 ns at ss and -40 C against the 200 ns of the write row, and no write stalled. In every write the falling node set the time.
+The worst is 34.3 ns at ss and -40 C against the 200 ns of the write row, and no write stalled. With the thick-oxide periphery of the first landing the same run gave 35.635, 28.658 and 26.758 ns at tt, 53.758, 39.883 and 33.759 ns at ss and 24.327, 22.524 and 21.620 ns at ff.
 
 The charge pushed back into VRETENT per write, and its peak current, from the same run:
 
 | corner | -40 C (pC, uA) | 27 C (pC, uA) | 125 C (pC, uA) |
 |---|---|---|---|
-| tt | 4.03, 27.2 | 6.21, 36.7 | 9.09, 50.4 |
-| ss | 2.20, 17.4 | 3.96, 26.1 | 6.50, 37.4 |
-| ff | 6.61, 40.8 | 9.08, 50.6 | 12.21, 67.3 |
+| tt | 4.56, 28.0 | 6.81, 38.0 | 9.78, 53.4 |
+| ss | 2.59, 18.2 | 4.42, 26.1 | 7.05, 38.9 |
+| ff | 7.30, 41.9 | 9.87, 53.5 | 13.01, 69.8 |
 
-A write of 16 columns with WSEL held for 200 ns pushes up to 12.2 pC into VRETENT, at ff and 125 C, with a peak of 67.3 uA (4.2 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak.
+A write of 16 columns with WSEL held for 200 ns pushes up to 13.0 pC into VRETENT, at ff and 125 C, with a peak of 69.8 uA (4.4 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak. The faster bitline now reaches VBOOST sooner, so the charge rose by about 7% against the first landing.
+
+## Write at the pattern's supply
+
+`xschem/write_pattern_tb.sch` is the write bench with the timing of the pattern's supply (0.6 V, VBOOST 1.1 V): D and WE change 100 ns before WSEL, WSEL stays high 450 ns, and each write's window is 550 ns from WSEL, so that a slow write is measured and a stalled one prints 550 ns. `measure/write.py --pattern` times it as `write.py` times the write row. The row `cell_birlk16x16_write_pattern` allows 400 ns. A macro run costs about 100 CPU s, so CI judges only the slow corner at -40 C, where the boost domain is slowest.
+
+| corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
+|---|---|---|---|
+| ss | 197.247 | | |
+
+The figure at ss and -40 C comes from `signoff run signoff/birlk.toml`. With the periphery of the first landing every write at that point stalled in the 300 ns window of the write bench, and a write with WSEL held for 2 us took 550 ns. The schematic gives 127.06 ns at the same point (`signoff sim signoff/birlk.toml write_pattern --schematic --corner slow`).
 
 ## Boost testbench
 
 `xschem/boost_tb.sch` writes row 0 twice with VBOOST at 1.3 V, lowers VBOOST to VSUPPLY (0.8 V) over 100 ns, and writes the same two words again, at the typical corner only. The unboosted writes get 1 us of set-up, so that the slow bitline driver has its bitline up before WSEL, and a window of 4 us. `measure/write.py --boost` prints the worst of each phase and their ratio as `speedup`. Were the unboosted write to stall, the speedup would be the window over the boosted time, a lower bound, with `unboosted_stalled` set.
 
-In the sign-off run the boosted writes took 28.50 ns and the unboosted ones 2048.0 ns, which completed inside the window, so `speedup` is 71.87 against the stretch row's 5. Without the boost the level converters of the keeper and the driver switch slowly (`doc/boost.md`), and the bitline reaches only 0.8 V.
+In the sign-off run the boosted writes took 21.18 ns and the unboosted ones 777.07 ns, which completed inside the window, so `speedup` is 36.69 against the stretch row's 5. With the thick-oxide periphery of the first landing the figures were 28.50 ns, 2048.0 ns and 71.87. The thin-oxide periphery now switches at VBOOST equal to VSUPPLY, so the unboosted write is set more by the cell's access device and less by the drivers.
 
 ## Hand estimate
 
 `runs/write_estimate/estimate.py` estimates the write at tt and 27 C from single-device currents (`runs/write_estimate/run.sh` runs `currents.sp`) and the extracted capacitances of the four corner cells.
 
-- The keeper's own bench gives 8.91 ns from WSEL at 50% to WWLB at 0.35 V, where the access device starts to conduct, with 35 fF on WWLB. The macro's wordline carries 80 fF (row 0) and 119 fF (row 15), wiring from the extraction plus sixteen access gates, and the extra load is discharged by the keeper's stack at 48 uA, which adds 0.9 and 1.6 ns.
+- The keeper's own bench gives 4.00 ns from WSEL at 50% to WWLB at 0.35 V, where the access device starts to conduct, with 146 fF on WWLB (the extracted keeper at tt and 27 C in `signoff sim signoff/birlk.toml wlkeeper`). The macro's wordline carries 81 fF (row 0) and 121 fF (row 15), wiring from the extraction plus sixteen access gates, so the keeper sees less than on its bench, and the difference at the stack's 48 uA takes 1.3 and 0.5 ns off.
 - The rising node (12.6 fF for Q, 17.6 fF for QB, wiring plus gates and drains) charges to 0.72 V through the access device at 4.36 uA, in 2.1 and 2.9 ns.
 - The falling node starts once the rising one is half way up and discharges to 0.08 V through its pull-down, whose gate is taken at 1.2 V (0.55 uA), in 24.2 ns for QB.
 
-The estimate is 34.8 ns against 28.7 ns simulated at tt and 27 C. `tests/python/test_write_estimate.py` extracts the macro again and requires the ratio of the two to lie between 0.5 and 2.
+The estimate is 27.7 ns against 21.9 ns simulated at tt and 27 C (34.8 ns against 28.7 ns with the periphery of the first landing). `tests/python/test_write_estimate.py` extracts the macro again and requires the ratio of the two to lie between 0.5 and 2.
 
 ## Faults
 
@@ -97,7 +107,7 @@ At the other eight points the thin-oxide pull-down writes about as fast as the h
 
 ## Minimum boost
 
-MINIn the sign-off run the boosted writes took 28.50 ns and the unboosted ones 2048.0 ns, which completed inside the window, so `speedup` is 71.87 against the stretch row's 5. Without the boost the level converters of the keeper and the driver switch slowly (`doc/boost.md`), and the bitline reaches only 0.8 V.
+`runs/write_minboost.csv` holds the lowest VBOOST at which the macro of the first landing wrote at 0.8 V: 1.2 V at every corner and temperature, 110.3 ns at ss and -40 C, and every measured write stalled at ss and -40 C at 1.1 and 1.0 V. That run was not repeated with the redrawn periphery.
 
 ## CPU
 
