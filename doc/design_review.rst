@@ -34,7 +34,7 @@ First review
      - A thin-oxide pull-down leaks about as much as the thick-oxide one at 0.5 V, so the ``pulldown_thin_oxide`` fault cannot move ``standby_power``.
      - serious
      - The fault is kept as an expected miss with both figures. A second entry with the same patch targets ``write_time`` once a run shows the stall at ss and -40 C. The healthy design is not made leakier.
-     - ``pulldown_thin_oxide_write`` is listed: on the extracted macro at ss and -40 C the second write of each row stalls with thin-oxide pull-downs (``doc/write.md``). The standby entry ``pulldown_thin_oxide`` is *planned* with the standby bench.
+     - ``pulldown_thin_oxide_write`` was listed first: on the extracted macro at ss and -40 C the second write of each row stalled with thin-oxide pull-downs (``doc/write.md``). It is now ``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml`` (review C2). The standby entry ``pulldown_thin_oxide`` is *planned* with the standby bench.
    * - R5
      - The periphery's thin-oxide devices on VBOOST leak more than all 256 cells, so ratios measured on the macro would show the periphery.
      - major
@@ -197,12 +197,12 @@ The macro's first landing stalled every write at the pattern's point (0.6 V, VBO
      - The budget's pattern line buys too few time points for five writes and eight reads, the 0.6 V macro write and the thin pull-down's nine-run write entry were missing from it, and a bare ``uic`` start of the core began with Q at 1.22 V.
      - serious
      - The pattern target is 90 s with shared events, one pattern run on the macro as built is measured before the pattern bench is written, the 0.6 V macro write is judged in CI at the slow corner only, and ``uic`` stays only where every fixed node is set and the figure equals the operating-point start within 1%.
-     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone. The measured pattern run, ``runs/ci_budget.md`` and the ``uic`` comparison for the new periphery are *planned* with the floorplan and budget work.
+     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone, and the thin pull-down's write entry moved to retention (C2). The measured pattern run, ``runs/ci_budget.md`` and the ``uic`` comparison for the new periphery are *planned* with the floorplan and budget work.
    * - C2
      - The thin pull-down cannot fail leakage, a missed ``[[fault]]`` blocks a release for good, and its write entry rests on the macro's boosted node.
      - serious
      - The second entry moves to retention at the skew corners; the leakage entry stays listed as a miss.
-     - *planned* with the floorplan and budget work (``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml``); the write entry ``pulldown_thin_oxide_write`` still stands in ``signoff/birlk.toml`` until then.
+     - ``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml``: with the patch, ``skew_hold_snm`` falls to 18.66 mV at sf, -40 C and VBOOST 0.7 V against 73.25 mV for the healthy cell, and the fault is caught (``doc/write.md``). The write entry left ``signoff/birlk.toml``. The leakage entry ``pulldown_thin_oxide`` and its expected miss are *planned* with the standby bench.
    * - C3
      - The periphery rows timed WWLB at 50% and the bitline at 90%, but at ss and -40 C a core does not flip with WWLB at 0.55 V, so every cell row could pass while the macro write fails.
      - minor

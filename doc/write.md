@@ -89,21 +89,11 @@ The estimate is 27.7 ns against 21.9 ns simulated at tt and 27 C (34.8 ns agains
 
 ## Faults
 
-`lvlconv_stuck_vsupply` puts the gates of BL's pull-up and pull-down in `bldrv` on VNON_RETENT, so the stack sees the converter's output held at VSUPPLY. BL then never rises, and every write of a 1 stalls, as does the following write of a 0 into the cell that kept its 0.
+`lvlconv_stuck_vsupply` puts the gates of BL's pull-up and pull-down in `bldrv` on VNON_RETENT instead of the NAND output GA, so the stack sees a level of VSUPPLY where the converter's level belongs. BL then never rises, and every write of a 1 stalls, as does the following write of a 0 into the cell that kept its 0.
 
-In the faults check of the sign-off run the write time was 300 ns, the window, with 6 of 8 writes stalled, at every corner and temperature (`runs/write_faults.csv`). It moves past 200 ns everywhere, so the fault is caught.
+In the faults check of the sign-off run with the redrawn driver the write time was 300 ns, the window, with 6 of 8 writes stalled, at every corner and temperature, as with the first driver (`runs/write_faults.csv`). It moves past 200 ns everywhere, so the fault is caught.
 
-`pulldown_thin_oxide_write` applies `tests/faults/pulldown_thin_oxide.patch`, which makes both storage pull-downs `nfet_01v8` of the same size in layout and schematic alike. At ss and -40 C on the extracted macro the first write of each row completed (56 to 75 ns), but the second write stalled in all four cells: with the written "1" node at about 1.0 V on its gate, the thin-oxide pull-down holds the low node at 0.19 to 0.26 V against the boosted access device. The write row fails at 300 ns, so the fault is listed against `spec:write_time`.
-
-The faults check of the sign-off run gave (`runs/write_faults.csv`):
-
-| corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
-|---|---|---|---|
-| tt | 61.465 | 25.285 | 20.715 |
-| ss | 300 (4 stalled) | 40.712 | 26.360 |
-| ff | 25.837 | 18.204 | 16.290 |
-
-At the other eight points the thin-oxide pull-down writes about as fast as the healthy cell, or faster, because it also pulls the falling node down harder. The fault is caught by the one point at ss and -40 C.
+`tests/faults/pulldown_thin_oxide.patch` makes both storage pull-downs `nfet_01v8` of the same size in layout and schematic alike. It was first listed against the write row as `pulldown_thin_oxide_write`: at ss and -40 C on the extracted macro the second write of each row stalled, because with the written "1" node at about 1.0 V on its gate the thin-oxide pull-down held the low node at 0.19 to 0.26 V against the boosted access device (300 ns with 4 stalled at ss and -40 C, 16.3 to 61.5 ns at the other eight points, `runs/write_faults.csv`). The sign-off run with the redrawn periphery still gave 300 ns there, with one point of nine outside the bound. That catch cost nine macro runs and rested on the boosted node of the macro, so the entry moved to the crossings as `pulldown_thin_oxide_retention`, against `skew_hold_snm`: with the patch the hold margin at sf, -40 C and VBOOST 0.7 V falls to 18.66 mV against 73.25 mV for the healthy cell (`signoff run signoff/crossings.toml`, faults check), and the check takes 10 s.
 
 ## Minimum boost
 
