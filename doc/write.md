@@ -67,9 +67,11 @@ A write of 16 columns with WSEL held for 200 ns pushes up to 13.0 pC into VRETEN
 
 | corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
 |---|---|---|---|
-| ss | 197.247 | | |
+| tt | 76.785 | 44.539 | 33.817 |
+| ss | 197.247 | 69.467 | 43.790 |
+| ff | 42.223 | 31.559 | 26.762 |
 
-The figure at ss and -40 C comes from `signoff run signoff/birlk.toml`. With the periphery of the first landing every write at that point stalled in the 300 ns window of the write bench, and a write with WSEL held for 2 us took 550 ns. The schematic gives 127.06 ns at the same point (`signoff sim signoff/birlk.toml write_pattern --schematic --corner slow`).
+The figure at ss and -40 C comes from `signoff run signoff/birlk.toml`, the other eight from `signoff sim signoff/birlk.toml write_pattern --corner C --at vdd=0.6 --at vboost=1.1 --at temp=T` on the same extracted macro (`runs/write_pattern.csv`). No write stalled. With the periphery of the first landing every write at that point stalled in the 300 ns window of the write bench, and a write with WSEL held for 2 us took 550 ns. The schematic gives 127.06 ns at the same point (`signoff sim signoff/birlk.toml write_pattern --schematic --corner slow`).
 
 ## Boost testbench
 
