@@ -6,7 +6,7 @@ S {}
 E {}
 T {Testbench of bldrv: two writes, parking, an unpowered input domain, then standby with the bitlines held} -640 -560 0 0 0.4 0.4 {}
 T {Each bitline carries 68 fF: the wiring of BLB14, the worst column of the extracted birlk16x16, less the driver (65.0 fF), and 15 access-device drains (3.0 fF).} -640 -520 0 0 0.3 0.3 {}
-T {A second run switches a selected bit10t onto the bitlines and writes 1 then 0; a third repeats the first from VBOOST 1.3 V with floating bitlines and a standby exit.} -640 -470 0 0 0.3 0.3 {}
+T {A second run switches a selected bit10t onto the bitlines and writes 1 then 0; a third repeats the first from VBOOST 1.3 V with floating bitlines and a standby exit at 5 us.} -640 -470 0 0 0.3 0.3 {}
 T {measure/bldrv.py prints high_mv, low_mv, delay_ns, rise_ns, leak_na and thin_v from the files that the deck writes.} -640 -495 0 0 0.3 0.3 {}
 C {bldrv.sym} 480 -240 0 0 {name=Xdut}
 C {lab_pin.sym} 400 -240 0 0 {name=l_dut_d sig_type=std_logic lab=D}
@@ -20,19 +20,19 @@ C {gnd.sym} 400 -100 0 0 {name=l_dut_vss lab=0}
 C {vsource.sym} -600 -200 0 0 {name=VNRDC value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -600 -230 0 1 {name=l_vnrdc_p sig_type=std_logic lab=NRDC}
 C {gnd.sym} -600 -170 0 0 {name=l_vnrdc_m lab=0}
-C {vsource.sym} -600 -60 0 0 {name=VNROFF value="pwl(0 0 4100n 0 4110n \{-vdd\} 106300n \{-vdd\} 106310n 0)" savecurrent=false}
+C {vsource.sym} -600 -60 0 0 {name=VNROFF value="pwl(0 0 4100n 0 4110n \{-vdd\} \{t_exit+300e-9\} \{-vdd\} \{t_exit+310e-9\} 0)" savecurrent=false}
 C {lab_pin.sym} -600 -90 0 1 {name=l_vnroff_p sig_type=std_logic lab=VNON_RETENT}
 C {lab_pin.sym} -600 -30 0 1 {name=l_vnroff_m sig_type=std_logic lab=NRDC}
-C {vsource.sym} -500 -200 0 0 {name=VBST value="pwl(0 \{vboost\} 4600n \{vboost\} 4700n 0.7 106000n 0.7 106100n \{vboost\})" savecurrent=false}
+C {vsource.sym} -500 -200 0 0 {name=VBST value="pwl(0 \{vboost\} 4600n \{vboost\} 4700n 0.7 \{t_exit\} 0.7 \{t_exit+100e-9\} \{vboost\})" savecurrent=false}
 C {lab_pin.sym} -500 -230 0 1 {name=l_vbst sig_type=std_logic lab=VBOOST}
 C {gnd.sym} -500 -170 0 0 {name=l_vbst_m lab=0}
-C {vsource.sym} -400 -200 0 0 {name=VSLP value="pwl(0 \{vsleep\} 4500n \{vsleep\} 4510n 0 106400n 0 106410n \{vsleep\})" savecurrent=false}
+C {vsource.sym} -400 -200 0 0 {name=VSLP value="pwl(0 \{vsleep\} 4500n \{vsleep\} 4510n 0 \{t_exit+400e-9\} 0 \{t_exit+410e-9\} \{vsleep\})" savecurrent=false}
 C {lab_pin.sym} -400 -230 0 1 {name=l_vslp sig_type=std_logic lab=SLEEP_B}
 C {gnd.sym} -400 -170 0 0 {name=l_vslp_m lab=0}
 C {vsource.sym} -300 -200 0 0 {name=VD value="pwl(0 0 49.5n 0 50.5n \{vdd\} 1599.5n \{vdd\} 1600.5n 0)" savecurrent=false}
 C {lab_pin.sym} -300 -230 0 1 {name=l_vd sig_type=std_logic lab=D}
 C {gnd.sym} -300 -170 0 0 {name=l_vd_m lab=0}
-C {vsource.sym} -200 -200 0 0 {name=VWE value="pwl(0 0 99.5n 0 100.5n \{vdd\} 1099.5n \{vdd\} 1100.5n 0 2099.5n 0 2100.5n \{vdd\} 3099.5n \{vdd\} 3100.5n 0 106599.5n 0 106600.5n \{vdd\} 107099.5n \{vdd\} 107100.5n 0)" savecurrent=false}
+C {vsource.sym} -200 -200 0 0 {name=VWE value="pwl(0 0 99.5n 0 100.5n \{vdd\} 1099.5n \{vdd\} 1100.5n 0 2099.5n 0 2100.5n \{vdd\} 3099.5n \{vdd\} 3100.5n 0 \{t_exit+599.5e-9\} 0 \{t_exit+600.5e-9\} \{vdd\} \{t_exit+1099.5e-9\} \{vdd\} \{t_exit+1100.5e-9\} 0)" savecurrent=false}
 C {lab_pin.sym} -200 -230 0 1 {name=l_vwe sig_type=std_logic lab=WE}
 C {gnd.sym} -200 -170 0 0 {name=l_vwe_m lab=0}
 C {capa.sym} 700 -200 0 0 {name=CBL value=68f m=1}
@@ -78,7 +78,7 @@ C {code_shown.sym} -640 40 0 0 {name=control only_toplevel=false value="* Active
 * does not converge here at -40 C, so the standby currents come from this transient.
 * Gear integration: the trapezoid rule rings on the held bitlines by +-15 nA, step to step.
 .option method=gear
-.param cell_on=0 hold_on=1
+.param cell_on=0 hold_on=1 t_exit=106e-6
 SHBL BL HBL HOLD 0 swhold
 SHBLB BLB HBLB HOLD 0 swhold
 SCBL BL CBL CON 0 swhold
@@ -95,12 +95,14 @@ reset
 tran 1n 3200n 0 5n
 wrdata bldrv_cell.txt v(d) v(we) v(bl) v(blb) v(vnon_retent) v(vboost) v(q) v(qb)
 * Thin-oxide stress from VBOOST 1.3 V: the same writes and standby entry with floating bitlines,
-* then the exit in the mode order (VBOOST at 106.0 us, VNON_RETENT at 106.3 us, SLEEP_B at
-* 106.4 us) and a write of 0 at 106.6 us. Every node is written for measure/thin_stress.py.
+* and the exit moved from 106 us to 5 us, in the mode order (VBOOST at 5.0 us, VNON_RETENT at
+* 5.3 us, SLEEP_B at 5.4 us), then a write of 0 at 5.6 us. Every node is written for
+* measure/thin_stress.py.
 alterparam cell_on=0
 alterparam hold_on=0
+alterparam t_exit=5e-6
 alterparam vboost=1.3
 reset
-tran 10n 107500n
+tran 10n 6500n
 wrdata bldrv_stress.txt all
 .endc"}
