@@ -32,4 +32,4 @@ During a write the access device keeps feeding the written "1" node from the boo
 | peak current into VRETENT | ff, 125 C (worst) | 69.8 uA (4.4 uA a column) | same |
 | same | tt, 27 C | 38.0 uA | same |
 
-A written "1" node stays above VRETENT after the write and decays through its pull-up, to about 1.0 V 200 ns after WSEL fell at ss and -40 C (`doc/write.md`).
+A written "1" node stays above VRETENT after the write and decays through its pull-up, to about 1.0 V 200 ns after WSEL fell at ss and -40 C in the run of the first landing (`doc/write.md`).
