@@ -8,13 +8,19 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 KINDS = {"nl": "nfet_01v8_lvt", "n": "nfet_01v8", "pl": "pfet_01v8_lvt", "p": "pfet_01v8",
          "nh": "nfet_g5v0d10v5", "ph": "pfet_g5v0d10v5"}
 LOAD_F = 15e-15   # each output: 5 fF of driver gates and about 10 fF of extracted wiring
 
 
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("run.py: set PDK_ROOT to the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+
+
 def header(corner, temp):
+    LIB = kit()
     rescap = {"ss": "high", "ff": "low"}.get(corner, "nom")
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
              f".include {LIB}/continuous/parameters_fet_{corner}.spice",
