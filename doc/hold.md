@@ -222,6 +222,10 @@ The DRV of the worst sample at sf, -40 C and VBOOST 0.7 V is 0.475 V, 25 mV unde
 
 The crossing rows `skew_hold_snm` and `skew_hold_snm_mc` judge the VRETENT 0.5 V column of sf, fs and tt in CI. In `make signoff` they read 73.249 mV and 60.392 mV (sample 31), both at sf, -40 C and VBOOST 0.7 V.
 
+## Thin-oxide pull-down fault
+
+The fault `pulldown_thin_oxide_retention` of `signoff/crossings.toml` applies `tests/faults/pulldown_thin_oxide.patch`, which makes both storage pull-downs `nfet_01v8` of the same size, and judges `skew_hold_snm`. In the faults check of `signoff run signoff/crossings.toml` the row fell to 18.66 mV at sf, -40 C and VBOOST 0.7 V, against 73.25 mV for the healthy cell, so the fault is caught. The stronger thin-oxide NMOS pulls the stored 1 down harder against the reverse-biased pull-up, which is where the cell is weakest. The check ran 18 cell runs in 10 s.
+
 ## CPU time
 
 `make bench-cpu` runs each hold bench once more on its own and writes `runs/bench_cpu.csv`. It is not part of CI. On 2026-12-24, on the extracted cell with 0.42/4 pull-downs and gmin 1e-19, with 8 jobs:
