@@ -61,6 +61,10 @@ The charge pushed back into VRETENT per write, and its peak current, from the sa
 
 A write of 16 columns with WSEL held for 200 ns pushes up to 13.0 pC into VRETENT, at ff and 125 C, with a peak of 69.8 uA (4.4 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak. The faster bitline now reaches VBOOST sooner, so the charge rose by about 7% against the first landing.
 
+### Start without an operating point
+
+The write bench starts from its `.ic` values without an operating point (`uic`). With the redrawn periphery the converters' switched rails and latch nodes are not among those values, so the start was compared again at ss and -40 C with an operating-point start of the same deck (`runs/write_uic.txt`): 34.290 ns against 34.287 ns, within 0.01%. The bench at the pattern's supply starts the same way and has not been compared.
+
 ## Write at the pattern's supply
 
 `xschem/write_pattern_tb.sch` is the write bench with the timing of the pattern's supply (0.6 V, VBOOST 1.1 V): D and WE change 100 ns before WSEL, WSEL stays high 450 ns, and each write's window is 550 ns from WSEL, so that a slow write is measured and a stalled one prints 550 ns. `measure/write.py --pattern` times it as `write.py` times the write row. The row `cell_birlk16x16_write_pattern` allows 400 ns. A macro run costs about 100 CPU s, so CI judges only the slow corner at -40 C, where the boost domain is slowest.
