@@ -197,7 +197,7 @@ The macro's first landing stalled every write at the pattern's point (0.6 V, VBO
      - The budget's pattern line buys too few time points for five writes and eight reads, the 0.6 V macro write and the thin pull-down's nine-run write entry were missing from it, and a bare ``uic`` start of the core began with Q at 1.22 V.
      - serious
      - The pattern target is 90 s with shared events, one pattern run on the macro as built is measured before the pattern bench is written, the 0.6 V macro write is judged in CI at the slow corner only, and ``uic`` stays only where every fixed node is set and the figure equals the operating-point start within 1%.
-     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone, and the thin pull-down's write entry moved to retention (C2). The measured pattern run, ``runs/ci_budget.md`` and the ``uic`` comparison for the new periphery are *planned* with the floorplan and budget work.
+     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone, and the thin pull-down's write entry moved to retention (C2). The write bench's ``uic`` start equals an operating-point start within 0.01% at ss and -40 C with the new periphery (``runs/write_uic.txt``). The measured pattern run, ``runs/ci_budget.md`` and the same comparison for the bench at the pattern's supply are *planned* with the floorplan and budget work.
    * - C2
      - The thin pull-down cannot fail leakage, a missed ``[[fault]]`` blocks a release for good, and its write entry rests on the macro's boosted node.
      - serious
