@@ -181,10 +181,7 @@ def report(results):
 
 def measure_folder(folder):
     results = measure(read_waves(Path(folder) / WAVES))
-    cell = read_table(Path(folder) / CELL_WAVES, CELL_COLUMNS)
-    if len(cell["time"]) < MIN_POINTS:
-        raise BenchError(f"{CELL_WAVES}: {len(cell['time'])} points, at least {MIN_POINTS} needed")
-    cell["time"] = [value * 1e9 for value in cell["time"]]
+    cell = wrdata.read_waves(Path(folder) / CELL_WAVES, CELL_COLUMNS, MIN_POINTS, BenchError)
     results["rises"] = measure_cell(cell)
     return results
 
@@ -195,11 +192,7 @@ def run_folder(argv):
 
 def main(argv):
     folder = run_folder(argv)
-    print("\n".join(report(measure_folder(folder))))
-    try:
-        print("\n".join(thin_stress.report(thin_stress.measure_folder(folder, STRESS))))
-    except thin_stress.StressError as error:
-        raise BenchError(str(error)) from None
+    print("\n".join(report(measure_folder(folder)) + thin_stress.folder_lines(folder, STRESS, BenchError)))
 
 
 if __name__ == "__main__":

@@ -170,6 +170,14 @@ def report(result):
             f"thin_v = {volts:.4f}"]
 
 
+def folder_lines(folder, waves_file, error=StressError):
+    """The report lines of a bench's stress run, for a post script that raises its own error."""
+    try:
+        return report(measure_folder(folder, waves_file))
+    except StressError as problem:
+        raise error(str(problem)) from None
+
+
 def main(argv):
     if len(argv) not in (1, 2):
         raise StressError("usage: thin_stress.py WAVES [FOLDER]")

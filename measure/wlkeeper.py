@@ -117,11 +117,7 @@ def main(argv):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("give the run folder or set SIGNOFF_DIR")
-    print("\n".join(report(measure_folder(folder))))
-    try:
-        print("\n".join(thin_stress.report(thin_stress.measure_folder(folder, STRESS))))
-    except thin_stress.StressError as error:
-        raise MeasureError(str(error)) from None
+    print("\n".join(report(measure_folder(folder)) + thin_stress.folder_lines(folder, STRESS, MeasureError)))
 
 
 if __name__ == "__main__":
