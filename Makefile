@@ -12,7 +12,7 @@ SIGNOFF_BENCHES := signoff/birlk.toml:hold signoff/birlk.toml:read signoff/birlk
 SIGNOFF_CONFIGS := birlk:birlk crossings:birlk_crossings
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup layout netlist test test-tcl test-python signoff bench-cpu clean
+.PHONY: all setup layout netlist floorplan test test-tcl test-python signoff bench-cpu clean
 
 all: layout netlist
 
@@ -26,6 +26,10 @@ setup:
 layout:
 	mkdir -p build/mag build/gds
 	$(MAGIC) magic/build.tcl </dev/null
+
+# The picture of the macro's floorplan in doc/, drawn from the GDS
+floorplan: layout
+	$${PYTHON_EXE:-$(PYTHON)} scripts/floorplan_png.py build/gds/birlk16x16.gds doc/floorplan.png 1600
 
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)

@@ -202,7 +202,7 @@ The macro's first landing stalled every write at the pattern's point (0.6 V, VBO
      - The thin pull-down cannot fail leakage, a missed ``[[fault]]`` blocks a release for good, and its write entry rests on the macro's boosted node.
      - serious
      - The second entry moves to retention at the skew corners; the leakage entry stays listed as a miss.
-     - ``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml``: with the patch, ``skew_hold_snm`` falls to 18.66 mV at sf, -40 C and VBOOST 0.7 V against 73.25 mV for the healthy cell, and the fault is caught (``doc/write.md``). The write entry left ``signoff/birlk.toml``. The leakage entry ``pulldown_thin_oxide`` and its expected miss are *planned* with the standby bench.
+     - ``pulldown_thin_oxide_retention`` in ``signoff/crossings.toml``: with the patch, ``skew_hold_snm`` falls to 18.66 mV at sf, -40 C and VBOOST 0.7 V against 73.25 mV for the healthy cell, and the fault is caught (``doc/write.md``). The write entry left ``signoff/birlk.toml``. The leakage entry ``pulldown_thin_oxide`` waits for the standby bench and stands in ``signoff/pending`` as an expected miss, with the review's figures: an off 0.42/2 thin pull-down leaks 0.070 pA against 0.046 pA at tt, 27 C and 20.4 against 17.4 pA at ff, 125 C, far inside the row's 100 pA a bit at 0.5 V.
    * - C3
      - The periphery rows timed WWLB at 50% and the bitline at 90%, but at ss and -40 C a core does not flip with WWLB at 0.55 V, so every cell row could pass while the macro write fails.
      - minor
