@@ -7,11 +7,17 @@ namespace eval birlk::wlkeeper {
         MPK {dev pfet_g5v0d10v5 w 1.2 l 0.5}
     }
     variable ports {WSEL SLEEP_B WWLB VNON_RETENT VBOOST VSS}
-    variable clearance 2.5 ;# nwell.8 from the converter's VBOOST well to the keeper's, with margin
-    variable gap 0.2       ;# from the converter's right edge to the keeper's well
-    variable fold 4.0      ;# the output stage stands below the converter's tracks, so long devices fold too
-    namespace import ::birlk::rule ::birlk::rect ::birlk::pin ::birlk::tapsize ::birlk::viapad \
-        ::birlk::track ::birlk::grow ::birlk::span
+    variable pitch 6.42      ;# two rows of the array, the pitch of stacked keepers
+    variable space 0.42      ;# between stacked converters, as the converter allows at this pitch
+    variable rails {VSS VBOOST SLEEP_B VNON_RETENT} ;# from left to right, between the output stage and the converter
+    variable rail 0.4        ;# width of a metal1 rail
+    variable rail_pitch 0.8
+    variable edge 0.315      ;# from the band's edge to a track's centre, half of m3.2 to the next keeper
+    variable pad {0.2 1.4}   ;# x span of the WWLB and WSEL pads
+    variable clearance 2.1   ;# nwell.8 from the keeper's VBOOST well to the converter, with margin
+    variable fold 4.0        ;# every device folds into fingers of 2 um, so that the stage stays low
+    namespace import ::birlk::rule ::birlk::rect ::birlk::mcon ::birlk::via1 ::birlk::via2 \
+        ::birlk::pin ::birlk::tapsize ::birlk::viapad ::birlk::track ::birlk::grow ::birlk::span
 }
 
 # CHECKS
@@ -24,94 +30,259 @@ proc birlk::wlkeeper::check {sizes command} {
     }
 }
 
-# CELL
-# The converter on the left, then the output stage in one row: the VBOOST well with its tap and
-# the keeper MPK, a substrate tap with the thick NMOS devices MHK and MNS, the thin MNO, the VHK
-# well with its tap and MPO, and the port columns. The thick NMOS devices keep the VBOOST well
-# and the VHK well apart, and the keeper's well keeps nwell.8 from the converter's, which
-# `birlk::cell lvlconv` returns as boost. The converter's pins rise on metal2 from its upper
-# edge to the tracks above it.
-proc birlk::wlkeeper::draw {command sizes converter} {
+# TRACKS
+# Each net of the output stage gets a horizontal metal3 track. WSEL and Y keep the height of
+# the converter's pins. Every other track takes the lowest height in the band that keeps
+# m3.2 from the tracks it overlaps and keeps its via stack on a rail clear of the converter's
+# metal2 stubs that cross that rail. Spans and stubs are dicts net -> {x1 x2} and
+# net -> {y x1 x2}.
+proc birlk::wlkeeper::tracks {command fixed order spans stubs rails low high} {
+    set pitch [expr {[track] + [rule m3.2]}]
+    set stub [expr {[lindex [viapad] 0] / 2.0 + [rule m2.2] + [lindex [viapad] 0] / 2.0}]
+    set tracks $fixed
+    foreach net $order {
+        lassign [dict get $spans $net] x1 x2
+        set found {}
+        for {set step 0} {$low + $step * 0.05 <= $high + 1e-6} {incr step} {
+            set y [expr {round(($low + $step * 0.05) * 200) / 200.0}]
+            set free 1
+            dict for {other yo} $tracks {
+                lassign [dict get $spans $other] o1 o2
+                if {$o1 < $x2 + 0.5 && $x1 < $o2 + 0.5 && abs($y - $yo) < $pitch - 1e-6} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free && [dict exists $rails $net]} {
+                set xr [dict get $rails $net]
+                dict for {other line} $stubs {
+                    lassign $line ys s1 s2
+                    if {$other ne $net && $s1 < $xr && $xr < $s2 && abs($y - $ys) < $stub - 1e-6} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} {
+                set found $y
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "$command: no room for the track of $net between y = $low and $high um"
+        }
+        dict set tracks $net $found
+    }
+    return $tracks
+}
+
+# ROUTING
+# Each terminal rises or falls on metal2 to its net's track. Metal2 columns of different nets
+# stand a column apart, or the cell is refused.
+proc birlk::wlkeeper::route {command terminals tracks spans} {
     set column $birlk::lvlconv::column
-    set fold $birlk::wlkeeper::fold
-    set y0 1.0
+    set count [llength $terminals]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $terminals $i] neta xa
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $terminals $j] netb xb
+            set gap [expr {abs($xa - $xb)}]
+            if {$neta ne $netb && $gap < $column - 1e-6} {
+                error "$command: the columns of $neta and $netb are [format %.3f $gap] um apart, less than $column um"
+            }
+        }
+    }
+    set line [expr {[lindex [viapad] 0] / 2.0}]
+    set reach [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0 + [rule via2.5] - [rule via2.4]}]
+    foreach terminal $terminals {
+        lassign $terminal net x y layer
+        set ytrack [dict get $tracks $net]
+        if {$layer eq "li"} {
+            mcon $x $y
+        }
+        if {$layer ne "m2"} {
+            via1 $x $y
+        }
+        if {abs($ytrack - $y) > 1e-6} {
+            rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $ytrack
+        }
+        via2 $x $ytrack
+    }
+    set half [expr {[track] / 2.0}]
+    dict for {net y} $tracks {
+        lassign [dict get $spans $net] x1 x2
+        rect metal3 [expr {$x1 - $reach}] [expr {$y - $half}] [expr {$x2 + $reach}] [expr {$y + $half}]
+    }
+}
+
+# CELL
+# The output stage stands left of the rails and the converter, which is turned by 90 degrees
+# so that its width becomes the keeper's height and its pins face the rails. From the left:
+# the VHK well with its tap and MPO, the thin MNO with its tap, the thick MNS and MHK with
+# their tap, the VBOOST well with its tap and MPK, the pick-up of A and Y, the rails and the
+# converter. The thick NMOS devices keep the VHK well and the VBOOST well apart. The VBOOST
+# well spans the cell's height and merges with the copies above and below. Every track
+# lies in a band of one keeper pitch around the converter's pins.
+proc birlk::wlkeeper::draw {command sizes converter} {
+    variable pitch
+    variable space
+    variable fold
+    variable edge
+    variable pad
+    set column $birlk::lvlconv::column
     lassign [tapsize] tapx tapy
     set terminals {}
-    set tops [list [dict get $converter height]]
 
-    # CONVERTER
-    box values 0i 0i 0i 0i
-    getcell lvlconv child 0i 0i parent 0i 0i
-    set names {A WSEL SLEEP_B SLEEP_B Y Y VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS}
-    dict for {pin net} $names {
-        lassign [dict get $converter pins $pin] x y
-        lappend terminals [list $net $x $y m2]
+    # BAND
+    set height [expr {max($pitch, [dict get $converter width] + $space)}]
+    set yc [expr {$space / 2.0}]
+    set ypins {}
+    dict for {net point} [dict get $converter pins] {
+        dict set ypins $net [expr {$yc + [lindex $point 0]}]
     }
-
-    # VBOOST WELL
-    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
-    set left [expr {max([dict get $converter width] + $birlk::wlkeeper::gap,
-        [lindex [dict get $converter boost] 2] + $birlk::wlkeeper::clearance)}]
-    set drawn [birlk::lvlconv::group $sizes [expr {$left + $enclosure + $tapx / 2.0}] $y0 \
-        pfet_g5v0d10v5 VBOOST {MPK {VBOOST SLEEP_B WWLB}} $fold]
-    lappend terminals {*}[dict get $drawn terminals]
-    lappend tops {*}[dict get $drawn tops]
-    set well [grow [span [dict get $drawn diffs]] $enclosure]
-    rect nwell {*}$well
-
-    # THICK NMOS
-    # The header MHK and MNS, with a substrate tap diff/tap.20 from the keeper's diffusion that
-    # keeps MNO inside LU.2 as well
-    set x [expr {max([dict get $drawn next],
-        [lindex [dict get $drawn diffs] end 2] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.2 + $tapx / 2.0)}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS {MHK {VHK SLEEP_B VBOOST} MNS {M SLEEP_B WWLB}} $fold]
-    lappend terminals {*}[dict get $drawn terminals]
-    lappend tops {*}[dict get $drawn tops]
-
-    # THIN NMOS
-    set x [expr {[dict get $drawn next] + [birlk::bit10t::lv_to_mv] + 0.6}]
-    set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {VSS Y M} $fold]
-    lappend terminals {*}[dict get $drawn terminals]
-    lappend tops [lindex [dict get $drawn diff] 3]
+    set ys [list [dict get $ypins A] [dict get $ypins Y]]
+    set base [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys] - $pitch) / 2.0}]
+    set base [expr {floor(min(max($base, 0.0), $height - $pitch) * 100 + 1e-6) / 100.0}]
+    set y0 [expr {$base + 0.5}]
 
     # VHK WELL
     # The output PMOS on the switched rail, thin oxide in a well of its own with a thin tap
     set enclosure [expr {[rule diff/tap.8] + 0.1}]
-    set x [expr {max([dict get $drawn next],
-        [lindex [dict get $drawn diff] 2] + [rule diff/tap.9] + 0.1 + $enclosure + $tapx / 2.0)}]
+    set x [expr {[lindex $pad 0] + $enclosure + $tapx / 2.0}]
     set drawn [birlk::lvlconv::group $sizes $x $y0 pfet_01v8 VHK {MPO {VHK Y WWLB}} $fold]
     lappend terminals {*}[dict get $drawn terminals]
-    lappend tops {*}[dict get $drawn tops]
     set well [grow [span [dict get $drawn diffs]] $enclosure]
     rect nwell {*}$well
 
-    # PORT COLUMNS
-    set ports $birlk::wlkeeper::ports
-    set xports {}
-    set x [dict get $drawn next]
-    foreach net $ports {
-        dict set xports $net $x
-        set x [expr {$x + $column}]
+    # THIN NMOS
+    set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule diff/tap.9] + 0.1 + $tapx / 2.0)}]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_01v8_lvt VSS {MNO {VSS Y M}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+
+    # THICK NMOS
+    # MNS between WWLB and M, then the header MHK, with a substrate tap that keeps MNO inside
+    # LU.2 as well
+    set x [expr {[dict get $drawn next] + [birlk::bit10t::lv_to_mv] + 0.6}]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS \
+        {MNS {M SLEEP_B WWLB} MHK {VHK SLEEP_B VBOOST}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+
+    # VBOOST WELL
+    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
+    set x [expr {max([dict get $drawn next],
+        [lindex [dict get $drawn diffs] end 2] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.2 + $tapx / 2.0)}]
+    set drawn [birlk::lvlconv::group $sizes $x $y0 pfet_g5v0d10v5 VBOOST {MPK {VBOOST SLEEP_B WWLB}} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lassign [grow [span [dict get $drawn diffs]] $enclosure] x1 - x2 -
+    set boost [list $x1 0.0 $x2 $height]
+    rect nwell {*}$boost
+
+    # RAILS
+    # A and Y are picked up from their stubs right of the last metal2 column, then come the rails.
+    set xpick [dict get $drawn next]
+    set rails {}
+    set x [expr {$xpick + $column + $birlk::wlkeeper::rail / 2.0}]
+    foreach net $birlk::wlkeeper::rails {
+        dict set rails $net $x
+        set x [expr {$x + $birlk::wlkeeper::rail_pitch}]
     }
-    set right [expr {ceil(max([lindex $well 2] + 0.2, $x - $column + 0.4) * 100 - 1e-6) / 100.0}]
+    set xlast [expr {$x - $birlk::wlkeeper::rail_pitch + $birlk::wlkeeper::rail / 2.0}]
+
+    # CONVERTER
+    # Turned by 270 degrees in Magic's sense, a point (u, v) of the converter lands on
+    # (xc + height - v, yc + u), so its upper edge with the pins faces left at xc.
+    lassign [dict get $converter boost] u1 v1 u2 v2
+    set hc [dict get $converter height]
+    set xc [expr {max($xlast + 0.5, [lindex $boost 2] + $birlk::wlkeeper::clearance - $hc + $v2)}]
+    set xc [expr {ceil($xc * 100 - 1e-6) / 100.0}]
+    box values 0i 0i 0i 0i
+    getcell lvlconv 270 child 0i 0i parent [birlk::grid [expr {$xc + $hc}]]i [birlk::grid $yc]i
+    set width [expr {$xc + $hc}]
+
+    # STUBS
+    # Each used pin of the converter goes on metal2 to its rail, or for A and Y to the pick-up.
+    set stubs {}
+    foreach net {A Y SLEEP_B VNON_RETENT VBOOST VSS} {
+        set x [expr {$net in {A Y} ? $xpick : [dict get $rails $net]}]
+        dict set stubs $net [list [dict get $ypins $net] $x $xc]
+    }
 
     # TRACKS
-    set pitch [expr {[track] + [rule m3.2]}]
-    set y [expr {ceil(([tcl::mathfunc::max {*}$tops] + 1.0) * 100) / 100.0}]
-    set tracks {}
-    foreach net {WSEL SLEEP_B VSS Y VNON_RETENT M VBOOST VHK WWLB} {
-        dict set tracks $net $y
-        set y [expr {$y + $pitch}]
+    set spans {}
+    set xs [dict create WSEL $xpick Y $xpick]
+    foreach terminal $terminals {
+        lassign $terminal net x
+        dict lappend xs $net $x
     }
-    set top [expr {ceil(($y + 0.3) * 100) / 100.0}]
-    dict for {net x} $xports {
-        lappend terminals [list $net $x [dict get $tracks $net] m2]
+    dict for {net list} $xs {
+        dict set spans $net [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
     }
-    birlk::lvlconv::route $command $terminals $tracks
+    foreach net {WSEL WWLB} {
+        dict set spans $net [list [expr {[lindex $pad 0] + 0.2}] [lindex [dict get $spans $net] 1]]
+    }
+    dict for {net x} $rails {
+        if {[dict exists $spans $net]} {
+            dict set spans $net [list [lindex [dict get $spans $net] 0] $x]
+        }
+    }
+    set fixed [dict create WSEL [dict get $ypins A] Y [dict get $ypins Y]]
+    set tracks [tracks $command $fixed {WWLB VSS SLEEP_B VHK VBOOST M} $spans $stubs $rails \
+        [expr {$base + $edge}] [expr {$base + $pitch - $edge}]]
+    route $command $terminals $tracks $spans
+    foreach net {A Y} {
+        via2 $xpick [dict get $ypins $net]
+    }
 
-    # PORTS ON METAL2
-    set pins [birlk::lvlconv::port_columns $ports $xports $tracks $top]
-    return [dict create width $right height $top pins $pins]
+    # STUBS AND RAILS
+    set line [expr {[lindex [viapad] 0] / 2.0}]
+    set reach [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0 + [rule via2.5] - [rule via2.4]}]
+    set vias {}
+    dict for {net stub} $stubs {
+        lassign $stub y x1 x2
+        rect metal2 [expr {$x1 - $reach}] [expr {$y - $line}] [expr {$x2 + 0.2}] [expr {$y + $line}]
+        if {$net ni {A Y}} {
+            via1 $x1 $y
+            dict lappend vias $net $y
+        }
+    }
+    dict for {net x} $rails {
+        if {[dict exists $tracks $net]} {
+            set y [dict get $tracks $net]
+            via1 $x $y
+            via2 $x $y
+            dict lappend vias $net $y
+        }
+        rect metal1 [expr {$x - $birlk::wlkeeper::rail / 2.0}] 0 [expr {$x + $birlk::wlkeeper::rail / 2.0}] $height
+    }
+
+    # PORTS
+    # WSEL and WWLB on the left ends of their tracks, the rails' labels clear of their vias
+    set half [expr {[track] / 2.0}]
+    set pins {}
+    set index 0
+    foreach net $birlk::wlkeeper::ports {
+        incr index
+        if {$net in {WSEL WWLB}} {
+            set y [dict get $tracks $net]
+            rect metal3 [lindex $pad 0] [expr {$y - $half}] [lindex $pad 1] [expr {$y + $half}]
+            set x [birlk::mid {*}$pad]
+            pin $net metal3 $x $y $index
+        } else {
+            set x [dict get $rails $net]
+            set y [expr {$height - 0.2}]
+            foreach via [dict get $vias $net] {
+                if {abs($via - $y) < 0.5} {
+                    set y 0.2
+                }
+            }
+            pin $net metal1 $x $y $index
+        }
+        dict set pins $net [list [format %.3f $x] [format %.3f $y]]
+    }
+    dict for {net x} $rails {
+        dict set rails $net [format %.3f $x]
+    }
+    return [dict create width [format %.2f $width] height [format %.2f $height] pins $pins rails $rails]
 }
 
 proc birlk::cells::wlkeeper {args} {
