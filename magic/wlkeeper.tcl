@@ -11,7 +11,7 @@ namespace eval birlk::wlkeeper {
     variable space 0.42      ;# between stacked converters, as the converter allows at this pitch
     variable rails {VSS VBOOST SLEEP_B VNON_RETENT} ;# from left to right, between the output stage and the converter
     variable rail 0.4        ;# width of a metal1 rail
-    variable rail_pitch 0.8
+    variable rail_pitch 0.6
     variable edge 0.315      ;# from the band's edge to a track's centre, half of m3.2 to the next keeper
     variable pad {0.2 1.4}   ;# x span of the WWLB and WSEL pads
     variable clearance 2.1   ;# nwell.8 from the keeper's VBOOST well to the converter, with margin
@@ -115,6 +115,14 @@ proc birlk::wlkeeper::route {command terminals tracks spans} {
     }
 }
 
+# The left edge of the next device: its gate's poly keeps poly.2 from this device's gate spine,
+# and its source column stands at least a column right of the gate column
+proc birlk::wlkeeper::next {drawn} {
+    set xg [expr {[dict get $drawn next] - $birlk::lvlconv::column}]
+    set spine [expr {[rule licon.1] / 2.0 + [rule licon.8]}]
+    expr {$xg + max($spine + [rule poly.2] + [rule poly.8], $birlk::lvlconv::column - $birlk::lvlconv::inset)}
+}
+
 # CELL
 # The output stage stands left of the rails and the converter, which is turned by 90 degrees
 # so that its width becomes the keeper's height and its pins face the rails. From the left:
@@ -130,6 +138,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     variable edge
     variable pad
     set column $birlk::lvlconv::column
+    set inset $birlk::lvlconv::inset
     lassign [tapsize] tapx tapy
     set terminals {}
 
@@ -146,42 +155,56 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set y0 [expr {$base + 0.5}]
 
     # VHK WELL
-    # The output PMOS on the switched rail, thin oxide in a well of its own with a thin tap
+    # The output PMOS on the switched rail, thin oxide in a well of its own, with its tap above
+    # it on the source column
     set enclosure [expr {[rule diff/tap.8] + 0.1}]
-    set x [expr {[lindex $pad 0] + $enclosure + $tapx / 2.0}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 pfet_01v8 VHK {MPO {VHK Y WWLB}} $fold]
+    set x [expr {[lindex $pad 0] + $enclosure}]
+    set drawn [birlk::lvlconv::device [dict get $sizes MPO] $x $y0 {VHK Y WWLB} $fold]
     lappend terminals {*}[dict get $drawn terminals]
-    set well [grow [span [dict get $drawn diffs]] $enclosure]
+    set tapped [birlk::lvlconv::tap pfet_01v8 VHK [expr {$x + $inset}] \
+        [expr {[lindex [dict get $drawn diff] 3] + [rule difftap.3] + 0.1 + $tapy / 2.0}]]
+    lappend terminals [dict get $tapped terminal]
+    set well [grow [span [list [dict get $drawn diff] [dict get $tapped diff]]] $enclosure]
     rect nwell {*}$well
 
     # THIN NMOS
-    set x [expr {max([dict get $drawn next], [lindex $well 2] + [rule diff/tap.9] + 0.1 + $tapx / 2.0)}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_01v8_lvt VSS {MNO {VSS Y M}} $fold]
+    # MNO has no tap of its own; the thick devices' tap keeps it inside LU.2.
+    set x [expr {max([next $drawn], [lindex $well 2] + [rule diff/tap.9] + 0.1)}]
+    set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {VSS Y M} $fold]
     lappend terminals {*}[dict get $drawn terminals]
 
     # THICK NMOS
-    # MNS between WWLB and M, then the header MHK, with a substrate tap that keeps MNO inside
-    # LU.2 as well
-    set x [expr {[dict get $drawn next] + [birlk::bit10t::lv_to_mv] + 0.6}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 nfet_g5v0d10v5 VSS \
-        {MNS {M SLEEP_B WWLB} MHK {VHK SLEEP_B VBOOST}} $fold]
+    # MNS between WWLB and M, then the header MHK with the substrate tap above it, on a column
+    # of its own between MHK's source and drain
+    set x [expr {max([next $drawn], [lindex [dict get $drawn diff] 2] + [birlk::bit10t::lv_to_mv] + 0.6)}]
+    set drawn [birlk::lvlconv::device [dict get $sizes MNS] $x $y0 {M SLEEP_B WWLB} $fold]
     lappend terminals {*}[dict get $drawn terminals]
+    set x [next $drawn]
+    set drawn [birlk::lvlconv::device [dict get $sizes MHK] $x $y0 {VHK SLEEP_B VBOOST} $fold]
+    lappend terminals {*}[dict get $drawn terminals]
+    lassign [dict get $drawn diff] x1 - x2 top
+    set tapped [birlk::lvlconv::tap nfet_g5v0d10v5 VSS [birlk::mid $x1 $x2] \
+        [expr {$top + [rule hvdifftap.18] + 0.1 + $tapy / 2.0}]]
+    lappend terminals [dict get $tapped terminal]
 
     # VBOOST WELL
+    # The keeper with its tap above it on the source column. The well spans the cell's height.
     set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
-    set x [expr {max([dict get $drawn next],
-        [lindex [dict get $drawn diffs] end 2] + [rule hvdifftap.18] + [rule diff/tap.17] + 0.2 + $tapx / 2.0)}]
-    set drawn [birlk::lvlconv::group $sizes $x $y0 pfet_g5v0d10v5 VBOOST {MPK {VBOOST SLEEP_B WWLB}} $fold]
+    set x [expr {max([next $drawn], $x2 + [rule hvdifftap.18] + 0.1 + $enclosure)}]
+    set drawn [birlk::lvlconv::device [dict get $sizes MPK] $x $y0 {VBOOST SLEEP_B WWLB} $fold]
     lappend terminals {*}[dict get $drawn terminals]
-    lassign [grow [span [dict get $drawn diffs]] $enclosure] x1 - x2 -
+    set tapped [birlk::lvlconv::tap pfet_g5v0d10v5 VBOOST [expr {$x + $inset}] \
+        [expr {[lindex [dict get $drawn diff] 3] + [rule hvdifftap.18] + 0.1 + $tapy / 2.0}]]
+    lappend terminals [dict get $tapped terminal]
+    lassign [grow [span [list [dict get $drawn diff] [dict get $tapped diff]]] $enclosure] x1 - x2 -
     set boost [list $x1 0.0 $x2 $height]
     rect nwell {*}$boost
 
     # RAILS
-    # A and Y are picked up from their stubs right of the last metal2 column, then come the rails.
-    set xpick [dict get $drawn next]
+    # A and Y are picked up from their stubs over the first rail, right of the last metal2 column.
+    set xpick [expr {[next $drawn] + $column - $inset}]
     set rails {}
-    set x [expr {$xpick + $column + $birlk::wlkeeper::rail / 2.0}]
+    set x $xpick
     foreach net $birlk::wlkeeper::rails {
         dict set rails $net $x
         set x [expr {$x + $birlk::wlkeeper::rail_pitch}]
