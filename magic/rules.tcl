@@ -20,6 +20,7 @@ namespace eval birlk {
         hvdifftap.23       0.18
 
         nwell.1            0.84
+        nwell.2a           1.27
         hvi.2a             0.70
         hvi.5              0.70
         hvntm.3            0.185

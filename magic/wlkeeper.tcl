@@ -13,6 +13,7 @@ namespace eval birlk::wlkeeper {
     variable rail 0.4        ;# width of a metal1 rail
     variable rail_pitch 0.6
     variable edge 0.315      ;# from the band's edge to a track's centre, half of m3.2 to the next keeper
+    variable foot 0.5        ;# from the band's edges to every diffusion
     variable pad {0.2 1.4}   ;# x span of the WWLB and WSEL pads
     variable clearance 2.1   ;# nwell.8 from the keeper's VBOOST well to the converter, with margin
     variable fold 4.0        ;# every device folds into fingers of 2 um, so that the stage stays low
@@ -40,6 +41,15 @@ proc birlk::wlkeeper::tracks {command fixed order spans stubs rails low high} {
     set pitch [expr {[track] + [rule m3.2]}]
     set stub [expr {[lindex [viapad] 0] / 2.0 + [rule m2.2] + [lindex [viapad] 0] / 2.0}]
     set tracks $fixed
+    set nets [dict keys $fixed]
+    foreach first $nets {
+        foreach second [lrange $nets [expr {[lsearch $nets $first] + 1}] end] {
+            set gap [expr {abs([dict get $fixed $first] - [dict get $fixed $second])}]
+            if {$gap < $pitch - 1e-6} {
+                error "$command: the converter's pins for $first and $second are [format %.3f $gap] um apart, less than the $pitch um of two tracks"
+            }
+        }
+    }
     foreach net $order {
         lassign [dict get $spans $net] x1 x2
         set found {}
@@ -74,6 +84,15 @@ proc birlk::wlkeeper::tracks {command fixed order spans stubs rails low high} {
         dict set tracks $net $found
     }
     return $tracks
+}
+
+proc birlk::wlkeeper::apart {value others distance} {
+    foreach other $others {
+        if {abs($value - $other) < $distance - 1e-6} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # ROUTING
@@ -136,6 +155,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     variable space
     variable fold
     variable edge
+    variable foot
     variable pad
     set column $birlk::lvlconv::column
     set inset $birlk::lvlconv::inset
@@ -152,7 +172,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set ys [list [dict get $ypins A] [dict get $ypins Y]]
     set base [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys] - $pitch) / 2.0}]
     set base [expr {floor(min(max($base, 0.0), $height - $pitch) * 100 + 1e-6) / 100.0}]
-    set y0 [expr {$base + 0.5}]
+    set y0 [expr {$base + $foot}]
 
     # VHK WELL
     # The output PMOS on the switched rail, thin oxide in a well of its own, with its tap above
@@ -166,12 +186,14 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     lappend terminals [dict get $tapped terminal]
     set well [grow [span [list [dict get $drawn diff] [dict get $tapped diff]]] $enclosure]
     rect nwell {*}$well
+    set tops [list MPO [lindex [dict get $tapped diff] 3]]
 
     # THIN NMOS
     # MNO has no tap of its own; the thick devices' tap keeps it inside LU.2.
     set x [expr {max([next $drawn], [lindex $well 2] + [rule diff/tap.9] + 0.1)}]
     set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {VSS Y M} $fold]
     lappend terminals {*}[dict get $drawn terminals]
+    lappend tops MNO [lindex [dict get $drawn diff] 3]
 
     # THICK NMOS
     # MNS between WWLB and M, then the header MHK with the substrate tap above it, on a column
@@ -179,6 +201,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set x [expr {max([next $drawn], [lindex [dict get $drawn diff] 2] + [birlk::bit10t::lv_to_mv] + 0.6)}]
     set drawn [birlk::lvlconv::device [dict get $sizes MNS] $x $y0 {M SLEEP_B WWLB} $fold]
     lappend terminals {*}[dict get $drawn terminals]
+    lappend tops MNS [lindex [dict get $drawn diff] 3]
     set x [next $drawn]
     set drawn [birlk::lvlconv::device [dict get $sizes MHK] $x $y0 {VHK SLEEP_B VBOOST} $fold]
     lappend terminals {*}[dict get $drawn terminals]
@@ -186,6 +209,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set tapped [birlk::lvlconv::tap nfet_g5v0d10v5 VSS [birlk::mid $x1 $x2] \
         [expr {$top + [rule hvdifftap.18] + 0.1 + $tapy / 2.0}]]
     lappend terminals [dict get $tapped terminal]
+    lappend tops MHK [lindex [dict get $tapped diff] 3]
 
     # VBOOST WELL
     # The keeper with its tap above it on the source column. The well spans the cell's height.
@@ -196,8 +220,21 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set tapped [birlk::lvlconv::tap pfet_g5v0d10v5 VBOOST [expr {$x + $inset}] \
         [expr {[lindex [dict get $drawn diff] 3] + [rule hvdifftap.18] + 0.1 + $tapy / 2.0}]]
     lappend terminals [dict get $tapped terminal]
+    lappend tops MPK [lindex [dict get $tapped diff] 3]
     lassign [grow [span [list [dict get $drawn diff] [dict get $tapped diff]]] $enclosure] x1 - x2 -
     set boost [list $x1 0.0 $x2 $height]
+
+    # PITCH
+    # The VHK well keeps nwell.2a from the well of the keeper above.
+    foreach {name top} $tops {
+        if {$top > $base + $pitch - $foot + 1e-6} {
+            error "$command: $name reaches [format %.3f [expr {$top - $base + $foot}]] um with its margins, more than the keeper's pitch of $pitch um"
+        }
+    }
+    lassign $well - bottom - top
+    if {$top - $bottom > $pitch - [rule nwell.2a] + 1e-6} {
+        error "$command: the VHK well is [format %.3f [expr {$top - $bottom}]] um tall, more than the keeper's pitch of $pitch um leaves beside the next keeper's"
+    }
     rect nwell {*}$boost
 
     # RAILS
@@ -278,10 +315,49 @@ proc birlk::wlkeeper::draw {command sizes converter} {
         rect metal1 [expr {$x - $birlk::wlkeeper::rail / 2.0}] 0 [expr {$x + $birlk::wlkeeper::rail / 2.0}] $height
     }
 
+    # LANDINGS
+    # The towered macro of today lands a metal2 line on each pin from 0.3 um below the keeper's
+    # upper edge upwards. Each rail meets it with a via1 at its top where no stub of the
+    # converter passes, and WSEL and WWLB rise on metal2 columns of their own to the upper edge.
+    set landing [expr {$height - [lindex [viapad] 1] / 2.0}]
+    set clear [expr {$landing - [rule via.1a] / 2.0 - [rule via.4a] - [rule m2.2] - $line}]
+    dict for {net x} $rails {
+        set free 1
+        dict for {other stub} $stubs {
+            lassign $stub y x1 x2
+            if {$other ne $net && $x1 - $reach < $x + $line && $x - $line < $x2 + 0.2 && $y > $clear - 1e-6} {
+                set free 0
+            }
+        }
+        if {$free} {
+            via1 $x $landing
+            dict lappend vias $net $landing
+        }
+    }
+    set columns [lmap terminal $terminals { lindex $terminal 1 }]
+    set landings {}
+    foreach net {WSEL WWLB} {
+        set x [expr {[lindex $pad 0] + $line}]
+        while {![apart $x $columns $column]} {
+            set x [expr {$x + 0.05}]
+        }
+        if {$x > $xpick - $column} {
+            error "$command: no free column for the landing of $net"
+        }
+        lappend columns $x
+        dict set landings $net $x
+        set y [dict get $tracks $net]
+        via2 $x $y
+        rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $height
+    }
+
     # PORTS
-    # WSEL and WWLB on the left ends of their tracks, the rails' labels clear of their vias
+    # WSEL and WWLB are labelled on their pads at the left ends of their tracks, the rails clear
+    # of their vias. The pins are the points where the macro of today lands; pads and rails
+    # give the rest.
     set half [expr {[track] / 2.0}]
     set pins {}
+    set pads {}
     set index 0
     foreach net $birlk::wlkeeper::ports {
         incr index
@@ -290,22 +366,22 @@ proc birlk::wlkeeper::draw {command sizes converter} {
             rect metal3 [lindex $pad 0] [expr {$y - $half}] [lindex $pad 1] [expr {$y + $half}]
             set x [birlk::mid {*}$pad]
             pin $net metal3 $x $y $index
+            dict set pads $net [list [format %.3f $x] [format %.3f $y]]
+            dict set pins $net [list [format %.3f [dict get $landings $net]] [format %.3f $height]]
         } else {
             set x [dict get $rails $net]
-            set y [expr {$height - 0.2}]
-            foreach via [dict get $vias $net] {
-                if {abs($via - $y) < 0.5} {
-                    set y 0.2
-                }
+            set y 0.2
+            while {![apart $y [dict get $vias $net] 0.4]} {
+                set y [expr {$y + 0.05}]
             }
             pin $net metal1 $x $y $index
+            dict set pins $net [list [format %.3f $x] [format %.3f $height]]
         }
-        dict set pins $net [list [format %.3f $x] [format %.3f $y]]
     }
     dict for {net x} $rails {
         dict set rails $net [format %.3f $x]
     }
-    return [dict create width [format %.2f $width] height [format %.2f $height] pins $pins rails $rails]
+    return [dict create width [format %.2f $width] height [format %.2f $height] pins $pins pads $pads rails $rails]
 }
 
 proc birlk::cells::wlkeeper {args} {

@@ -21,6 +21,7 @@ foreach {label call message} {
     wlkeeper-stack   {birlk::cell wlkeeper -sizes {MNS {dev nfet_01v8_lvt}}} {*MNS must be a thick-oxide NMOS kind*}
     wlkeeper-narrow  {birlk::cell wlkeeper -sizes {MNO {w 1.0}}}      {*W of MNO must be at least 1.2 um to hold its source and drain contacts apart*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
+    wlkeeper-tall    {birlk::cell wlkeeper -sizes {MNS {w 8.0}}}      {*MNS reaches 10.370 um with its margins, more than the keeper's pitch of 6.42 um*}
     bldrv-device     {birlk::cell bldrv -sizes {PU0 {l 0.5}}}         {*unknown device PU0*}
     bldrv-header     {birlk::cell bldrv -sizes {MHB {w 16.01}}}       {*W of MHB does not split into 9 fingers on the 5 nm grid*}
     bldrv-footer     {birlk::cell bldrv -sizes {MF {w 1.0}}}          {*W of MF must be at least 1.2 um to hold two contacts side by side*}
@@ -54,5 +55,92 @@ test boost-refused-nothing {a refused converter creates no cell} -body {
     catch {birlk::cell lvlconv -sizes {MN1 {w 0.41}}}
     cellname list exists lvlconv
 } -result 0
+
+# WORDLINE KEEPER ON TWO ROWS' PITCH
+# The keeper is as tall as the converter turned by 90 degrees and the space that stacked
+# converters keep, and never less than the keeper pitch. Once the converter is at most 6.0 um
+# wide, that is exactly the pitch.
+
+test boost-keeper-pitch {the keeper's height is the keeper pitch or the converter's width and space} -body {
+    set converter [birlk::cell lvlconv]
+    set keeper [birlk::cell wlkeeper]
+    set wanted [expr {max($birlk::wlkeeper::pitch, [dict get $converter width] + $birlk::wlkeeper::space)}]
+    list [expr {abs([dict get $keeper height] - $wanted) < 0.006}] \
+        [expr {[dict get $converter width] > 6.0 || [dict get $keeper height] <= 6.42}]
+} -result {1 1}
+
+test boost-keeper-ports {every port has a pin on the upper edge, WSEL and WWLB pads near the left edge and the shared nets rails} -body {
+    set keeper [birlk::cell wlkeeper]
+    set edge {}
+    dict for {net point} [dict get $keeper pins] {
+        lappend edge [expr {[lindex $point 1] == [dict get $keeper height]}]
+    }
+    set near {}
+    dict for {net point} [dict get $keeper pads] {
+        lappend near $net [expr {[lindex $point 0] < 2.0}]
+    }
+    list [lsort [dict keys [dict get $keeper pins]]] [lsort -unique $edge] $near [lsort [dict keys [dict get $keeper rails]]]
+} -result {{SLEEP_B VBOOST VNON_RETENT VSS WSEL WWLB} 1 {WSEL 1 WWLB 1} {SLEEP_B VBOOST VNON_RETENT VSS}}
+
+# Three keepers stacked at their own height pass Magic's full rules, and so do three output
+# stages at the keeper pitch, checked left of the converters, which overlap while the
+# converter is wider than the pitch allows.
+test boost-keeper-tile {stacked keepers pass Magic's full rules} -body {
+    set converter [birlk::cell lvlconv]
+    set keeper [birlk::cell wlkeeper]
+    set gds [file join $birlktest::scratch wlkeeper_tile.gds]
+    gds write $gds
+    set height [dict get $keeper height]
+    set xstage [expr {[dict get $keeper width] - [dict get $converter height] - 0.3}]
+    set cases [list stack $height 1000 stage $birlk::wlkeeper::pitch $xstage]
+    set output [birlktest::child [string map [list @GDS@ $gds @CASES@ $cases @COUNT@ $birlktest::drc_count] {
+        package require birlk
+        drc off
+        gds read @GDS@
+        foreach {label pitch xmax} {@CASES@} {
+            load tile_$label -silent
+            for {set index 0} {$index < 3} {incr index} {
+                box values 0i 0i 0i 0i
+                getcell wlkeeper child 0i 0i parent 0i [birlk::grid [expr {$index * $pitch}]]i
+            }
+            flatten flat_$label
+            load flat_$label
+            select top cell
+            expand
+            drc euclidean on
+            drc style drc(full)
+            box values -10um -10um ${xmax}um [expr {3 * $pitch + 10}]um
+            @COUNT@
+        }
+    }]]
+    regexp -all -inline -line {^VIOLATIONS \d+$} $output
+} -result {{VIOLATIONS 0} {VIOLATIONS 0}}
+
+test boost-keeper-tile-catches {the same check finds faults in output stages stacked 4.0 um apart} -body {
+    set converter [birlk::cell lvlconv]
+    set keeper [birlk::cell wlkeeper]
+    set gds [file join $birlktest::scratch wlkeeper_close.gds]
+    gds write $gds
+    set xstage [expr {[dict get $keeper width] - [dict get $converter height] - 0.3}]
+    set output [birlktest::child [string map [list @GDS@ $gds @XMAX@ $xstage @COUNT@ $birlktest::drc_count] {
+        package require birlk
+        drc off
+        gds read @GDS@
+        load tile_close -silent
+        for {set index 0} {$index < 3} {incr index} {
+            box values 0i 0i 0i 0i
+            getcell wlkeeper child 0i 0i parent 0i [birlk::grid [expr {$index * 4.0}]]i
+        }
+        flatten flat_close
+        load flat_close
+        select top cell
+        expand
+        drc euclidean on
+        drc style drc(full)
+        box values -10um -10um @XMAX@um 200um
+        @COUNT@
+    }]]
+    expr {[birlktest::violations $output] > 0}
+} -result 1
 
 cleanupTests
