@@ -14,6 +14,8 @@ namespace eval birlk {
         diff/tap.8         0.18
         diff/tap.9         0.34
         diff/tap.10        0.18
+        diff/tap.15a       0.30
+        diff/tap.15b       0.37
         diff/tap.17        0.33
         diff/tap.19        0.33
         hvdifftap.18       0.43
