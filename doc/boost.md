@@ -126,11 +126,28 @@ At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted cell gives 2.096 ns and the sc
 
 WSEL goes through the converter to Y, and the output stage makes WWLB = NOT Y. MPO (`pfet_01v8` 4/0.15, gate Y) pulls WWLB up from the switched rail VHK, which the thick-oxide header MHK (4/0.5, gate SLEEP_B) takes from VBOOST. The pull-down is MNS (`nfet_g5v0d10v5` 4/2, gate SLEEP_B) on WWLB over MNO (`nfet_01v8_lvt` 2/0.15, gate Y) to VSS. The thin MNO stands at the foot of the stack so that its drain never floats at the wordline's level (see Standby and its exit). The keeper MPK (`pfet_g5v0d10v5` 1.2/0.5), from VBOOST to WWLB with its gate on SLEEP_B, is cut off with |Vgs| of about 2 V in active mode and holds WWLB at VBOOST in standby. YB of the converter is not used.
 
-The output stage lies right of the converter in one row: the VBOOST well with its thick-oxide n-tap and MPK, a thick-oxide substrate tap with MHK and MNS, MNO, then the VHK well with its thin-oxide n-tap and MPO, and the port columns. In the pull-down MNS lies between WWLB and M and the thin MNO between M and VSS, so the thin device is at the foot of the stack. The keeper's well is kept 2.5 um (nwell.8 with margin) from the converter's VBOOST well (`boost`). That well lies left of the converter's port columns, so the keeper's well starts 0.2 um from the converter's edge. MHK and MNS hold the VBOOST well and the VHK well apart, and their tap also covers MNO within LU.2. The output stage is lower than the converter's tracks, so its devices are folded into fingers of 2 um whatever their length (two each for MHK, MNS and MPO). The converter's pins rise on metal2 to the driver's metal3 tracks. The cell is 68.5 um by 20.3 um (sign-off area 1345 um2).
+The keeper is drawn for a stack of keepers at 6.42 um, two rows of the array, all in the same orientation (not mirrored in y). The converter stands at the right, turned by 90 degrees, so that its width becomes the keeper's height and its pins face left. The keeper uses only the width, height, pins and `boost` that `birlk::cell lvlconv` returns. It is 6.42 um tall, or the converter's width and 0.42 um where the converter is wider than 6.0 um.
+
+The output stage lies left of the converter in one row: MPO in the VHK well with its thin-oxide n-tap above it, MNO, MNS and MHK with a thick-oxide substrate tap above MHK, then MPK in the VBOOST well with its thick-oxide n-tap above it. In the pull-down MNS lies between WWLB and M and the thin MNO between M and VSS, so the thin device is at the foot of the stack. MNO has no tap of its own, because the thick tap covers it within LU.2. The thick NMOS devices hold the VHK well and the VBOOST well apart. The VBOOST well spans the keeper's height and merges with the wells of the keepers above and below, while the VHK well keeps nwell.2a from the next keeper's. Every device is folded into fingers of 2 um whatever its length (two each for MHK, MNS and MPO), so MNS is the tallest at 4.8 um. The drawing stops with an error where a device would not fit the pitch.
+
+SLEEP_B, VNON_RETENT, VBOOST and VSS run on metal1 rails over the keeper's full height between the output stage and the converter, so that stacked keepers join by abutment. Each pin of the converter continues on metal2 to its rail, and A and Y to a via2 over the first rail. The nets of the output stage run on horizontal metal3 tracks. WSEL and Y keep the height of the converter's pins. Every other track takes the lowest height that keeps m3.2 from the tracks beside it and keeps its via stack on a rail clear of the converter's metal2. WSEL and WWLB end in metal3 pads of 1.2 by 0.33 um at the left edge. The cell has no metal4 or metal5, so the macro can route over it on both.
+
+| item | x (um) | y (um) |
+|---|---|---|
+| WSEL pad, centre | 0.800 | 5.310 |
+| WWLB pad, centre | 0.800 | 0.315 |
+| VSS rail | 14.295 | 0 to 6.42 |
+| VBOOST rail | 14.895 | 0 to 6.42 |
+| SLEEP_B rail | 15.495 | 0 to 6.42 |
+| VNON_RETENT rail | 16.095 | 0 to 6.42 |
+
+The rails are 0.4 um wide. `birlk::cell wlkeeper` returns the pad centres as `pads` and the rails' x as `rails`. The towered macro of today lands a metal2 line from above on each point of `pins`, so each rail has a via1 at its top and WSEL and WWLB each rise on a metal2 column to the upper edge.
+
+The cell is 42.51 um by 6.42 um (sign-off area 272 um2), and the converter takes 25.71 um of the width. With the converter as it stood before its slice (48.04 um by 13.33 um) the same code drew 30.13 um by 48.46 um. The Tcl test `boost-keeper-tile` stacks three keepers at their height and checks them with Magic's full rules.
 
 ### Testbench
 
-`xschem/wlkeeper_tb.sch` loads WWLB with 146 fF: the 32 access-device gates of a row (`pfet_g5v0d10v5` 0.42/0.5, about 0.85 fF each) and 119 fF of wiring. The wiring is that of WWLB14, the worst row of the extracted `birlk16x16` of the first landing (129.3 fF), less the 10.7 fF inside the keeper as it was then drawn. The bench first loaded 35 fF, which counted 16 gates instead of 32 and the array's wordline alone. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
+`xschem/wlkeeper_tb.sch` loads WWLB with 146 fF: the 32 access-device gates of a row (`pfet_g5v0d10v5` 0.42/0.5, about 0.85 fF each) and 119 fF of wiring. The wiring is that of WWLB14, the worst row of the extracted `birlk16x16` of the first landing (129.3 fF), less the 10.7 fF inside the keeper as it was then drawn. The keeper as now drawn has 4.6 fF of its own on WWLB, and the load is kept until the macro is on the pitch (see Open items). The bench first loaded 35 fF, which counted 16 gates instead of 32 and the array's wordline alone. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
 
 | row | figure | bound | at | from |
 |---|---|---|---|---|
@@ -139,27 +156,29 @@ The output stage lies right of the converter in one row: the VBOOST well with it
 
 ### Figures
 
-From `signoff sim signoff/birlk.toml wlkeeper -j 3` on the extracted cell as now drawn, with the 146 fF load.
+From `signoff sim signoff/birlk.toml wlkeeper --corner C` for each corner on the extracted cell as now drawn, with the 146 fF load, recorded in `runs/wlkeeper_pitch.txt`.
 
 | figure | point | worst | where |
 |---|---|---|---|
-| delay_ns (WWLB at 50%) | 0.8 V, VBOOST 1.3 V | 5.405 ns | ss, -40 C (20.336 ns with the thick-oxide stage and 35 fF) |
-| select_ns (within 20 mV of VSS) | 0.6 V, VBOOST 1.1 V | 51.841 ns | ss, -40 C |
-| release_ns (within 50 mV of VBOOST) | 0.6 V, VBOOST 1.1 V | 74.514 ns | ss, -40 C |
-| thin_v | 0.8 V, VBOOST 1.3 V, stress run | 1.526 V | ss, -40 C |
-| standby_mv | 0.6 V, VBOOST 1.1 V before standby | 699.98 mV | tt, 125 C |
+| delay_ns (WWLB at 50%) | 0.8 V, VBOOST 1.3 V | 4.073 ns | ss, -40 C (20.336 ns with the thick-oxide stage and 35 fF) |
+| select_ns (within 20 mV of VSS) | 0.6 V, VBOOST 1.1 V | 36.156 ns | ss, -40 C |
+| release_ns (within 50 mV of VBOOST) | 0.6 V, VBOOST 1.1 V | 54.116 ns | ss, -40 C |
+| thin_v | 0.8 V, VBOOST 1.3 V, stress run | 1.508 V | tt, -40 C |
+| standby_mv | 0.6 V, VBOOST 1.1 V before standby | 699.97 mV | ss, 125 C |
 
 select_ns and release_ns at 0.6 V with VBOOST 1.1 V (ns):
 
 | corner | select -40 C | select 27 C | select 125 C | release -40 C | release 27 C | release 125 C |
 |---|---|---|---|---|---|---|
-| typical (tt) | 17.860 | 9.119 | 7.537 | 25.433 | 10.091 | 5.898 |
-| slow (ss) | 51.841 | 15.452 | 9.723 | 74.514 | 20.718 | 8.669 |
-| fast (ff) | 8.269 | 6.318 | 6.184 | 10.195 | 5.902 | 4.432 |
+| typical (tt) | 13.343 | 7.016 | 6.180 | 19.633 | 8.132 | 4.955 |
+| slow (ss) | 36.156 | 11.166 | 7.710 | 54.116 | 15.478 | 6.957 |
+| fast (ff) | 6.371 | 5.042 | 5.142 | 8.456 | 5.038 | 3.826 |
+
+The keeper in one row beside the converter of 46.84 um, 68.5 um wide, gave 5.405 ns, 51.841 ns and 74.514 ns for the first three figures at ss and -40 C. The keeper on the pitch around the converter before its slice gave 4.942 ns, 50.294 ns and 70.401 ns, and with the slice 4.073 ns, 36.156 ns and 54.116 ns, so most of the gain comes with the slice.
 
 The release is the tighter of the two. It waits for the converter's Y to fall through MN2, whose gate AB comes from the input inverter at 0.6 V, and then for the 0.15 um `pfet_01v8` MPO to pull 146 fF up through the header.
 
-In standby WWLB stays at or above VBOOST (699.98 to 819.46 mV) at every corner and temperature. MNS cuts the pull-down in standby, so without the keeper WWLB is left to leakage, which 5 us cannot show. A removed keeper is therefore not caught by this bench (review R7 expects that), and `keeper_hold` needs the fault that ties WWLB to VRETENT.
+In standby WWLB stays at or above VBOOST (699.97 to 817.94 mV) at every corner and temperature. MNS cuts the pull-down in standby, so without the keeper WWLB is left to leakage, which 5 us cannot show. A removed keeper is therefore not caught by this bench (review R7 expects that), and `keeper_hold` needs the fault that ties WWLB to VRETENT.
 
 ## Bitline driver
 
@@ -331,7 +350,7 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 
 ## Open items
 
-- The converter, the wordline driver and the bitline driver are wide (46.84 um, 68.5 um and 141.6 um) because every terminal has its own metal2 column, against a 10.81 um column and a 3.21 um row pitch. The macro needs them folded or another floorplan.
+- The converter and the bitline driver are wide (46.84 um and 141.6 um) because every terminal has its own metal2 column, against a 10.81 um column and a 3.21 um row pitch. The macro needs them folded or another floorplan. The wordline driver now fits two rows' pitch.
 - The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
 - The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 68.4 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
