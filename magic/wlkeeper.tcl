@@ -40,6 +40,7 @@ proc birlk::wlkeeper::check {sizes command} {
 proc birlk::wlkeeper::tracks {command fixed order spans stubs rails low high} {
     set pitch [expr {[track] + [rule m3.2]}]
     set stub [expr {[lindex [viapad] 0] / 2.0 + [rule m2.2] + [lindex [viapad] 0] / 2.0}]
+    set reach [expr {[rule via2.1a] + 2 * [rule via2.5] + [rule m3.2]}]
     set tracks $fixed
     set nets [dict keys $fixed]
     foreach first $nets {
@@ -58,7 +59,7 @@ proc birlk::wlkeeper::tracks {command fixed order spans stubs rails low high} {
             set free 1
             dict for {other yo} $tracks {
                 lassign [dict get $spans $other] o1 o2
-                if {$o1 < $x2 + 0.5 && $x1 < $o2 + 0.5 && abs($y - $yo) < $pitch - 1e-6} {
+                if {$o1 < $x2 + $reach - 1e-6 && $x1 < $o2 + $reach - 1e-6 && abs($y - $yo) < $pitch - 1e-6} {
                     set free 0
                     break
                 }
@@ -143,13 +144,11 @@ proc birlk::wlkeeper::next {drawn} {
 }
 
 # CELL
-# The output stage stands left of the rails and the converter, which is turned by 90 degrees
-# so that its width becomes the keeper's height and its pins face the rails. From the left:
-# the VHK well with its tap and MPO, the thin MNO with its tap, the thick MNS and MHK with
-# their tap, the VBOOST well with its tap and MPK, the pick-up of A and Y, the rails and the
-# converter. The thick NMOS devices keep the VHK well and the VBOOST well apart. The VBOOST
-# well spans the cell's height and merges with the copies above and below. Every track
-# lies in a band of one keeper pitch around the converter's pins.
+# The converter is turned by 90 degrees, so that its width becomes the keeper's height and its
+# pins face the rails and the output stage on its left. The thick NMOS devices keep the VHK
+# well and the VBOOST well apart, and the VBOOST well spans the cell's height to merge with
+# the keepers above and below. A converter wider than the pitch makes the keeper taller, and
+# the output stage and its tracks then keep to a band of one pitch around the pins of A and Y.
 proc birlk::wlkeeper::draw {command sizes converter} {
     variable pitch
     variable space
@@ -159,7 +158,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     variable pad
     set column $birlk::lvlconv::column
     set inset $birlk::lvlconv::inset
-    lassign [tapsize] tapx tapy
+    lassign [tapsize] - tapy
     set terminals {}
 
     # BAND
@@ -189,7 +188,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     set tops [list MPO [lindex [dict get $tapped diff] 3]]
 
     # THIN NMOS
-    # MNO has no tap of its own; the thick devices' tap keeps it inside LU.2.
+    # MNO has no tap of its own, because the thick devices' tap keeps it inside LU.2.
     set x [expr {max([next $drawn], [lindex $well 2] + [rule diff/tap.9] + 0.1)}]
     set drawn [birlk::lvlconv::device [dict get $sizes MNO] $x $y0 {VSS Y M} $fold]
     lappend terminals {*}[dict get $drawn terminals]
@@ -251,7 +250,7 @@ proc birlk::wlkeeper::draw {command sizes converter} {
     # CONVERTER
     # Turned by 270 degrees in Magic's sense, a point (u, v) of the converter lands on
     # (xc + height - v, yc + u), so its upper edge with the pins faces left at xc.
-    lassign [dict get $converter boost] u1 v1 u2 v2
+    lassign [dict get $converter boost] - - - v2
     set hc [dict get $converter height]
     set xc [expr {max($xlast + 0.5, [lindex $boost 2] + $birlk::wlkeeper::clearance - $hc + $v2)}]
     set xc [expr {ceil($xc * 100 - 1e-6) / 100.0}]
