@@ -14,12 +14,15 @@ namespace eval birlk {
         diff/tap.8         0.18
         diff/tap.9         0.34
         diff/tap.10        0.18
+        diff/tap.15a       0.30
+        diff/tap.15b       0.37
         diff/tap.17        0.33
         diff/tap.19        0.33
         hvdifftap.18       0.43
         hvdifftap.23       0.18
 
         nwell.1            0.84
+        nwell.2a           1.27
         hvi.2a             0.70
         hvi.5              0.70
         hvntm.3            0.185
