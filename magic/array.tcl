@@ -5,7 +5,8 @@ namespace eval birlk::array {
     variable most_local 8 ;# the group select ORs two NANDs of four rows each
     variable rail_pitch 0.63
     variable clearance 2.1 ;# from the VBOOST well of the first column to the periphery's n-wells
-    variable gap 3.0 ;# between group select gates, with their input channels
+    variable channel 0.5 ;# pitch of the input channels left of a group select gate
+    variable margin 0.3 ;# from the last channel to the next gate's box
 
     # The periphery's gates: name, type, inputs, NMOS and PMOS
     variable drive {nfet {dev nfet_01v8_lvt w 2.0 l 0.15} pfet {dev pfet_01v8_lvt w 4.0 l 0.35}}
@@ -283,10 +284,9 @@ proc birlk::array::draw_bottom {} {
 }
 
 # ROW PERIPHERY
-# The group selects lie in the strips left of the array, the row drivers further left in
-# four bands: the second inverters of even and odd rows, then the first inverters. Odd
-# rows of a group are flipped like their cells, and alternate bands keep the drivers of
-# neighbouring rows 1.4 um apart.
+# The group selects lie in the strips left of the array. The row drivers stand at the rows'
+# heights in the two columns of the selects' inverters, the second inverter under ENB and
+# the first under EN, and odd rows of a group are flipped like their cells.
 proc birlk::array::tracks {y flipy height} {
     variable rowtracks
     set found {}
@@ -311,26 +311,30 @@ proc birlk::array::driver_y {y flipy height gate} {
 }
 
 # Gate origins of one group select from its right edge leftwards: INV2, INV1, the NOR and
-# the NANDs, with the channel of each NAND's inputs on its left
+# the NANDs, each with the channels of its inputs on its left. The channel of a group's
+# row i is returned as channels i.
 proc birlk::array::select_plan {local right} {
-    variable gap
+    variable channel
+    variable margin
     set chunks [expr {($local + 3) / 4}]
     set places {}
     set x $right
-    foreach name [list ENB EN] {
-        set x [expr {$x - [gate_width gate_drive]}]
-        dict set places $name [list gate_drive $x]
-        set x [expr {$x - $gap}]
+    foreach {name gate inputs} [list ENB gate_drive 1 EN gate_drive 1 NOR gate_nor$chunks $chunks] {
+        set x [expr {$x - [gate_width $gate]}]
+        dict set places $name [list $gate $x]
+        set x [expr {$x - $inputs * $channel - $margin}]
     }
-    set nor gate_nor$chunks
-    set x [expr {$x - [gate_width $nor]}]
-    dict set places NOR [list $nor $x]
+    set channels {}
     for {set chunk [expr {$chunks - 1}]} {$chunk >= 0} {incr chunk -1} {
         set size [expr {min(4, $local - 4 * $chunk)}]
-        set x [expr {$x - $gap - [gate_width gate_nand$size]}]
+        set x [expr {$x - [gate_width gate_nand$size]}]
         dict set places NAND$chunk [list gate_nand$size $x [expr {4 * $chunk}] $size]
+        for {set input 0} {$input < $size} {incr input} {
+            dict set channels [expr {4 * $chunk + $input}] [expr {$x - $channel * ($input + 1)}]
+        }
+        set x [expr {$x - $size * $channel - $margin}]
     }
-    return [dict create places $places chunks $chunks left [expr {$x - $gap}]]
+    return [dict create places $places chunks $chunks channels $channels left $x]
 }
 
 proc birlk::array::draw_select {plan y0 rails rowtracks} {
@@ -357,15 +361,18 @@ proc birlk::array::draw_select {plan y0 rails rowtracks} {
     }
 
     # NAND inputs from the RWLB tracks of the group's rows, each through a channel on the left
+    # Each RWLB track is also drawn here from its channel to the array, so that the NAND
+    # reaches it whatever the row driver's wiring.
     for {set chunk 0} {$chunk < $chunks} {incr chunk} {
         lassign [dict get $places NAND$chunk] gate x first size
         for {set input 0} {$input < $size} {incr input} {
             set point [dict get $pins NAND$chunk A$input]
-            set xc [expr {$x - 0.5 * ($input + 1)}]
+            set xc [dict get $channels [expr {$first + $input}]]
             jog $point $xc
             set ytrack [dict get [lindex $rowtracks [expr {$first + $input}]] RWLB]
             line $xc [lindex $point 1] $ytrack
             via2 $xc $ytrack
+            rail $ytrack [expr {$xc - 0.2}] 0
         }
     }
 
@@ -517,17 +524,13 @@ proc birlk::array::draw {rows cols local bottom} {
     }
 
     # ROW DRIVERS
-    set bandwidth [gate_width gate_drive]
-    set bands {}
-    for {set band 0} {$band < 4} {incr band} {
-        lappend bands [expr {[dict get $select left] - 1.4 - $bandwidth - $band * ($bandwidth + 1.4)}]
-    }
-    set left [expr {[lindex $bands end] - 1.0}]
+    set left [dict get $select left]
+    set first [lindex [dict get $select places EN] 1]
+    set second [lindex [dict get $select places ENB] 1]
+    set wells {}
     foreach place $rowplaces track $rowtrack {
         lassign $place y flipy
         set gy [driver_y $y $flipy $height gate_drive]
-        set second [lindex $bands $flipy]
-        set first [lindex $bands [expr {2 + $flipy}]]
         place gate_drive $first $gy 0 $flipy
         place gate_drive $second $gy 0 $flipy
         set one [list A0 [gate_pin gate_drive $first $gy $flipy A0] Y [gate_pin gate_drive $first $gy $flipy Y]]
@@ -544,25 +547,62 @@ proc birlk::array::draw {rows cols local bottom} {
                 via1 {*}[gate_pin gate_drive $x $gy $flipy $pin]
             }
         }
-    }
-
-    # SUPPLY LINES OF THE BANDS AND THE RAILS THAT THEY FEED
-    set brails [dict get $bottom rails]
-    set vsslevels [list [dict get $brails VSS]]
-    set vnrlevels [list [dict get $brails VNR]]
-    foreach y0 $stripy {
-        lappend vsslevels [expr {$y0 + [dict get $srails VSS_LOW]}] [expr {$y0 + [dict get $srails VSS]}]
-        lappend vnrlevels [expr {$y0 + [dict get $srails VNR_LOW]}] [expr {$y0 + [dict get $srails VNR]}]
-    }
-    foreach x0 $bands {
-        foreach pin {VSS VNON_RETENT} levels [list $vsslevels $vnrlevels] {
-            set x [expr {$x0 + [lindex [dict get $birlk::array::drawn gate_drive pins $pin] 0]}]
-            line $x 0 $top
-            foreach level $levels {
-                via2 $x $level
-            }
+        lassign [dict get $birlk::array::drawn gate_drive well] - low - high
+        if {$flipy} {
+            lappend wells [expr {$gy - $high}] [expr {$gy - $low}]
+        } else {
+            lappend wells [expr {$gy + $low}] [expr {$gy + $high}]
         }
     }
+
+    # DRIVER SUPPLIES
+    # The lines under ENB run the whole height and join every VSS and VNON_RETENT rail, since
+    # the columns join neither a strip's lower rails to its upper ones nor the output strip's
+    # to the strips. The lines under EN hang from the upper rails of the strip below their
+    # group, because the wire from EN to ENB passes lower down.
+    set brails [dict get $bottom rails]
+    set levels [dict create VSS [list [dict get $brails VSS]] VNON_RETENT [list [dict get $brails VNR]]]
+    foreach y0 $stripy {
+        foreach pin {VSS VNON_RETENT} lower {VSS_LOW VNR_LOW} upper {VSS VNR} {
+            dict lappend levels $pin [expr {$y0 + [dict get $srails $lower]}] [expr {$y0 + [dict get $srails $upper]}]
+        }
+    }
+    foreach pin {VSS VNON_RETENT} {
+        set x [expr {$second + [lindex [dict get $birlk::array::drawn gate_drive pins $pin] 0]}]
+        line $x 0 $top
+        foreach level [dict get $levels $pin] {
+            via2 $x $level
+        }
+    }
+    for {set group 0} {$group < $groups} {incr group} {
+        set y0 [lindex $stripy $group]
+        set rows [lrange $rowplaces [expr {$group * $local}] [expr {($group + 1) * $local - 1}]]
+        foreach pin {VSS VNON_RETENT} rail {VSS VNR} {
+            set ybase [expr {$y0 + [dict get $srails $rail]}]
+            set reach $ybase
+            foreach place $rows {
+                lassign $place y flipy
+                set gy [driver_y $y $flipy $height gate_drive]
+                set reach [expr {max($reach, [lindex [gate_pin gate_drive $first $gy $flipy $pin] 1])}]
+            }
+            set x [expr {$first + [lindex [dict get $birlk::array::drawn gate_drive pins $pin] 0]}]
+            line $x $ybase $reach
+            via2 $x $ybase
+        }
+    }
+
+    # DRIVER WELLS
+    # Drivers of neighbouring rows stand 0.75 um apart, closer than the n-well spacing, and so
+    # do the select inverters of an upper strip and the drivers below them. Each column's
+    # n-wells are therefore drawn as one, from the lowest driver up.
+    lassign [dict get $birlk::array::drawn gate_drive well] x1 - x2 -
+    set bottomwell [tcl::mathfunc::min {*}$wells]
+    set topwell [tcl::mathfunc::max {*}$wells]
+    foreach x0 [list $first $second] {
+        rect nwell [expr {$x0 + $x1}] $bottomwell [expr {$x0 + $x2}] $topwell
+    }
+
+    # RAILS
     dict for {net y} $brails {
         rail $y $left 0
     }

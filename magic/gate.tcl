@@ -266,8 +266,8 @@ proc birlk::gate::draw {spec plan} {
         rect li [expr {$x - $half}] [expr {$y - $padli}] [expr {$x + $half}] [expr {$y + $padli}]
     }
     set enclosure [rule diff/tap.8]
-    rect nwell [expr {$xp - $enclosure}] [expr {$bottomp - $enclosure}] $wellright \
-        [expr {$ywell + $tapy / 2.0 + [rule diff/tap.10]}]
+    set well [rect nwell [expr {$xp - $enclosure}] [expr {$bottomp - $enclosure}] $wellright \
+        [expr {$ywell + $tapy / 2.0 + [rule diff/tap.10]}]]
 
     # PORTS ON METAL1
     # A via1 lands on each pin point, over the mcon; the label sits beside the cut.
@@ -285,17 +285,18 @@ proc birlk::gate::draw {spec plan} {
         pin $name metal1 $x [expr {$y + $above}] [incr index]
         dict set pins $name $point
     }
-    return $pins
+    return [dict create pins $pins well $well]
 }
 
 # A static CMOS gate in a cell of its own. Returns the width and height of the box that holds
-# every layer, and for each port the point where the parent's via1 lands.
+# every layer, for each port the point where the parent's via1 lands, and the n-well's box.
 proc birlk::gate {args} {
     set command birlk::gate
     set options [options $command $args {type {} inputs 1 n {} p {} name {}}]
     set spec [gate::check $command $options]
     set plan [gate::plan $spec]
     start [dict get $spec name]
-    set pins [gate::draw $spec $plan]
-    return [dict create width [dict get $plan width] height [dict get $plan height] pins $pins]
+    set drawn [gate::draw $spec $plan]
+    return [dict create width [dict get $plan width] height [dict get $plan height] \
+        pins [dict get $drawn pins] well [dict get $drawn well]]
 }

@@ -79,6 +79,28 @@ test array-2x2-nodes {every storage node is named in the array's own top cell} -
     set found
 } -result {1 1 1 1 1 1 1 1}
 
+# READ PERIPHERY
+# The macro's area grows by about 110 um2 for every um of periphery left of the columns.
+
+proc ::birlktest::bbox {name} {
+    load $name
+    select top cell
+    set found [lmap value [box values] { expr {$value / double($birlk::scale)} }]
+    select clear
+    return $found
+}
+
+test array-periphery-width {the read periphery of array16x16 is at most 45 um wide} -body {
+    birlk::array -rows 16 -cols 16 -local 8 -name array16x16 -macro {}
+    set width [expr {-[lindex [birlktest::bbox array16x16] 0]}]
+    expr {$width > 0 && $width <= 45.0}
+} -result 1
+
+test array-16x16-box {array16x16 keeps its right edge and height, with the columns from x = 0} -body {
+    birlk::array -rows 16 -cols 16 -local 8 -name array16x16 -macro {}
+    lmap value [birlktest::bbox array16x16] { format %.2f $value }
+} -result {-43.60 0.00 173.15 67.55}
+
 # MACRO
 
 test array-macro-name {a macro name of two words is refused before anything is drawn} -body {
@@ -105,7 +127,7 @@ test array-macro-drc {the small macro meets Magic's full rules} -body {
 } -result 0
 
 # The arrays place bit10t and rcascade, which the cell tests delete and redraw.
-foreach name {birlk2x2 array2x2 array4x4 rstrip rbottom} {
+foreach name {birlk2x2 array2x2 array4x4 array16x16 rstrip rbottom} {
     birlk::drop $name
 }
 

@@ -33,10 +33,12 @@ Columns are 10.81 um wide and rows 3.21 um high, the pitch of `bit10t`. Odd colu
 - Each group of eight rows sits on a cascade strip (`rstrip`, 4.61 um high) holding one `rcascade` per column. The strip passes BL, BLB, VBOOST, VRETENT and GRBL through, brings the group's local bitline down to the cascade's input, and ties the column's VSS and VNON_RETENT lines onto metal3 rails that run along the strip. The EN and ENB rails of the strip carry the group select.
 - GRBL is a metal2 line of the array's own over the pull-downs, where the cell has no metal2.
 - The output strip (`rbottom`, 6.5 um high) below the lowest cascade strip holds the output inverter and keeper of each column and the rails that join every column's VBOOST and VRETENT lines.
-- Left of the array, 2.1 um from the first column's VBOOST well (the kit's 2.0 um from a high-voltage well to any other n-well), lie the group selects in the strips' height and then the row drivers in four bands, so that drivers of neighbouring rows are at least 1.4 um apart.
+- Left of the array, 2.1 um from the first column's VBOOST well (the kit's 2.0 um from a high-voltage well to any other n-well), the group selects lie in the strips' height. Their five gates stand side by side, each with one 0.5 um channel per input on its left and 0.3 um beyond the last channel.
+- The row drivers stand at the rows' heights in the two columns of the selects' inverters, the second inverter of every row under ENB and the first under EN. Drivers of neighbouring rows are 0.75 um apart, so the n-wells of each column are drawn as one, which also takes in the select inverters of the upper strip.
+- The columns join neither a strip's lower VSS and VNON_RETENT rails to its upper ones nor the output strip's rails to the strips. Two metal2 lines under the ENB inverters run the whole height and join every one of those rails. The drivers under EN take their supplies from the upper rails of the strip below their group, because the wire from EN to ENB runs lower in the strip.
 - The periphery gates come from `birlk::gate` (`magic/gate.tcl`), static CMOS gates drawn in diffusion, poly, li and metal1 only, so the array routes metal2 and metal3 over them.
 
-The tiler refuses rows or columns that are no multiple of the group size, sizes under 1, and groups of more than eight rows, which is as many as two NAND4 can OR. The sign-off bounding box of `array16x16` is 17809 um2.
+The tiler refuses rows or columns that are no multiple of the group size, sizes under 1, and groups of more than eight rows, which is as many as two NAND4 can OR. The read periphery is 43.6 um wide (x = -43.6 to 0), and the sign-off bounding box of `array16x16` is 216.75 x 67.55 um, 14641 um2.
 
 ## Read testbench
 
@@ -57,6 +59,18 @@ The sign-off run `signoff run signoff/birlk.toml` on the extracted array gave th
 | fast (ff) | 5.922 | 5.057 | 4.496 |
 
 The worst is 21.7 ns at ss and -40 C against the 50 ns of the read row. The same deck with gmin at 1e-20 instead of 1e-19 gave 21.731 ns again (`runs/read_gmin.txt`). A standalone ngspice run of the same bench on the schematic (the kit's models, gmin 1e-19, one thread) gave 11.5 ns there, so the extracted wiring nearly doubles the access time at that corner. A `signoff sim` run with a 0.25 ns step at every time point gave 21.885 ns at ss and -40 C and 7.680 ns at tt, against 21.731 ns and 7.673 ns with the bench's steps of up to 2 ns in the idle parts of the schedule.
+
+## Narrower periphery
+
+The periphery was 90.5 um wide while the row drivers stood in four bands left of the group selects, and the array's box was 17809 um2. Moving the drivers into the selects' inverter columns and closing the gaps between the select gates from 3.0 um to their channels brought it to 43.6 um. The RWL tracks left of the array shrink from about 60 um to 7 um and the RWLB tracks to about half, while RSEL now runs about 25 um in from the left edge. The macro `birlk16x16` as built from the same source shrinks from 167,032 to 145,006 um2 (the size that `make layout` prints). In `signoff run signoff/birlk.toml --only drc,lvs,pex`, `array16x16`, every cell it places and the macro are DRC and LVS clean.
+
+The read bench was run again on the extracted array with `signoff sim signoff/birlk.toml read --corner C --at vdd=0.8 --at vboost=1.3 --at temp=-40,27,125` for the slow, typical and fast corners (`runs/read_periphery.csv`). Every read completed. The access times moved by 3% at most, all of them down, and the worst is 21.236 ns at ss and -40 C against 21.731 ns before.
+
+| corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
+|---|---|---|---|
+| typical (tt) | 9.858 | 7.575 | 6.302 |
+| slow (ss) | 21.236 | 13.126 | 9.422 |
+| fast (ff) | 5.849 | 5.006 | 4.460 |
 
 ## Hand estimate at tt and 27 C
 
@@ -93,4 +107,5 @@ The 9 runs of the read row cost far more than the 4 minutes that the plan set as
 
 - The read bench reads columns 0 and 15 only. The other columns share the row drivers and the group select and differ only in the wire to the output.
 - Antenna rules are not run by the sign-off command.
-- The estimate was made for tt and 27 C only.
+- The estimate was made for tt and 27 C only, and its wire capacitances come from the extraction of the earlier, wider periphery.
+- The figures of the narrower periphery come from `signoff sim`, and the whole `signoff run` has not been repeated on it, so the sign-off figures above and the fault's nine points still belong to the earlier floorplan.
