@@ -272,8 +272,9 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
 
     # SUPPLY STRAPS
     # Metal5 left of the columns and on the column boundaries that keep a metal5 space from
-    # every data line, the nets in turn; each lands on the array's rail and the drivers'
-    # rail of its net. Metal4
+    # every data line, the nets in turn. Each lands on the array's rail of its net, and those
+    # left of the columns on the drivers' rail too, since the drivers' metal4 lanes reach
+    # within a via4 pad of the boundaries. Metal4
     # copies of the array's rails join them along the lower edge.
     set ymax [expr {$dtop + $edge}]
     set pitch [expr {$m5 + [rule m5.2]}]
@@ -300,7 +301,7 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
         set yr [dict get $rails $net]
         via3 $x $yr
         via4 $x $yr
-        if {[dict exists $driver rails $net]} {
+        if {$x < 0 && [dict exists $driver rails $net]} {
             set yd [expr {$ydriver + [dict get $driver rails $net]}]
             via3 $x $yd
             via4 $x $yd

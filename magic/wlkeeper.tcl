@@ -314,48 +314,10 @@ proc birlk::wlkeeper::draw {command sizes converter} {
         rect metal1 [expr {$x - $birlk::wlkeeper::rail / 2.0}] 0 [expr {$x + $birlk::wlkeeper::rail / 2.0}] $height
     }
 
-    # LANDINGS
-    # The towered macro of today lands a metal2 line on each pin from 0.3 um below the keeper's
-    # upper edge upwards. Each rail meets it with a via1 at its top where no stub of the
-    # converter passes, and WSEL and WWLB rise on metal2 columns of their own to the upper edge.
-    set landing [expr {$height - [lindex [viapad] 1] / 2.0}]
-    set clear [expr {$landing - [rule via.1a] / 2.0 - [rule via.4a] - [rule m2.2] - $line}]
-    dict for {net x} $rails {
-        set free 1
-        dict for {other stub} $stubs {
-            lassign $stub y x1 x2
-            if {$other ne $net && $x1 - $reach < $x + $line && $x - $line < $x2 + 0.2 && $y > $clear - 1e-6} {
-                set free 0
-            }
-        }
-        if {$free} {
-            via1 $x $landing
-            dict lappend vias $net $landing
-        }
-    }
-    set columns [lmap terminal $terminals { lindex $terminal 1 }]
-    set landings {}
-    foreach net {WSEL WWLB} {
-        set x [expr {[lindex $pad 0] + $line}]
-        while {![apart $x $columns $column]} {
-            set x [expr {$x + 0.05}]
-        }
-        if {$x > $xpick - $column} {
-            error "$command: no free column for the landing of $net"
-        }
-        lappend columns $x
-        dict set landings $net $x
-        set y [dict get $tracks $net]
-        via2 $x $y
-        rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $height
-    }
-
     # PORTS
     # WSEL and WWLB are labelled on their pads at the left ends of their tracks, the rails clear
-    # of their vias. The pins are the points where the macro of today lands; pads and rails
-    # give the rest.
+    # of their vias.
     set half [expr {[track] / 2.0}]
-    set pins {}
     set pads {}
     set index 0
     foreach net $birlk::wlkeeper::ports {
@@ -366,7 +328,6 @@ proc birlk::wlkeeper::draw {command sizes converter} {
             set x [birlk::mid {*}$pad]
             pin $net metal3 $x $y $index
             dict set pads $net [list [format %.3f $x] [format %.3f $y]]
-            dict set pins $net [list [format %.3f [dict get $landings $net]] [format %.3f $height]]
         } else {
             set x [dict get $rails $net]
             set y 0.2
@@ -374,13 +335,12 @@ proc birlk::wlkeeper::draw {command sizes converter} {
                 set y [expr {$y + 0.05}]
             }
             pin $net metal1 $x $y $index
-            dict set pins $net [list [format %.3f $x] [format %.3f $height]]
         }
     }
     dict for {net x} $rails {
         dict set rails $net [format %.3f $x]
     }
-    return [dict create width [format %.2f $width] height [format %.2f $height] pins $pins pads $pads rails $rails]
+    return [dict create width [format %.2f $width] height [format %.2f $height] pads $pads rails $rails]
 }
 
 proc birlk::cells::wlkeeper {args} {

@@ -69,18 +69,14 @@ test boost-keeper-pitch {the keeper's height is the keeper pitch or the converte
         [expr {[dict get $converter width] > 6.0 || [dict get $keeper height] <= 6.42}]
 } -result {1 1}
 
-test boost-keeper-ports {every port has a pin on the upper edge, WSEL and WWLB pads near the left edge and the shared nets rails} -body {
+test boost-keeper-ports {WSEL and WWLB have pads near the left edge and the shared nets rails} -body {
     set keeper [birlk::cell wlkeeper]
-    set edge {}
-    dict for {net point} [dict get $keeper pins] {
-        lappend edge [expr {[lindex $point 1] == [dict get $keeper height]}]
-    }
     set near {}
     dict for {net point} [dict get $keeper pads] {
         lappend near $net [expr {[lindex $point 0] < 2.0}]
     }
-    list [lsort [dict keys [dict get $keeper pins]]] [lsort -unique $edge] $near [lsort [dict keys [dict get $keeper rails]]]
-} -result {{SLEEP_B VBOOST VNON_RETENT VSS WSEL WWLB} 1 {WSEL 1 WWLB 1} {SLEEP_B VBOOST VNON_RETENT VSS}}
+    list $near [lsort [dict keys [dict get $keeper rails]]] [dict exists $keeper pins]
+} -result {{WSEL 1 WWLB 1} {SLEEP_B VBOOST VNON_RETENT VSS} 0}
 
 # Three keepers stacked at their own height pass Magic's full rules, and so do three output
 # stages at the keeper pitch, checked left of the converters, which overlap while the
