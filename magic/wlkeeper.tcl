@@ -284,12 +284,21 @@ proc birlk::wlkeeper::draw {command sizes converter} {
             dict set spans $net [list [lindex [dict get $spans $net] 0] $x]
         }
     }
-    set fixed [dict create WSEL [dict get $ypins A] Y [dict get $ypins Y]]
+    # Y's track moves off its pin by up to a tenth of a micron where the converter's pins of A
+    # and Y stand closer than two tracks; the via2 pad still covers the stub.
+    set ya [dict get $ypins A]
+    set yy [dict get $ypins Y]
+    set shortfall [expr {[track] + [rule m3.2] - abs($yy - $ya)}]
+    if {$shortfall > 1e-6 && $shortfall < 0.1 + 1e-6} {
+        set yy [expr {$yy > $ya ? $yy + $shortfall : $yy - $shortfall}]
+        set yy [expr {round($yy * 200) / 200.0}]
+    }
+    set fixed [dict create WSEL $ya Y $yy]
     set tracks [tracks $command $fixed {WWLB VSS SLEEP_B VHK VBOOST M} $spans $stubs $rails \
         [expr {$base + $edge}] [expr {$base + $pitch - $edge}]]
     route $command $terminals $tracks $spans
-    foreach net {A Y} {
-        via2 $xpick [dict get $ypins $net]
+    foreach net {WSEL Y} {
+        via2 $xpick [dict get $tracks $net]
     }
 
     # STUBS AND RAILS
