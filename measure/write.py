@@ -36,10 +36,12 @@ PATTERN_WAVES = "write_pattern_waves.txt"
 BOOST_RAMP_NS = 100.0
 RAMP_DELAY_NS = 60.0    # second boosted write's WE falling to the start of the ramp
 RAMP_SETTLE_NS = 200.0  # end of the ramp to the first unboosted data change
-UNBOOSTED_SETUP_NS = 1000.0
-UNBOOSTED_PULSE_NS = 4000.0
+# The unboosted window is about 1.5 times the unboosted write at tt and 27 C (778 ns). A write
+# that stalls in it still gives the speedup as a lower bound.
+UNBOOSTED_SETUP_NS = 200.0
+UNBOOSTED_PULSE_NS = 1200.0
 UNBOOSTED_WINDOW_NS = UNBOOSTED_PULSE_NS
-UNBOOSTED_GAP_NS = 300.0  # WE falling to the next data change
+UNBOOSTED_GAP_NS = 100.0  # WE falling to the next data change
 BOOST_WAVES = "boost_waves.txt"
 
 Write = namedtuple("Write", "row pattern data_ns rise_ns fall_ns we_fall_ns window_ns phase")

@@ -172,7 +172,7 @@ def boost_bench():
     return bench(
         "Boost testbench of birlk16x16: row 0 written boosted, then with VBOOST at VSUPPLY",
         ["VRETENT and VNON_RETENT at vdd, SLEEP_B at vsleep; VBOOST falls from vboost to vdd between the phases.",
-         "Unboosted writes get 1 us of set-up and 4 us of WSEL.",
+         f"Unboosted writes get {write.UNBOOSTED_SETUP_NS:g} ns of set-up and {write.UNBOOSTED_PULSE_NS:g} ns of WSEL.",
          "measure/write.py --boost prints boosted_ns, unboosted_ns and speedup."],
         writes, "boost_waves.txt", columns, write.stop_ns(writes), 10.0, vboost)
 

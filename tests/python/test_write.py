@@ -143,8 +143,27 @@ def test_boost_writes_phases_and_ramp():
     assert planned[:2] == write.writes()[:2]
     assert write.boost_ramp() == (740.0, 840.0)
     assert [tuple(item)[2:7] for item in planned[2:]] == [
-        (1040.0, 2040.0, 6040.0, 6060.0, 4000.0), (6360.0, 7360.0, 11360.0, 11380.0, 4000.0)]
-    assert write.stop_ns(planned) == 11360.0
+        (1040.0, 1240.0, 2440.0, 2460.0, 1200.0), (2560.0, 2760.0, 3960.0, 3980.0, 1200.0)]
+    assert write.stop_ns(planned) == 3960.0
+
+
+def limits_row(name):
+    import tomllib
+    rows = tomllib.loads((REPO / "signoff" / "birlk.limits.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+@pytest.mark.parametrize("schedule", [write.writes(), write.pattern_writes(), write.boost_writes()])
+def test_each_window_closes_before_the_next_data_change(schedule):
+    for planned, later in zip(schedule, schedule[1:]):
+        assert planned.rise_ns + planned.window_ns < later.data_ns
+        assert planned.we_fall_ns < later.data_ns
+
+
+def test_unboosted_stall_still_bounds_the_speedup():
+    # A stalled unboosted write gives the window over the boosted time as a lower bound of the
+    # speedup. With the boosted write at the 200 ns of write_time it must still reach the row.
+    assert write.UNBOOSTED_WINDOW_NS / limits_row("write_time")["max"] >= limits_row("boost_speedup")["min"]
 
 
 def test_wave_columns():
@@ -333,9 +352,16 @@ def test_speedup_from_both_phases(tmp_path, first, last):
 
 def test_unboosted_stall_gives_a_lower_bound(tmp_path):
     out = post("--boost", boost_bench(tmp_path, UNBOOSTED | {(3, 15): None}))
-    assert figures(out) == {"boosted_ns": "30.000", "unboosted_ns": "4000.000", "unboosted_stalled": "1",
-                            "boosted_stalled": "0", "speedup": "133.333"}
+    assert figures(out) == {"boosted_ns": "30.000", "unboosted_ns": "1200.000", "unboosted_stalled": "1",
+                            "boosted_stalled": "0", "speedup": "40.000"}
     assert "speedup is a lower bound" in out.stdout
+
+
+@pytest.mark.parametrize("delay, stalled, printed", [(1199.0, "0", "1199.000"), (1201.0, "1", "1200.000")])
+def test_unboosted_write_just_inside_and_past_its_window(tmp_path, delay, stalled, printed):
+    out = post("--boost", boost_bench(tmp_path, UNBOOSTED | {(3, 0): delay}))
+    assert figures(out)["unboosted_stalled"] == stalled
+    assert figures(out)["unboosted_ns"] == printed
 
 
 def test_boosted_stall_is_counted(tmp_path):
@@ -414,7 +440,7 @@ def test_no_wsel_crossing_fails(tmp_path, change, message):
 def test_no_wsel_crossing_in_the_boost_bench_fails(tmp_path):
     early = write.boost_writes()[:3]
     assert_fails(post("--boost", boost_bench(tmp_path, change={"v(wsel0)": select_points(early, 0)})),
-                 "between 6360 and 11360 ns")
+                 "between 2560 and 3960 ns")
 
 
 def test_run_folder_from_signoff_dir_or_argument(tmp_path):

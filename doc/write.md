@@ -63,7 +63,7 @@ A write of 16 columns with WSEL held for 200 ns pushes up to 13.0 pC into VRETEN
 
 ### Start without an operating point
 
-The write bench starts from its `.ic` values without an operating point (`uic`). With the redrawn periphery the converters' switched rails and latch nodes are not among those values, so the start was compared again at ss and -40 C with an operating-point start of the same deck (`runs/write_uic.txt`): 34.290 ns against 34.287 ns, within 0.01%. The bench at the pattern's supply starts the same way and has not been compared.
+The write bench starts from its `.ic` values without an operating point (`uic`). With the redrawn periphery the converters' switched rails and latch nodes are not among those values, so the start was compared again at ss and -40 C with an operating-point start of the same deck (`runs/write_uic.txt`): 34.290 ns against 34.287 ns, within 0.01%. The bench at the pattern's supply at its row's point (ss, -40 C) gave 197.254 ns from an operating point against 197.247 ns, and the boost bench with its shorter schedule at tt and 27 C gave 21.179 ns, 778.275 ns and 36.748 against 21.180 ns, 778.280 ns and 36.747 (`runs/economy/uic.md`). Both operating points converged only through ngspice's dynamic gmin stepping and added 70 to 85 s of CPU to the run.
 
 ## Write at the pattern's supply
 
@@ -79,9 +79,9 @@ The figure at ss and -40 C comes from `signoff run signoff/birlk.toml`, the othe
 
 ## Boost testbench
 
-`xschem/boost_tb.sch` writes row 0 twice with VBOOST at 1.3 V, lowers VBOOST to VSUPPLY (0.8 V) over 100 ns, and writes the same two words again, at the typical corner only. The unboosted writes get 1 us of set-up, so that the slow bitline driver has its bitline up before WSEL, and a window of 4 us. `measure/write.py --boost` prints the worst of each phase and their ratio as `speedup`. Were the unboosted write to stall, the speedup would be the window over the boosted time, a lower bound, with `unboosted_stalled` set.
+`xschem/boost_tb.sch` writes row 0 twice with VBOOST at 1.3 V, lowers VBOOST to VSUPPLY (0.8 V) over 100 ns, and writes the same two words again, at the typical corner only. The unboosted writes get 200 ns of set-up, so that the bitline driver has its bitline up before WSEL, and a window of 1.2 us. `measure/write.py --boost` prints the worst of each phase and their ratio as `speedup`. Were the unboosted write to stall, the speedup would be the window over the boosted time, a lower bound, with `unboosted_stalled` set.
 
-In the sign-off run the boosted writes took 21.18 ns and the unboosted ones 777.07 ns, which completed inside the window, so `speedup` is 36.69 against the stretch row's 5. With the thick-oxide periphery of the first landing the figures were 28.50 ns, 2048.0 ns and 71.87. The thin-oxide periphery now switches at VBOOST equal to VSUPPLY, so the unboosted write is set more by the cell's access device and less by the drivers.
+In the sign-off run the boosted writes took 21.18 ns and the unboosted ones 777.07 ns, which completed inside the window, so `speedup` is 36.69 against the stretch row's 5. That run had 1 us of set-up and a window of 4 us. The shorter schedule gives 21.18 ns, 778.28 ns and 36.747 at the same point (Bench cost below). With the thick-oxide periphery of the first landing the figures were 28.50 ns, 2048.0 ns and 71.87. The thin-oxide periphery now switches at VBOOST equal to VSUPPLY, so the unboosted write is set more by the cell's access device and less by the drivers.
 
 ## Hand estimate
 
@@ -108,3 +108,9 @@ In the faults check of the sign-off run with the redrawn driver the write time w
 ## CPU
 
 `make bench-cpu` for the two benches (`runs/bench_cpu.csv`, six runs in parallel) measured 914 s of CPU for the nine write runs, 102 s a run with the extraction's share, and 200 s for the one boost run, which simulates 11.4 us. The architecture's budget gave the write and boost rows 6 minutes for ten short transients; they take 18.6 minutes, three times that. A standalone ngspice run of the deck at tt and -40 C took 77 s, about 55 s of it in the transient itself (ngspice's `rusage`); the rest of the 102 s is loading the models and the netlist of 4,000 devices and 23,700 capacitors, and the run's share of the extraction. The two write faults simulate the write row once more each, another 30 minutes of CPU, against 25 minutes that the budget gave all faults together.
+
+### Bench cost
+
+We cut the boost bench's unboosted phase, whose time points were mostly idle steps of 10 ns. The unboosted writes now get 200 ns of set-up instead of 1 us and a window of 1.2 us instead of 4 us, and the next data change follows WE by 100 ns instead of 300 ns. The run simulates 3.96 us instead of 11.36 us, with 710 time points instead of 1450. At tt and 27 C the figures went from 21.18 ns, 777.07 ns and a speedup of 36.69 to 21.18 ns, 778.28 ns and 36.747 (0.16%), and at ff and 27 C they stayed at 17.058 ns, 316.07 ns and 18.529. The ngspice process took 99 s of CPU instead of 173 s at tt and 27 C, and 104 s instead of 179 s at ff and 27 C (`runs/economy/boost.md`). `scripts/bench_cpu.py` now gives 118 s for the boost run, extraction included, against 199 s (`runs/bench_cpu.csv`), still above the architecture's 100 s. The window is 1.54 times the unboosted write at the row's point. Were a redrawn layout to stall that write, the speedup would print as the window over the boosted time, a lower bound that stays above the row's 5 for any boosted write within the 200 ns of the write row. Outside the row, at ss and 27 C, every unboosted write stalled in the new window and the speedup printed 43.693 as such a bound, with the boosted writes at 27.465 ns (`signoff sim signoff/birlk.toml boost --corner slow --at temp=27`). The old schedule was not run there.
+
+The same kind of cut does not pay on the write bench. A period of 300 ns instead of 400 ns, with each window at 250 ns, removed 6% of the time points at ss and -40 C but only 3% of the CPU, and it moved the peak reverse current by 1.2%, so it was not taken (`runs/economy/write.md`). The points that it removed are idle steps, which cost little. A write run spends most of its CPU at its 16 events (data with WE rising, WSEL rising, WSEL falling and WE falling, for each of four writes), and each of them belongs to the write row's schedule. The write bench therefore stays at about 107 s a run against the architecture's 50 s, and the write at the pattern's supply, whose schedule leaves only 130 ns of each 700 ns period between WE falling and the next data change, at 108 s against 100 s. Both are findings for the budget.
