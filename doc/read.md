@@ -83,7 +83,7 @@ The estimate lies within 3% of the simulated read of 0 and 24% above the read of
 
 At first a run of the read bench on the extracted array took about 190 s of CPU, 150 s of which went into ngspice's expansion of the kit's subcircuit models, which grows with the square of the device count (300 lvt devices 1.2 s, 1200 devices 27 s). The kit's own ngspice start-up, `set ngbehavior=hsa` and `set ng_nomodcheck`, brings the expansion of the array down to 6 s, and it now stands in `[spice] init` of both configurations. The hold figures did not move with it (156.6 and 142.17 mV). With the idle steps of up to 2 ns, a run takes about 85 s (two transients of 392 time points and about 35 s each). `runs/bench_cpu.csv` has the CPU time of the whole read bench, 820.6 s for its 9 runs at first (91 s a run with 8 runs in parallel) and 875.3 s (97 s a run with 6 in parallel) after every storage node got a top-cell label, and `runs/read_cpu.txt` the breakdown and the extraction of `array16x16`. The same measurement taken while other work loaded the machine gave 147 s a run, so the figure moves by half with the load.
 
-We tried to make the read bench cheaper without moving its figure, and kept none of the changes (`runs/economy/read.md`). RSEL windows of 40 ns instead of 60 ns, with a stalled read printed as 60 ns so that it still fails the row, removed 16% of the time points and moved the access time by 0.05% (21.731 to 21.720 ns at ss and -40 C, 7.673 ns both at tt and 27 C). The ngspice process took 104.1 s of CPU against 103.7 s before at ss and -40 C, and 70.2 s against 74.3 s at tt and 27 C, so the points that were cut, idle steps of 2 ns, cost little. A largest step of 4 ns instead of 2 ns moved the figure by 1.1%, dropping the first, unmeasured read of each transient in favour of an `.ic` on every Q moved it by 5.3%, and RSEL edges without breakpoints (tanh edges in a B source) by 8.0%, all at ss and -40 C. Most of the cost of a run lies at its 20 RSEL edges, each a burst of short steps, and these trials found none of them that the measured reads can do without, so the read bench stays at about 97 s a run against the 50 s of the architecture's budget.
+We tried to make the read bench cheaper without moving its figure, and kept none of the changes (`runs/economy/read.md`). RSEL windows of 40 ns instead of 60 ns, with a stalled read printed as 60 ns so that it still fails the row, removed 16% of the time points and moved the access time by 0.05% (21.731 to 21.720 ns at ss and -40 C, 7.673 ns both at tt and 27 C). The ngspice process took 104.1 s of CPU against 103.7 s before at ss and -40 C, and 70.2 s against 74.3 s at tt and 27 C. A run with a stop at every segment puts the idle part of a window at about 1.3 s of a read's 6.8 s, so the cut is worth about 9% of a run, and it would make the bench fail every read between 40 and 50 ns, inside the row's bound. A largest step of 4 ns instead of 2 ns moved the figure by 1.1%, dropping the first, unmeasured read of each transient in favour of an `.ic` on every Q moved it by 5.3%, and RSEL edges without breakpoints (tanh edges in a B source) by 8.0%, all at ss and -40 C. Most of the cost of a run lies at its 20 RSEL edges, each a burst of short steps, and these trials found none of them that the measured reads can do without, so the read bench stays at about 97 s a run against the 50 s of the architecture's budget.
 
 The 9 runs of the read row cost far more than the 4 minutes that the plan set aside for them, and the fault `rbuf_enable_inverted` runs them again. That is a finding for the budget: every bench on the array or the macro carries the model evaluation of about 2,900 devices at every time point. The whole `.ci/run` on a clean clone, held to two cores with `taskset`, still took 32 min 19 s, of which the read row and its fault took about 21 min (the spec check of the specification less that of the crossings, which runs the hold bench alone, plus the faults check) (`runs/ci_wall.txt`), so the 60 minutes of the architecture hold for now, while the pattern rows of the macro are still to come.
 
