@@ -113,4 +113,4 @@ In the faults check of the sign-off run with the redrawn driver the write time w
 
 We cut the boost bench's unboosted phase, whose time points were mostly idle steps of 10 ns. The unboosted writes now get 200 ns of set-up instead of 1 us and a window of 1.2 us instead of 4 us, and the next data change follows WE by 100 ns instead of 300 ns. The run simulates 3.96 us instead of 11.36 us, with 710 time points instead of 1450. At tt and 27 C the figures went from 21.18 ns, 777.07 ns and a speedup of 36.69 to 21.18 ns, 778.28 ns and 36.747 (0.16%), and at ff and 27 C they stayed at 17.058 ns, 316.07 ns and 18.529. The ngspice process took 99 s of CPU instead of 173 s at tt and 27 C, and 104 s instead of 179 s at ff and 27 C (`runs/economy/boost.md`). `scripts/bench_cpu.py` now gives 118 s for the boost run, extraction included, against 199 s (`runs/bench_cpu.csv`), still above the architecture's 100 s. The window is 1.54 times the unboosted write at the row's point. Were a redrawn layout to stall that write, the speedup would print as the window over the boosted time, a lower bound that stays above the row's 5 for any boosted write within the 200 ns of the write row. Outside the row, at ss and 27 C, every unboosted write stalled in the new window and the speedup printed 43.693 as such a bound, with the boosted writes at 27.465 ns (`signoff sim signoff/birlk.toml boost --corner slow --at temp=27`). The old schedule was not run there.
 
-The same kind of cut does not pay on the write bench. A period of 300 ns instead of 400 ns, with each window at 250 ns, removed 6% of the time points at ss and -40 C but only 3% of the CPU, and it moved the peak reverse current by 1.2%, so it was not taken (`runs/economy/write.md`). The points that it removed are idle steps, which cost little. A write run spends most of its CPU at its 16 events (data with WE rising, WSEL rising, WSEL falling and WE falling, for each of four writes), and each of them belongs to the write row's schedule. The write bench therefore stays at about 107 s a run against the architecture's 50 s, and the write at the pattern's supply, whose schedule leaves only 130 ns of each 700 ns period between WE falling and the next data change, at 108 s against 100 s. Both are findings for the budget.
+The same kind of cut does not pay on the write bench. A period of 300 ns instead of 400 ns, with each window at 250 ns, removed 6% of the time points at ss and -40 C but only 3% of the CPU, and it moved the peak reverse current by 1.2%, so it was not taken (`runs/economy/write.md`). A run stopped at every segment shows why (`runs/economy/write.md`). Of the 89 s that the transient took at ss and -40 C, the start from the `.ic` values and the first data change took 14 s, and each write about 21 s, of which its idle spans took only about 3.5 s. The rest goes to the 16 events of the run (data with WE rising, WSEL rising, WSEL falling and WE falling, for each of four writes), and each of them belongs to the write row's schedule. The write bench therefore stays at about 107 s a run against the architecture's 50 s, and the write at the pattern's supply, whose schedule leaves only 130 ns of each 700 ns period between WE falling and the next data change, at 108 s against 100 s. Both are findings for the budget.
