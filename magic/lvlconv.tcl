@@ -20,10 +20,19 @@ namespace eval birlk::lvlconv {
     variable inset 0.3    ;# of a source or drain contact from the diffusion edge
     variable finger 2.0   ;# a short device wider than two of these is folded into fingers at least this wide
     variable fold 0.5     ;# the longest L that is folded, so that the row stays as low as its long devices
-    variable order {SLEEP_B VBOOST VH N1 N2 VSS YB VNON_RETENT Y AB A} ;# the slice's metal2 columns from the left
+    variable plan {
+        MP0 {VNON_RETENT A AB}
+        MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2} MD {VSS VH VSS}
+        MP1 {VH Y X1} MQ1 {X1 A YB} MP2 {VH YB X2} MQ2 {X2 AB Y}
+        MH {VBOOST SLEEP_B VH} MC1 {N1 SLEEP_B YB} MK {VSS YB N2} MC2 {N2 SLEEP_B Y}
+        MS {VBOOST VNON_RETENT YB}
+    } ;# each device's {bottom gate top} in the slice
+    variable order {{AB SLEEP_B} VBOOST VH N1 N2 VSS YB VNON_RETENT Y A} ;# the slice's metal2 columns from the left
+    variable width 5.5    ;# of the slice
     variable pitch 0.46   ;# a column's via1 pad clears the gate's via1 pad on the next column
-    variable left 0.45    ;# of the first column from the left edge, and of the last from the right
+    variable left 0.45    ;# of the first column from the left edge
     variable edge 0.27    ;# of any diffusion from the slice's edges
+    variable tile 6.42    ;# the pitch at which a parent sets slices side by side
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
         ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
         ::birlk::grow ::birlk::square ::birlk::span
@@ -42,6 +51,7 @@ proc birlk::lvlconv::check {sizes command} {
         birlk::check_role $command $sizes $name {*}$role
         birlk::lvlconv::check_width $command $sizes $name
     }
+    birlk::lvlconv::arrange $command $sizes
 }
 
 # W of a device is at least the two contact insets and a column apart
@@ -174,27 +184,27 @@ proc birlk::lvlconv::route {command terminals tracks} {
 # slice, and every net has a metal2 column along it. A device's gate spine lies on the column
 # of its gate net, and its sources and drains land on columns on the far side of that spine.
 
-# Columns from the left edge, one a net
+# Columns from the left edge; nets that share a column follow one another along it
 proc birlk::lvlconv::columns {} {
     set columns {}
     set x $birlk::lvlconv::left
-    foreach net $birlk::lvlconv::order {
-        dict set columns $net $x
+    foreach nets $birlk::lvlconv::order {
+        foreach net $nets {
+            dict set columns $net [expr {round($x * 200) / 200.0}]
+        }
         set x [expr {$x + $birlk::lvlconv::pitch}]
     }
     return $columns
 }
 
-proc birlk::lvlconv::slice_width {} {
-    set columns [columns]
-    expr {[tcl::mathfunc::max {*}[dict values $columns]] + $birlk::lvlconv::left}
+# From a diffusion's edge to the centre of its gate spine
+proc birlk::lvlconv::spine {} {
+    expr {[rule licon.9+psdm.5a] + [rule licon.1] / 2.0}
 }
 
-# The side of the spine and the number of fingers of a device whose nets are {bottom gate top}.
-# A finger is as wide as the room between its spine and the slice's far edge allows.
-proc birlk::lvlconv::fit {command sizes name nets} {
-    variable pitch
-    variable edge
+# The side of a device's spine, from its nets {bottom gate top}: the columns of its sources and
+# drains lie on the other side, at least a pitch from the gate's.
+proc birlk::lvlconv::side {command name nets} {
     set columns [columns]
     lassign $nets bottom gate top
     set xgate [dict get $columns $gate]
@@ -203,77 +213,235 @@ proc birlk::lvlconv::fit {command sizes name nets} {
         if {![dict exists $columns $net]} {
             continue
         }
-        set here [expr {[dict get $columns $net] < $xgate ? "right" : "left"}]
-        if {abs([dict get $columns $net] - $xgate) < $pitch - 1e-6 || $side ne {} && $here ne $side} {
+        set x [dict get $columns $net]
+        set here [expr {$x < $xgate ? "right" : "left"}]
+        if {abs($x - $xgate) < $birlk::lvlconv::pitch - 1e-6 || $side ne {} && $here ne $side} {
             error "$command: the column of $net does not lie on one side of the gate column of $name"
         }
         set side $here
     }
-    set spine [expr {[rule licon.9+psdm.5a] + [rule licon.1] / 2.0 + [rule licon.8]}]
-    if {$side eq "right"} {
-        set room [expr {$xgate - $spine - $edge}]
-    } else {
-        set room [expr {[slice_width] - $edge - $xgate - $spine}]
+    return $side
+}
+
+# How far diffusion of a kind stays from the slice's sides. A well keeps half its spacing to
+# the well of a slice beside it at the tiling pitch.
+proc birlk::lvlconv::edge_of {kind} {
+    set edge $birlk::lvlconv::edge
+    if {[birlk::kind $kind well] eq {}} {
+        return $edge
     }
+    set gap [expr {$birlk::lvlconv::tile - $birlk::lvlconv::width}]
+    set space [rule [expr {[birlk::kind $kind thick] ? "nwell.8" : "nwell.2a"}]]
+    expr {max($edge, ($space - $gap) / 2.0 + [birlk::well_enclosure $kind])}
+}
+
+# The fewest fingers of at most room on the 5 nm grid, with an odd count when odd is 1 and an
+# even one when it is 0. Returns {count finger}.
+proc birlk::lvlconv::split {command sizes name room {odd {}}} {
     set size [dict get $sizes $name]
     set w [dict get $size w]
     set wmin [birlk::wmin [dict get $size dev]]
     for {set count [expr {max(1, int(ceil($w / $room - 1e-9)))}]} {$w / $count >= $wmin - 1e-9} {incr count} {
+        if {$odd ne {} && $count % 2 != $odd} {
+            continue
+        }
         set part [expr {double($w) / $count * 200}]
         if {abs($part - round($part)) < 1e-6} {
-            return [list $side $count [expr {round($part) / 200.0}] $spine]
+            return [list $count [expr {round($part) / 200.0}]]
         }
     }
     error "$command: W of $name does not split into fingers of at most [format %.2f $room] um on the 5 nm grid"
 }
 
-# A device with its fingers stacked upwards from y0. The diffusion stands against its spine, or
-# from x0 when given. Returns the li boxes of its regions from the bottom with their nets, the
-# gate's li pad, the diffusion box and the lands {net y}.
-proc birlk::lvlconv::put {command sizes name nets y0 {x0 {}}} {
+# The slice's floorplan across: for every device its nets, side, fingers, finger width and the
+# left edge of its diffusion. The thin NMOS devices share one diffusion with a VSS region between
+# neighbours, each series device shares its node with its latch device, and MC2 stands beside
+# MC1 on the same gates when both have one L and one number of fingers.
+proc birlk::lvlconv::arrange {command sizes} {
+    variable plan
     set columns [columns]
-    lassign [fit $command $sizes $name $nets] side count w spine
-    lassign $nets bottom gate top
-    set xgate [dict get $columns $gate]
-    if {$x0 eq {}} {
-        set x0 [expr {$side eq "right" ? $xgate - $spine - $w : $xgate + $spine}]
-    } elseif {$side eq "right" && $x0 + $w > $xgate - $spine + 1e-6 || $side eq "left" && $x0 < $xgate + $spine - 1e-6} {
-        error "$command: $name reaches into its gate spine; make it narrower"
-    }
-    set x1 [expr {$x0 + $w}]
-    set size [dict get $sizes $name]
+    set spine [spine]
+    set width $birlk::lvlconv::width
+    set placed {}
 
-    # DIFFUSION AND GATES
+    # CHAINS
+    # A chain of devices shares its left edge, set by the spines on the left, or by the
+    # narrowest room when all spines are on the right.
+    foreach chain {MP0 {MN0 MN1 MN2} MD {MP1 MQ1} {MP2 MQ2} MH MC1 MK MS} {
+        set edge [edge_of [dict get $sizes [lindex $chain 0] dev]]
+        set sides {}
+        set x0 {}
+        foreach name $chain {
+            set side [side $command $name [dict get $plan $name]]
+            dict set sides $name $side
+            if {$side eq "left"} {
+                set xgate [dict get $columns [lindex [dict get $plan $name] 1]]
+                set x0 [expr {$x0 eq {} ? $xgate + $spine : max($x0, $xgate + $spine)}]
+            }
+        }
+        set last [lindex $chain end]
+        set fits {}
+        foreach name $chain {
+            set xgate [dict get $columns [lindex [dict get $plan $name] 1]]
+            if {[dict get $sides $name] eq "left"} {
+                set room [expr {$width - $edge - $x0}]
+            } elseif {$x0 ne {}} {
+                set room [expr {$xgate - $spine - $x0}]
+            } else {
+                set room [expr {$xgate - $spine - $edge}]
+            }
+            # A device inside a chain ends on the net that begins the next one.
+            set odd {}
+            if {$name ne $last} {
+                lassign [dict get $plan $name] bottom - top
+                set next [lindex [dict get $plan [lindex $chain [lsearch -exact $chain $name]+1]] 0]
+                set odd [expr {$next eq $top ? 1 : $next eq $bottom ? 0 : -1}]
+                if {$odd < 0} {
+                    error "$command: $name and the device above it share no net"
+                }
+            }
+            if {$room < [birlk::wmin [dict get $sizes $name dev]] - 1e-9} {
+                error "$command: $name has no room beside its gate spine"
+            }
+            dict set fits $name [split $command $sizes $name $room $odd]
+            # A node without a column is only the diffusion that a series pair shares.
+            foreach net [lreplace [dict get $plan $name] 1 1] {
+                if {![dict exists $columns $net] && [lindex [dict get $fits $name] 0] > 1} {
+                    error "$command: W of $name must be at most [format %.2f $room] um, one finger on its node $net"
+                }
+            }
+        }
+        if {$x0 eq {}} {
+            set x0 $width
+            foreach name $chain {
+                set xgate [dict get $columns [lindex [dict get $plan $name] 1]]
+                set x0 [expr {min($x0, $xgate - $spine - [lindex [dict get $fits $name] 1])}]
+            }
+        }
+        foreach name $chain {
+            dict set placed $name [list [dict get $plan $name] [dict get $sides $name] {*}[dict get $fits $name] $x0]
+        }
+    }
+
+    # TAPS
+    # Beside the bottom region of a device, inside the slice
+    lassign [tapsize] tapx
+    foreach {name side space} [list MP0 left [rule difftap.3] MD right [rule difftap.3] MP1 left [rule difftap.3] \
+            MK left [rule diff/tap.15b]] {
+        lassign [dict get $placed $name] - - - w x0
+        set edge [edge_of [dict get $sizes $name dev]]
+        if {$side eq "left" && $x0 - $space - $tapx < $edge - 1e-6 || $side eq "right" && $x0 + $w + $space + $tapx > $width - $edge + 1e-6} {
+            error "$command: the tap beside $name does not fit the slice; make $name narrower"
+        }
+    }
+
+    # BESIDE
+    set edge $birlk::lvlconv::edge
+    lassign [dict get $placed MC1] - - count w x0
+    set nets [dict get $plan MC2]
+    set side [side $command MC2 $nets]
+    set beside [expr {$x0 + $w + [rule diff/tap.15a]}]
+    set w2 [expr {double([dict get $sizes MC2 w]) / $count}]
+    if {$side eq "left" && [dict get $sizes MC1 l] == [dict get $sizes MC2 l]
+            && abs($w2 * 200 - round($w2 * 200)) < 1e-6 && $beside + $w2 <= $width - $edge + 1e-6} {
+        dict set placed MC2 [list $nets $side $count [expr {round($w2 * 200) / 200.0}] $beside beside]
+    } else {
+        set xgate [dict get $columns [lindex $nets 1]]
+        set room [expr {$side eq "left" ? $width - $edge - $xgate - $spine : $xgate - $spine - $edge}]
+        lassign [split $command $sizes MC2 $room] count w
+        dict set placed MC2 [list $nets $side $count $w [expr {$side eq "left" ? $xgate + $spine : $xgate - $spine - $w}]]
+    }
+    return $placed
+}
+
+# A chain of devices upwards from y0, as arranged. Returns the li boxes of its regions from the
+# bottom with their nets, the diffusion box and the lands {net y}.
+proc birlk::lvlconv::put {sizes arranged names y0} {
+    set columns [columns]
     set items [list [dict create contact 1]]
-    for {set index 0} {$index < $count} {incr index} {
-        lappend items [dict create w $w l [dict get $size l]] [dict create contact 1]
+    set nets {}
+    set gates {}
+    set kind [dict get $sizes [lindex $names 0] dev]
+    foreach name $names {
+        lassign [dict get $arranged $name] devnets side count w x0
+        lassign $devnets bottom gate top
+        if {![llength $nets]} {
+            lappend nets $bottom
+        }
+        if {[birlk::kind [dict get $sizes $name dev] diff] ne [birlk::kind $kind diff]} {
+            error "birlk::lvlconv: $name cannot share the diffusion of [lindex $names 0]"
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            set net [expr {$index % 2 ? $bottom : $top}]
+            set region [dict create contact 1]
+            # A shared node without a column stays bare, lvtn.3b and the lvt gate's lvtn.4b
+            # long, which is shorter than two contacted ends.
+            if {![dict exists $columns $net]} {
+                set region [dict create contact 0 length [rule lvtn.3b+lvtn.4b]]
+            }
+            lappend items [dict create w $w l [dict get $sizes $name l]] $region
+            lappend nets $net
+            lappend gates $name
+        }
     }
-    set chain [birlk::chain [dict get $size dev] $x0 $y0 $items]
-    set gates [dict get $chain gates]
+    set chain [birlk::chain $kind $x0 $y0 $items]
+    foreach one [dict get $chain gates] owner $gates {
+        set type [birlk::kind [dict get $sizes $owner dev] gate]
+        if {$type ne [birlk::kind $kind gate]} {
+            rect $type [dict get $one x1] [dict get $one y1] [dict get $one x2] [dict get $one y2]
+        }
+    }
+
+    # GATE SPINES
+    # Neighbours on one gate net share a spine and its contact.
     set half [expr {([rule licon.1] + 2 * [rule licon.8]) / 2.0}]
-    set from [expr {$side eq "right" ? $x1 : $x0}]
-    set to [expr {$side eq "right" ? $xgate + $half : $xgate - $half}]
-    foreach one $gates {
-        rect poly $from [dict get $one y1] $to [dict get $one y2]
+    set lands {}
+    set right $x0
+    set groups {}
+    foreach name $names {
+        lassign [dict get $arranged $name] devnets side count w
+        set key [list [lindex $devnets 1] $side]
+        if {[llength $groups] && [lindex $groups end 0] eq $key} {
+            lset groups end 1 [concat [lindex $groups end 1] $name]
+        } else {
+            lappend groups [list $key $name]
+        }
+        set right [expr {max($right, $x0 + $w)}]
     }
-    rect poly [expr {$xgate - $half}] [dict get [lindex $gates 0] y1] [expr {$xgate + $half}] [dict get [lindex $gates end] y2]
-    set middle [lindex $gates [expr {$count / 2}]]
-    set pad [polycontact $xgate [mid [dict get $middle y1] [dict get $middle y2]] y]
+    foreach group $groups {
+        lassign $group key members
+        lassign $key gate side
+        set xgate [dict get $columns $gate]
+        set mine {}
+        foreach one [dict get $chain gates] owner $gates {
+            if {$owner in $members} {
+                lappend mine $one
+                set w [lindex [dict get $arranged $owner] 3]
+                set from [expr {$side eq "right" ? $x0 + $w : $x0}]
+                set to [expr {$side eq "right" ? $xgate + $half : $xgate - $half}]
+                rect poly $from [dict get $one y1] $to [dict get $one y2]
+            }
+        }
+        rect poly [expr {$xgate - $half}] [dict get [lindex $mine 0] y1] [expr {$xgate + $half}] [dict get [lindex $mine end] y2]
+        set middle [lindex $mine [expr {[llength $mine] / 2}]]
+        set pad [polycontact $xgate [mid [dict get $middle y1] [dict get $middle y2]] y]
+        lappend lands $gate [land $pad $xgate]
+    }
 
     # LANDS
-    set lands [list $gate [land $pad $xgate]]
     set regions {}
-    set index 0
-    foreach region [dict get $chain regions] {
-        set net [expr {$index % 2 ? $top : $bottom}]
+    foreach region [dict get $chain regions] net $nets {
+        if {![dict exists $region li]} {
+            lappend regions [list $net {}]
+            continue
+        }
         set box [dict get $region li]
         lappend regions [list $net $box]
         if {[dict exists $columns $net]} {
             lappend lands $net [land $box [dict get $columns $net]]
         }
-        incr index
     }
-    return [dict create regions $regions gate $pad diff [list $x0 $y0 $x1 [dict get $chain top]] lands $lands]
+    return [dict create regions $regions diff [list $x0 $y0 $right [dict get $chain top]] lands $lands]
 }
 
 # An mcon on the li box where the column crosses it, or at the box's nearer end with a metal1
@@ -309,14 +477,6 @@ proc birlk::lvlconv::tap_beside {kind net region diff side space} {
     set box [grow [square $x $y [rule licon.1]] [rule li.5] 0]
     rect li {*}[span [list $box [lindex $region 1]]]
     return [dict get $tapped diff]
-}
-
-# The li of two regions of one net, one above the other, joined where they overlap
-proc birlk::lvlconv::bridge {lower upper} {
-    lassign [lindex $lower 1] xa ya - -
-    lassign [lindex $lower 1] - - xb -
-    lassign [lindex $upper 1] xc - xd yd
-    rect li [expr {max($xa, $xc)}] $ya [expr {min($xb, $xd)}] $yd
 }
 
 # How far a tap beside a bottom region reaches below the device's diffusion
@@ -357,7 +517,7 @@ proc birlk::lvlconv::jogs {xs places width} {
     set levels [lrepeat $count 0]
     set gap [rule m2.2]
     set half [expr {$width / 2.0}]
-    for {set level 1} {$now ne $places} {incr level} {
+    for {set level 1} {[lsearch -exact [lmap a $now b $places { expr {abs($a - $b) < 1e-6} }] 0] >= 0} {incr level} {
         if {$level > $count} {
             error "birlk::lvlconv: the pins do not spread"
         }
@@ -394,52 +554,39 @@ proc birlk::lvlconv::top_of {boxes} {
 # latch, the thick NMOS devices and the VBOOST well with MS. Each well and each NMOS group has
 # its tap beside one of its devices. The ports leave their columns at the upper edge.
 proc birlk::lvlconv::draw {command sizes} {
+    set arranged [arrange $command $sizes]
     set columns [columns]
-    set width [slice_width]
     lassign [tapsize] tapx tapy
     set thin [rule difftap.3]
     set thick [rule diff/tap.15a]
     set lands {}
-    set diffs {}
 
     # VNON_RETENT WELL
-    set y [rule diff/tap.8]
-    set drawn [put $command $sizes MP0 {VNON_RETENT A AB} $y]
-    set taps [list [tap_beside pfet_01v8_lvt VNON_RETENT [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left $thin]]
+    set drawn [put $sizes $arranged MP0 [expr {[rule diff/tap.8] + [sag]}]]
     lappend lands {*}[dict get $drawn lands]
-    set well [grow [span [list [dict get $drawn diff] {*}$taps]] [rule diff/tap.8]]
+    set tapped [tap_beside pfet_01v8_lvt VNON_RETENT [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left $thin]
+    set well [grow [span [list [dict get $drawn diff] $tapped]] [rule diff/tap.8]]
     rect nwell {*}$well
     set right [lindex $well 2]
 
     # THIN NMOS
-    # MD stands last with the substrate tap beside it, which keeps its gap above MN2 clear.
-    set y [expr {[lindex $well 3] + [rule diff/tap.9]}]
-    set boxes {}
-    foreach {name nets} {MN0 {VSS A AB} MN1 {VSS A N1} MN2 {VSS AB N2} MD {VSS VH VSS}} {
-        if {$name eq "MD"} {
-            set y [expr {$y + [sag]}]
-        }
-        set drawn [put $command $sizes $name $nets $y]
-        lappend lands {*}[dict get $drawn lands]
-        lappend boxes [dict get $drawn diff]
-        set y [expr {[lindex [dict get $drawn diff] 3] + $thin}]
-    }
-    lappend boxes [tap_beside nfet_01v8_lvt VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] right $thin]
+    # MD stands above the shared diffusion, with the substrate tap beside it.
+    set drawn [put $sizes $arranged {MN0 MN1 MN2} [expr {[lindex $well 3] + [rule diff/tap.9]}]]
+    lappend lands {*}[dict get $drawn lands]
+    set drawn [put $sizes $arranged MD [expr {[lindex [dict get $drawn diff] 3] + $thin + [sag]}]]
+    lappend lands {*}[dict get $drawn lands]
+    set tapped [tap_beside nfet_01v8_lvt VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] right $thin]
+    set y [expr {[top_of [list [dict get $drawn diff] $tapped]] + [rule diff/tap.9] + [rule diff/tap.8] + [sag]}]
 
     # VH WELL
-    # Each series device stands on its latch device, and the li of their shared node joins them.
-    set y [expr {[top_of $boxes] + [rule diff/tap.9] + [rule diff/tap.8] + [sag]}]
     set boxes {}
-    foreach {latch lnets series snets} {MP1 {VH Y X1} MQ1 {X1 A YB} MP2 {VH YB X2} MQ2 {X2 AB Y}} {
-        set lower [put $command $sizes $latch $lnets $y]
-        set y [expr {[lindex [dict get $lower diff] 3] + $thin}]
-        set upper [put $command $sizes $series $snets $y [lindex [dict get $lower diff] 0]]
-        set y [expr {[lindex [dict get $upper diff] 3] + $thin}]
-        bridge [lindex [dict get $lower regions] end] [lindex [dict get $upper regions] 0]
-        lappend lands {*}[dict get $lower lands] {*}[dict get $upper lands]
-        lappend boxes [dict get $lower diff] [dict get $upper diff]
-        if {$latch eq "MP1"} {
-            lappend boxes [tap_beside pfet_01v8_lvt VH [lindex [dict get $lower regions] 0] [dict get $lower diff] left $thin]
+    foreach pair {{MP1 MQ1} {MP2 MQ2}} {
+        set drawn [put $sizes $arranged $pair $y]
+        set y [expr {[lindex [dict get $drawn diff] 3] + $thin}]
+        lappend lands {*}[dict get $drawn lands]
+        lappend boxes [dict get $drawn diff]
+        if {$pair eq {MP1 MQ1}} {
+            lappend boxes [tap_beside pfet_01v8_lvt VH [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left $thin]
         }
     }
     set well [grow [span $boxes] [rule diff/tap.8]]
@@ -447,36 +594,40 @@ proc birlk::lvlconv::draw {command sizes} {
     set right [expr {max($right, [lindex $well 2])}]
 
     # THICK NMOS
-    # Thick-oxide diffusion keeps hvi.5 and its implant's margin from the thin well.
-    set y [expr {[lindex $well 3] + [rule hvi.5] + [rule psd.5b]}]
+    # Thick-oxide diffusion keeps hvi.5 and its implant's margin from the thin well. MK's
+    # substrate tap keeps diff/tap.15b from the cascodes below.
+    set drawn [put $sizes $arranged MH [expr {[lindex $well 3] + [rule hvi.5] + [rule psd.5b]}]]
+    lappend lands {*}[dict get $drawn lands]
+    set y [expr {[lindex [dict get $drawn diff] 3] + $thick}]
     set boxes {}
-    foreach {name nets} {MH {VBOOST SLEEP_B VH} MC1 {N1 SLEEP_B YB} MK {VSS YB N2} MC2 {N2 SLEEP_B Y}} {
-        if {$name eq "MK"} {
-            set y [expr {$y - $thick + [rule diff/tap.15b] + [sag]}]
-        }
-        set drawn [put $command $sizes $name $nets $y]
+    foreach name {MC1 MC2} {
+        set drawn [put $sizes $arranged $name $y]
         lappend lands {*}[dict get $drawn lands]
         lappend boxes [dict get $drawn diff]
-        if {$name eq "MK"} {
-            lappend boxes [tap_beside nfet_g5v0d10v5 VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left [rule diff/tap.15b]]
+        if {[lindex [dict get $arranged MC2] 5] ne "beside"} {
+            set y [expr {[lindex [dict get $drawn diff] 3] + $thick}]
         }
-        set y [expr {[lindex [dict get $drawn diff] 3] + $thick}]
     }
+    set drawn [put $sizes $arranged MK [expr {[top_of $boxes] + [rule diff/tap.15b] + [sag]}]]
+    lappend lands {*}[dict get $drawn lands]
+    set tapped [tap_beside nfet_g5v0d10v5 VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left [rule diff/tap.15b]]
+    set top [top_of [list [dict get $drawn diff] $tapped]]
 
     # VBOOST WELL
+    # The tap stands below MS, so that the land of VBOOST at the top is MS's and the pins can
+    # spread right above it. The well reaches as far right as the thin wells, so a parent
+    # that keeps nwell.8 right of it clears them too.
     set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19])}]
-    set y [expr {[top_of $boxes] + [rule hvdifftap.18] + $enclosure}]
-    set drawn [put $command $sizes MS {VBOOST VNON_RETENT YB} $y]
-    lappend lands {*}[dict get $drawn lands]
-    set diff [dict get $drawn diff]
-    set ytap [expr {[lindex $diff 3] + [rule difftap.3] + $tapy / 2.0}]
-    set xtap [expr {[lindex $diff 0] + $tapx / 2.0}]
+    set ytap [expr {$top + [rule hvdifftap.18] + $enclosure + $tapy / 2.0}]
+    set xtap [expr {[lindex [dict get $arranged MS] 4] + $tapx / 2.0}]
     set tapped [tap pfet_g5v0d10v5 VBOOST $xtap $ytap]
     lappend lands VBOOST [land [grow [square $xtap $ytap [rule licon.1]] [rule li.5] 0] [dict get $columns VBOOST]]
-    # The well reaches as far right as the thin wells, so a parent that keeps nwell.8 right of
-    # it clears them too.
+    set drawn [put $sizes $arranged MS [expr {$ytap + $tapy / 2.0 + $thin}]]
+    lappend lands {*}[dict get $drawn lands]
+    set diff [dict get $drawn diff]
     set well [grow [span [list $diff [dict get $tapped diff]]] $enclosure]
-    lset well 2 [expr {max([lindex $well 2], $right)}]
+    set gap [expr {$birlk::lvlconv::tile - $birlk::lvlconv::width}]
+    lset well 2 [expr {max([lindex $well 2], min($right, $birlk::lvlconv::width - ([rule nwell.8] - $gap) / 2.0))}]
     rect nwell {*}$well
     set boost [lmap value $well { format %.3f $value }]
 
@@ -488,55 +639,56 @@ proc birlk::lvlconv::draw {command sizes} {
     foreach {net y} $lands {
         dict lappend ys $net $y
     }
-    set base 0
-    foreach net $birlk::lvlconv::order {
+    set spans {}
+    foreach net [concat {*}$birlk::lvlconv::order] {
         if {![dict exists $ys $net]} {
             error "$command: net $net has no land"
         }
-        set base [expr {max($base, [tcl::mathfunc::max {*}[dict get $ys $net]] + $reach)}]
+        dict set spans $net [list [expr {[tcl::mathfunc::min {*}[dict get $ys $net]] - $reach}] \
+            [expr {[tcl::mathfunc::max {*}[dict get $ys $net]] + $reach}]]
     }
+    set base [tcl::mathfunc::max {*}[lmap {net span} $spans { lindex $span 1 }]]
 
     # PINS
     # The ports spread out to the column spacing of the parents' own routing, one jog a level.
-    set sorted [lmap net [lsort -command [list apply {{columns a b} {
+    set sorted [lsort -command [list apply {{columns a b} {
         expr {[dict get $columns $a] < [dict get $columns $b] ? -1 : 1}
-    }} $columns] $ports] { set net }]
+    }} $columns] $ports]
     set xs [lmap net $sorted { dict get $columns $net }]
     set places [spread $xs $birlk::lvlconv::column]
     set steps [jogs $xs $places [expr {2 * $half}]]
-    set pinned {}
-    set levels {}
-    foreach net $ports {
-        set index [lsearch -exact $sorted $net]
-        lappend pinned [lindex $places $index]
-        lappend levels [lindex $steps $index]
-    }
     set rise [expr {2 * $half + [rule m2.2]}]
-    set top [expr {max([lindex $well 3] + 0.2, $base + [tcl::mathfunc::max 0 {*}$levels] * $rise + 0.4)}]
+    set top [expr {max([lindex $well 3] + 0.2, $base + ([tcl::mathfunc::max 1 {*}$steps] - 1) * $rise + 2 * $half + [rule m2.2])}]
     set top [expr {ceil($top * 100 - 1e-6) / 100.0}]
-    foreach net $birlk::lvlconv::order {
-        set x [dict get $columns $net]
-        set low [expr {[tcl::mathfunc::min {*}[dict get $ys $net]] - $reach}]
-        set high [expr {[tcl::mathfunc::max {*}[dict get $ys $net]] + $reach}]
-        set index [lsearch -exact $ports $net]
-        if {$index < 0} {
-            rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
-            continue
+    foreach column $birlk::lvlconv::order {
+        set below {}
+        foreach net $column {
+            lassign [dict get $spans $net] low high
+            if {$below ne {} && $low < $below + [rule m2.2] - 1e-6} {
+                error "$command: $net and the net below it on their column overlap"
+            }
+            set below $high
+            set x [dict get $columns $net]
+            set index [lsearch -exact $sorted $net]
+            if {$index < 0} {
+                rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+                continue
+            }
+            set place [lindex $places $index]
+            set yjog [expr {$base + max(0, [lindex $steps $index] - 1) * $rise}]
+            rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$yjog + 2 * $half}]
+            rect metal2 [expr {min($x, $place) - $half}] $yjog [expr {max($x, $place) + $half}] [expr {$yjog + 2 * $half}]
+            rect metal2 [expr {$place - $half}] $yjog [expr {$place + $half}] $top
         }
-        set level [lindex $levels $index]
-        set xpin [lindex $pinned $index]
-        set yjog [expr {$base + max(0, $level - 1) * $rise}]
-        rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$yjog + 2 * $half}]
-        rect metal2 [expr {min($x, $xpin) - $half}] $yjog [expr {max($x, $xpin) + $half}] [expr {$yjog + 2 * $half}]
-        rect metal2 [expr {$xpin - $half}] $yjog [expr {$xpin + $half}] $top
     }
     set pins {}
     set index 0
-    foreach net $ports xpin $pinned {
-        pin $net metal2 $xpin [expr {$top - 0.2}] [incr index]
-        dict set pins $net [list [format %.3f $xpin] $top]
+    foreach net $ports {
+        set place [lindex $places [lsearch -exact $sorted $net]]
+        pin $net metal2 $place [expr {$top - 0.2}] [incr index]
+        dict set pins $net [list [format %.3f $place] $top]
     }
-    return [dict create width [format %.2f $width] height $top pins $pins boost $boost]
+    return [dict create width $birlk::lvlconv::width height $top pins $pins boost $boost]
 }
 
 # Each port's metal2 runs from its track up to the upper edge, where the parent lands its

@@ -22,10 +22,13 @@ namespace eval birlk {
         hvdifftap.23       0.18
 
         nwell.1            0.84
+        nwell.2a           1.27
+        nwell.8            2.00
         hvi.2a             0.70
         hvi.5              0.70
         hvntm.3            0.185
         hvntm.4            0.185
+        lvtn.3b+lvtn.4b    0.415
 
         licon.1            0.17
         licon.2            0.17

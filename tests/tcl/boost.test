@@ -15,6 +15,9 @@ foreach {label call message} {
     lvlconv-decap    {birlk::cell lvlconv -sizes {MD {dev nfet_g5v0d10v5}}} {*MD must be a thin-oxide NMOS kind*}
     lvlconv-contacts {birlk::cell lvlconv -sizes {MS {w 1.0}}}        {*W of MS must be at least 1.2 um to hold its source and drain contacts apart*}
     lvlconv-option   {birlk::cell lvlconv -pitch 3}                   {*unknown option -pitch*}
+    lvlconv-shared   {birlk::cell lvlconv -sizes {MQ1 {w 4.5}}}       {*W of MQ1 must be at most * um, one finger on its node X1*}
+    lvlconv-tap      {birlk::cell lvlconv -sizes {MK {w 2.0}}}        {*the tap beside MK does not fit the slice; make MK narrower*}
+    lvlconv-grid     {birlk::cell lvlconv -sizes {MN1 {w 12.005}}}    {*W of MN1 does not split into fingers of at most 3.50 um on the 5 nm grid*}
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
     wlkeeper-output  {birlk::cell wlkeeper -sizes {MPO {dev pfet_g5v0d10v5}}} {*MPO must be a thin-oxide PMOS kind*}
     wlkeeper-header  {birlk::cell wlkeeper -sizes {MHK {dev nfet_01v8}}} {*MHK must be a thick-oxide NMOS kind*}
@@ -48,11 +51,100 @@ foreach {label size fold fingers} {
 }
 
 test boost-refused-nothing {a refused converter creates no cell} -body {
+    set found {}
+    foreach sizes {{MN1 {w 0.41}} {MQ1 {w 4.5}}} {
+        foreach name {bldrv wlkeeper lvlconv} {
+            birlk::drop $name
+        }
+        catch {birlk::cell lvlconv -sizes $sizes}
+        lappend found [cellname list exists lvlconv]
+    }
+    set found
+} -result {0 0}
+
+# THE SLICE
+# The converter stands in a slice at most 6 um wide, which a parent sets beside a copy of itself
+# at 6.42 um, as drawn or mirrored. Its ports end on metal2 at its upper edge, 0.6 um apart.
+
+proc ::birlktest::lvlconv_netlist {sizes} {
+    set lines [list ".subckt lvlconv A SLEEP_B Y YB VNON_RETENT VBOOST VSS"]
+    foreach {name pins} {
+        MP0 {AB A VNON_RETENT VNON_RETENT}  MN0 {AB A VSS VSS}  MN1 {N1 A VSS VSS}  MN2 {N2 AB VSS VSS}
+        MD {VSS VH VSS VSS}  MP1 {X1 Y VH VH}  MQ1 {YB A X1 VH}  MP2 {X2 YB VH VH}  MQ2 {Y AB X2 VH}
+        MH {VBOOST SLEEP_B VH VSS}  MC1 {YB SLEEP_B N1 VSS}  MC2 {Y SLEEP_B N2 VSS}  MK {N2 YB VSS VSS}
+        MS {YB VNON_RETENT VBOOST VBOOST}
+    } {
+        set size [dict get $sizes $name]
+        lappend lines "X$name $pins [birlk::kind [dict get $size dev] model] L=[dict get $size l] W=[dict get $size w]"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}
+
+# Copies at the tiling pitch: two as drawn, two mirrored, one as drawn, so that every pair of
+# sides meets once
+proc ::birlktest::slice_tile_script {gds tile} {
+    return [string map [list @GDS@ $gds @TILE@ $tile] {
+        set drawn [birlk::cell lvlconv]
+        load lvlconv
+        gds write @GDS@
+        set pitch [birlk::grid $birlk::lvlconv::tile]
+        set width [birlk::grid [dict get $drawn width]]
+        load slice_tile -silent
+        foreach {turn x} [list 0 0 0 $pitch h [expr {2 * $pitch + $width}] h [expr {3 * $pitch + $width}] 0 [expr {4 * $pitch}]] {
+            box values 0i 0i 0i 0i
+            getcell lvlconv $turn child 0i 0i parent ${x}i 0i
+        }
+        gds write @TILE@
+    }]
+}
+
+test boost-lvlconv-slice {the converter fits its slice, with every port on its upper edge} -body {
     foreach name {bldrv wlkeeper lvlconv} {
         birlk::drop $name
     }
-    catch {birlk::cell lvlconv -sizes {MN1 {w 0.41}}}
-    cellname list exists lvlconv
-} -result 0
+    set drawn [birlk::cell lvlconv]
+    load lvlconv
+    select top cell
+    lassign [lmap value [box values] { expr {$value / double($birlk::scale)} }] x1 y1 x2 y2
+    set width [dict get $drawn width]
+    set height [dict get $drawn height]
+    set pins [dict get $drawn pins]
+    set xs [lsort -real [lmap {net pin} $pins { lindex $pin 0 }]]
+    set spaced 1
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < $birlk::lvlconv::column - 1e-6} {
+            set spaced 0
+        }
+    }
+    lassign [dict get $drawn boost] bx1 by1 bx2 by2
+    list [expr {$width <= 6.0}] [expr {$x1 >= -1e-6 && $y1 >= -1e-6 && $x2 <= $width + 1e-6 && $y2 <= $height + 1e-6}] \
+        [lsort [dict keys $pins]] [lsort -unique [lmap {net pin} $pins { expr {[lindex $pin 1] == $height} }]] $spaced \
+        [expr {$bx1 >= 0 && $bx2 <= $width && $by2 <= $height && $bx1 < $bx2 && $by1 < $by2}]
+} -result {1 1 {A SLEEP_B VBOOST VNON_RETENT VSS Y YB} 1 1 1}
+
+foreach {label changes} {
+    default {}
+    resized {MN1 {w 16.0} MP1 {w 2.0} MQ2 {w 1.5} MK {w 1.6} MC2 {l 1.0} MS {w 2.0}}
+} {
+    test boost-lvlconv-$label "the converter with sizes {$changes} matches its schematic and meets the rules alone and tiled" -body {
+        set gds [file join $birlktest::scratch lvlconv_$label.gds]
+        set tile [file join $birlktest::scratch lvlconv_${label}_tile.gds]
+        birlktest::child [string map [list @SIZES@ [list $changes] @LABEL@ lvlconv_$label @HERE@ $birlktest::here] {
+            source [file join @HERE@ support.tcl]
+            birlk::cell lvlconv -sizes @SIZES@
+            load lvlconv
+            birlktest::extract @LABEL@
+        }]
+        birlktest::child "package require birlk\n[string map [list {birlk::cell lvlconv} [list birlk::cell lvlconv -sizes $changes]] [birlktest::slice_tile_script $gds $tile]]"
+        set layout [file join $birlktest::scratch lvlconv_$label.spice]
+        set schematic [file join $birlktest::scratch lvlconv_${label}_wanted.spice]
+        birlktest::write_text $schematic [birlktest::lvlconv_netlist [birlk::merge_sizes test $birlk::lvlconv::sizes $changes]]
+        set verdict [birlktest::lvs $layout $schematic lvlconv]
+        set alone [birlktest::child [birlktest::drc_script $gds lvlconv]]
+        set tiled [birlktest::child [birlktest::drc_script $tile slice_tile]]
+        list $verdict [birlktest::violations $alone] [birlktest::violations $tiled]
+    } -result {{Circuits match uniquely.} 0 0}
+}
 
 cleanupTests
