@@ -27,7 +27,7 @@ namespace eval birlk::lvlconv {
         MH {VBOOST SLEEP_B VH} MC1 {N1 SLEEP_B YB} MK {VSS YB N2} MC2 {N2 SLEEP_B Y}
         MS {VBOOST VNON_RETENT YB}
     } ;# each device's {bottom gate top} in the slice
-    variable order {{AB SLEEP_B} VBOOST VH N1 N2 VSS YB VNON_RETENT Y A} ;# the slice's metal2 columns from the left
+    variable order {{AB SLEEP_B} VNON_RETENT VBOOST VH N1 N2 VSS YB A Y} ;# the slice's metal2 columns from the left
     variable width 5.5    ;# of the slice
     variable pitch 0.46   ;# a column's via1 pad clears the gate's via1 pad on the next column
     variable left 0.45    ;# of the first column from the left edge
@@ -237,7 +237,7 @@ proc birlk::lvlconv::edge_of {kind} {
 
 # The fewest fingers of at most room on the 5 nm grid, with an odd count when odd is 1 and an
 # even one when it is 0. Returns {count finger}.
-proc birlk::lvlconv::split {command sizes name room {odd {}}} {
+proc birlk::lvlconv::divide {command sizes name room {odd {}}} {
     set size [dict get $sizes $name]
     set w [dict get $size w]
     set wmin [birlk::wmin [dict get $size dev]]
@@ -303,7 +303,7 @@ proc birlk::lvlconv::arrange {command sizes} {
             if {$room < [birlk::wmin [dict get $sizes $name dev]] - 1e-9} {
                 error "$command: $name has no room beside its gate spine"
             }
-            dict set fits $name [split $command $sizes $name $room $odd]
+            dict set fits $name [divide $command $sizes $name $room $odd]
             # A node without a column is only the diffusion that a series pair shares.
             foreach net [lreplace [dict get $plan $name] 1 1] {
                 if {![dict exists $columns $net] && [lindex [dict get $fits $name] 0] > 1} {
@@ -311,27 +311,47 @@ proc birlk::lvlconv::arrange {command sizes} {
                 }
             }
         }
+        # A right spine clears the fingers of its own group of devices, and those of the
+        # neighbour beside the gate that carries its contact, whose pad reaches past the gate.
+        set bounds {}
+        foreach group [groups [lmap name $chain { list $name [list [lindex [dict get $plan $name] 1] [dict get $sides $name]] }]] {
+            lassign $group key members
+            lassign $key gate side
+            if {$side ne "right"} {
+                continue
+            }
+            set gates 0
+            set widths {}
+            foreach name $members {
+                lassign [dict get $fits $name] count w
+                incr gates $count
+                lappend widths $w
+            }
+            set first [lsearch -exact $chain [lindex $members 0]]
+            set last [lsearch -exact $chain [lindex $members end]]
+            set pad [expr {$gates / 2}]
+            if {$pad == 0 && $first > 0} {
+                lappend widths [lindex [dict get $fits [lindex $chain $first-1]] 1]
+            }
+            if {$pad == $gates - 1 && $last < [llength $chain] - 1} {
+                lappend widths [lindex [dict get $fits [lindex $chain $last+1]] 1]
+            }
+            lappend bounds [list [expr {[dict get $columns $gate] - $spine}] [tcl::mathfunc::max {*}$widths] [lindex $members 0]]
+        }
         if {$x0 eq {}} {
             set x0 $width
-            foreach name $chain {
-                set xgate [dict get $columns [lindex [dict get $plan $name] 1]]
-                set x0 [expr {min($x0, $xgate - $spine - [lindex [dict get $fits $name] 1])}]
+            foreach bound $bounds {
+                set x0 [expr {min($x0, [lindex $bound 0] - [lindex $bound 1])}]
+            }
+        }
+        foreach bound $bounds {
+            lassign $bound limit w name
+            if {$x0 + $w > $limit + 1e-6 || $x0 < $edge - 1e-6} {
+                error "$command: the devices beside $name do not fit left of its gate spine; make them narrower"
             }
         }
         foreach name $chain {
             dict set placed $name [list [dict get $plan $name] [dict get $sides $name] {*}[dict get $fits $name] $x0]
-        }
-    }
-
-    # TAPS
-    # Beside the bottom region of a device, inside the slice
-    lassign [tapsize] tapx
-    foreach {name side space} [list MP0 left [rule difftap.3] MD right [rule difftap.3] MP1 left [rule difftap.3] \
-            MK left [rule diff/tap.15b]] {
-        lassign [dict get $placed $name] - - - w x0
-        set edge [edge_of [dict get $sizes $name dev]]
-        if {$side eq "left" && $x0 - $space - $tapx < $edge - 1e-6 || $side eq "right" && $x0 + $w + $space + $tapx > $width - $edge + 1e-6} {
-            error "$command: the tap beside $name does not fit the slice; make $name narrower"
         }
     }
 
@@ -348,10 +368,97 @@ proc birlk::lvlconv::arrange {command sizes} {
     } else {
         set xgate [dict get $columns [lindex $nets 1]]
         set room [expr {$side eq "left" ? $width - $edge - $xgate - $spine : $xgate - $spine - $edge}]
-        lassign [split $command $sizes MC2 $room] count w
+        lassign [divide $command $sizes MC2 $room] count w
         dict set placed MC2 [list $nets $side $count $w [expr {$side eq "left" ? $xgate + $spine : $xgate - $spine - $w}]]
     }
+
+    # MK BESIDE MH
+    # MH on the left spine and MK on the right one share a row when both fold to fit between
+    # the spines, MK's tap standing past its spine. The folds with the lowest row win.
+    lassign [dict get $placed MH] hnets hside - - x0
+    lassign [dict get $placed MK] knets kside
+    set gate [dict get $columns [lindex $knets 1]]
+    set best {}
+    if {$hside eq "left" && $kside eq "right"} {
+        for {set hcount 1} {$hcount <= 4} {incr hcount} {
+            for {set kcount 1} {$kcount <= 4} {incr kcount} {
+                set wh [fold $sizes MH $hcount]
+                set wk [fold $sizes MK $kcount]
+                if {$wh eq {} || $wk eq {}} {
+                    continue
+                }
+                set xk [expr {$gate - $spine - $wk}]
+                # Gates of the two that do not line up keep poly.2 between their ends.
+                if {$xk < $x0 + $wh + max([rule diff/tap.15a], 2 * [rule poly.8] + [rule poly.2]) - 1e-6} {
+                    continue
+                }
+                set tall [expr {max([stack_height $hcount [dict get $sizes MH l]], [stack_height $kcount [dict get $sizes MK l]])}]
+                if {$best eq {} || $tall < [lindex $best 0] - 1e-6} {
+                    set best [list $tall $hcount $wh $kcount $wk $xk]
+                }
+            }
+        }
+    }
+    if {$best ne {}} {
+        lassign $best - hcount wh kcount wk xk
+        dict set placed MH [list $hnets $hside $hcount $wh $x0]
+        dict set placed MK [list $knets $kside $kcount $wk $xk beside]
+    }
+
+    # TAPS
+    # Beside the bottom region of a device, inside the slice
+    lassign [tapsize] tapx
+    set beside [expr {[lindex [dict get $placed MK] 5] eq "beside"}]
+    foreach {name side space} [list MP0 left [rule difftap.3] MD right [rule difftap.3] MP1 left [rule difftap.3] \
+            MK [expr {$beside ? "right" : "left"}] [expr {$beside ? [past MK $placed] : [rule diff/tap.15b]}] \
+            MS [expr {[lindex [dict get $placed MS] 1] eq "right" ? "left" : "right"}] [rule difftap.3]] {
+        lassign [dict get $placed $name] - - - w x0
+        set edge [edge_of [dict get $sizes $name dev]]
+        if {$side eq "left" && $x0 - $space - $tapx < $edge - 1e-6 || $side eq "right" && $x0 + $w + $space + $tapx > $width - $edge + 1e-6} {
+            error "$command: the tap beside $name does not fit the slice; make $name narrower"
+        }
+    }
+
     return $placed
+}
+
+# Neighbours with one key, from pairs {name key}; returns {key names} for each run
+proc birlk::lvlconv::groups {pairs} {
+    set groups {}
+    foreach pair $pairs {
+        lassign $pair name key
+        if {[llength $groups] && [lindex $groups end 0] eq $key} {
+            lset groups end 1 [concat [lindex $groups end 1] $name]
+        } else {
+            lappend groups [list $key $name]
+        }
+    }
+    return $groups
+}
+
+# The finger width of a device split into count fingers, or nothing when that width is off the
+# 5 nm grid or below the kit's minimum
+proc birlk::lvlconv::fold {sizes name count} {
+    set w [expr {double([dict get $sizes $name w]) / $count}]
+    if {abs($w * 200 - round($w * 200)) > 1e-6 || $w < [birlk::wmin [dict get $sizes $name dev]] - 1e-9} {
+        return {}
+    }
+    expr {round($w * 200) / 200.0}
+}
+
+# The height of count fingers of length l with a contact between each two
+proc birlk::lvlconv::stack_height {count l} {
+    set end [expr {[rule licon.11] + [rule licon.1] + [rule licon.5a]}]
+    set inner [expr {2 * [rule licon.11] + [rule licon.1]}]
+    expr {2 * $end + ($count - 1) * $inner + $count * $l}
+}
+
+# From the right edge of a device's diffusion to a tap past its gate spine, as far from the
+# gate contact as a diffusion must be
+proc birlk::lvlconv::past {name placed} {
+    lassign [dict get $placed $name] nets - - w x0
+    set gate [dict get [columns] [lindex $nets 1]]
+    expr {$gate + [rule licon.1] / 2.0 + [rule licon.9+psdm.5a] - $x0 - $w}
 }
 
 # A chain of devices upwards from y0, as arranged. Returns the li boxes of its regions from the
@@ -397,18 +504,10 @@ proc birlk::lvlconv::put {sizes arranged names y0} {
     set half [expr {([rule licon.1] + 2 * [rule licon.8]) / 2.0}]
     set lands {}
     set right $x0
-    set groups {}
     foreach name $names {
-        lassign [dict get $arranged $name] devnets side count w
-        set key [list [lindex $devnets 1] $side]
-        if {[llength $groups] && [lindex $groups end 0] eq $key} {
-            lset groups end 1 [concat [lindex $groups end 1] $name]
-        } else {
-            lappend groups [list $key $name]
-        }
-        set right [expr {max($right, $x0 + $w)}]
+        set right [expr {max($right, $x0 + [lindex [dict get $arranged $name] 3])}]
     }
-    foreach group $groups {
+    foreach group [groups [lmap name $names { list $name [list [lindex [dict get $arranged $name] 0 1] [lindex [dict get $arranged $name] 1]] }]] {
         lassign $group key members
         lassign $key gate side
         set xgate [dict get $columns $gate]
@@ -485,22 +584,51 @@ proc birlk::lvlconv::sag {} {
     expr {$tapy / 2.0 - [rule licon.1] / 2.0 - [rule licon.5a]}
 }
 
-# Points in order moved apart to at least space, each as little as the others allow: the mean
-# of the two one-sided spreads, then on the 5 nm grid
-proc birlk::lvlconv::spread {xs space} {
+# Points in order moved apart to at least space, those flagged in fixed staying put and each
+# of the others as little as the fixed ones allow: the mean of the spreads pushed to the right
+# and to the left within the bounds that the fixed points set, on the 5 nm grid. Returns
+# nothing when the fixed points leave no room.
+proc birlk::lvlconv::spread {xs space {fixed {}}} {
+    set count [llength $xs]
+    if {$fixed eq {}} {
+        set fixed [lrepeat $count 0]
+    }
+    set low {}
+    set bound -1e9
+    foreach x $xs stay $fixed {
+        set bound [expr {$stay ? $x : $bound + $space}]
+        lappend low $bound
+    }
+    set high {}
+    set bound 1e9
+    foreach x [lreverse $xs] stay [lreverse $fixed] {
+        set bound [expr {$stay ? $x : $bound - $space}]
+        lappend high $bound
+    }
+    set high [lreverse $high]
+    set clamped {}
+    foreach x $xs a $low b $high {
+        if {$a > $b + 1e-6} {
+            return {}
+        }
+        lappend clamped [expr {min(max($x, $a), $b)}]
+    }
     set right {}
-    foreach x $xs {
-        lappend right [expr {[llength $right] ? max($x, [lindex $right end] + $space) : $x}]
+    foreach x $clamped stay $fixed {
+        lappend right [expr {$stay || ![llength $right] ? $x : max($x, [lindex $right end] + $space)}]
     }
     set left {}
-    foreach x [lreverse $xs] {
-        lappend left [expr {[llength $left] ? min($x, [lindex $left end] - $space) : $x}]
+    foreach x [lreverse $clamped] stay [lreverse $fixed] {
+        lappend left [expr {$stay || ![llength $left] ? $x : min($x, [lindex $left end] - $space)}]
     }
     set placed {}
-    foreach a $right b [lreverse $left] {
-        set x [expr {floor(($a + $b) * 100 + 1e-6) / 200.0}]
-        if {[llength $placed]} {
+    foreach a $right b [lreverse $left] stay $fixed limit $high {
+        set x [expr {$stay ? $a : floor(($a + $b) * 100 + 1e-6) / 200.0}]
+        if {[llength $placed] && !$stay} {
             set x [expr {max($x, [lindex $placed end] + $space)}]
+        }
+        if {[llength $placed] && $x < [lindex $placed end] + $space - 1e-6 || $x > $limit + 1e-6} {
+            return {}
         }
         lappend placed $x
     }
@@ -594,11 +722,21 @@ proc birlk::lvlconv::draw {command sizes} {
     set right [expr {max($right, [lindex $well 2])}]
 
     # THICK NMOS
-    # Thick-oxide diffusion keeps hvi.5 and its implant's margin from the thin well. MK's
-    # substrate tap keeps diff/tap.15b from the cascodes below.
-    set drawn [put $sizes $arranged MH [expr {[lindex $well 3] + [rule hvi.5] + [rule psd.5b]}]]
+    # Thick-oxide diffusion keeps hvi.5 and its implant's margin from the thin well. MK stands
+    # beside MH when the floorplan allows it, else above the cascodes, where its substrate tap
+    # keeps diff/tap.15b from them.
+    set beside [expr {[lindex [dict get $arranged MK] 5] eq "beside"}]
+    set y [expr {[lindex $well 3] + [rule hvi.5] + [rule psd.5b] + ($beside ? [sag] : 0)}]
+    set drawn [put $sizes $arranged MH $y]
     lappend lands {*}[dict get $drawn lands]
-    set y [expr {[lindex [dict get $drawn diff] 3] + $thick}]
+    set boxes [list [dict get $drawn diff]]
+    if {$beside} {
+        set drawn [put $sizes $arranged MK $y]
+        lappend lands {*}[dict get $drawn lands]
+        lappend boxes [dict get $drawn diff] [tap_beside nfet_g5v0d10v5 VSS [lindex [dict get $drawn regions] 0] \
+            [dict get $drawn diff] right [past MK $arranged]]
+    }
+    set y [expr {[top_of $boxes] + $thick}]
     set boxes {}
     foreach name {MC1 MC2} {
         set drawn [put $sizes $arranged $name $y]
@@ -608,23 +746,24 @@ proc birlk::lvlconv::draw {command sizes} {
             set y [expr {[lindex [dict get $drawn diff] 3] + $thick}]
         }
     }
-    set drawn [put $sizes $arranged MK [expr {[top_of $boxes] + [rule diff/tap.15b] + [sag]}]]
-    lappend lands {*}[dict get $drawn lands]
-    set tapped [tap_beside nfet_g5v0d10v5 VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] left [rule diff/tap.15b]]
-    set top [top_of [list [dict get $drawn diff] $tapped]]
+    if {!$beside} {
+        set drawn [put $sizes $arranged MK [expr {[top_of $boxes] + [rule diff/tap.15b] + [sag]}]]
+        lappend lands {*}[dict get $drawn lands]
+        lappend boxes [dict get $drawn diff] [tap_beside nfet_g5v0d10v5 VSS [lindex [dict get $drawn regions] 0] \
+            [dict get $drawn diff] left [rule diff/tap.15b]]
+    }
+    set top [top_of $boxes]
 
     # VBOOST WELL
-    # The tap stands below MS, so that the land of VBOOST at the top is MS's and the pins can
-    # spread right above it. The well reaches as far right as the thin wells, so a parent
-    # that keeps nwell.8 right of it clears them too.
+    # The tap stands beside MS's bottom region, away from its spine. The well reaches as far
+    # right as the thin wells, so a parent that keeps nwell.8 right of it clears them too.
     set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19])}]
-    set ytap [expr {$top + [rule hvdifftap.18] + $enclosure + $tapy / 2.0}]
-    set xtap [expr {[lindex [dict get $arranged MS] 4] + $tapx / 2.0}]
-    set tapped [tap pfet_g5v0d10v5 VBOOST $xtap $ytap]
-    lappend lands VBOOST [land [grow [square $xtap $ytap [rule licon.1]] [rule li.5] 0] [dict get $columns VBOOST]]
-    set drawn [put $sizes $arranged MS [expr {$ytap + $tapy / 2.0 + $thin}]]
+    set drawn [put $sizes $arranged MS [expr {$top + [rule hvdifftap.18] + $enclosure + [sag]}]]
     lappend lands {*}[dict get $drawn lands]
     set diff [dict get $drawn diff]
+    set away [expr {[lindex [dict get $arranged MS] 1] eq "right" ? "left" : "right"}]
+    set tapped [list [tap_beside pfet_g5v0d10v5 VBOOST [lindex [dict get $drawn regions] 0] $diff $away $thin]]
+    set tapped [dict create diff [lindex $tapped 0]]
     set well [grow [span [list $diff [dict get $tapped diff]]] $enclosure]
     set gap [expr {$birlk::lvlconv::tile - $birlk::lvlconv::width}]
     lset well 2 [expr {max([lindex $well 2], min($right, $birlk::lvlconv::width - ([rule nwell.8] - $gap) / 2.0))}]
@@ -647,18 +786,42 @@ proc birlk::lvlconv::draw {command sizes} {
         dict set spans $net [list [expr {[tcl::mathfunc::min {*}[dict get $ys $net]] - $reach}] \
             [expr {[tcl::mathfunc::max {*}[dict get $ys $net]] + $reach}]]
     }
-    set base [tcl::mathfunc::max {*}[lmap {net span} $spans { lindex $span 1 }]]
+    set highest [tcl::mathfunc::max {*}[lmap {net span} $spans { lindex $span 1 }]]
 
     # PINS
-    # The ports spread out to the column spacing of the parents' own routing, one jog a level.
+    # The ports spread out to the column spacing of the parents' own routing, one jog a level
+    # above the last land of any port that moves. The ports that land highest stay put, as
+    # many as the spacing allows.
     set sorted [lsort -command [list apply {{columns a b} {
         expr {[dict get $columns $a] < [dict get $columns $b] ? -1 : 1}
     }} $columns] $ports]
     set xs [lmap net $sorted { dict get $columns $net }]
-    set places [spread $xs $birlk::lvlconv::column]
-    set steps [jogs $xs $places [expr {2 * $half}]]
-    set rise [expr {2 * $half + [rule m2.2]}]
-    set top [expr {max([lindex $well 3] + 0.2, $base + ([tcl::mathfunc::max 1 {*}$steps] - 1) * $rise + 2 * $half + [rule m2.2])}]
+    set line [expr {2 * $half}]
+    set fixed [lrepeat [llength $sorted] 0]
+    foreach net [lsort -decreasing -command [list apply {{spans a b} {
+        expr {[lindex [dict get $spans $a] 1] < [lindex [dict get $spans $b] 1] ? -1 : 1}
+    }} $spans] $ports] {
+        set trial $fixed
+        lset trial [lsearch -exact $sorted $net] 1
+        set places [spread $xs $birlk::lvlconv::column $trial]
+        if {[llength $places] && [lindex $places 0] >= $half && [lindex $places end] <= $birlk::lvlconv::width - $half} {
+            set fixed $trial
+        }
+    }
+    set places [spread $xs $birlk::lvlconv::column $fixed]
+    set steps [jogs $xs $places $line]
+    set base 0
+    dict for {net span} $spans {
+        set index [lsearch -exact $sorted $net]
+        if {$index < 0 || [lindex $steps $index] > 0} {
+            set base [expr {max($base, [lindex $span 1])}]
+        }
+    }
+    set rise [expr {$line + [rule m2.2]}]
+    set top [expr {max([lindex $well 3] + 0.2, $highest + 0.2)}]
+    if {[tcl::mathfunc::max {*}$steps] > 0} {
+        set top [expr {max($top, $base + ([tcl::mathfunc::max {*}$steps] - 1) * $rise + $line + [rule m2.2])}]
+    }
     set top [expr {ceil($top * 100 - 1e-6) / 100.0}]
     foreach column $birlk::lvlconv::order {
         set below {}

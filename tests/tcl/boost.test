@@ -16,8 +16,8 @@ foreach {label call message} {
     lvlconv-contacts {birlk::cell lvlconv -sizes {MS {w 1.0}}}        {*W of MS must be at least 1.2 um to hold its source and drain contacts apart*}
     lvlconv-option   {birlk::cell lvlconv -pitch 3}                   {*unknown option -pitch*}
     lvlconv-shared   {birlk::cell lvlconv -sizes {MQ1 {w 4.5}}}       {*W of MQ1 must be at most * um, one finger on its node X1*}
-    lvlconv-tap      {birlk::cell lvlconv -sizes {MK {w 2.0}}}        {*the tap beside MK does not fit the slice; make MK narrower*}
-    lvlconv-grid     {birlk::cell lvlconv -sizes {MN1 {w 12.005}}}    {*W of MN1 does not split into fingers of at most 3.50 um on the 5 nm grid*}
+    lvlconv-tap      {birlk::cell lvlconv -sizes {MP1 {w 3.4}}}       {*the tap beside MP1 does not fit the slice; make MP1 narrower*}
+    lvlconv-grid     {birlk::cell lvlconv -sizes {MN1 {w 12.005}}}    {*W of MN1 does not split into fingers of at most 3.04 um on the 5 nm grid*}
     wlkeeper-kind    {birlk::cell wlkeeper -sizes {MPK {dev nokit}}}  {*unknown device nokit*}
     wlkeeper-output  {birlk::cell wlkeeper -sizes {MPO {dev pfet_g5v0d10v5}}} {*MPO must be a thin-oxide PMOS kind*}
     wlkeeper-header  {birlk::cell wlkeeper -sizes {MHK {dev nfet_01v8}}} {*MHK must be a thick-oxide NMOS kind*}
@@ -61,6 +61,31 @@ test boost-refused-nothing {a refused converter creates no cell} -body {
     }
     set found
 } -result {0 0}
+
+# PINS
+# The ports spread to the parents' spacing, fixed ones staying put, and each moves at a level
+# where its band clears its neighbours.
+
+foreach {label xs fixed places} {
+    free      {0 0.5 1.0}             {}      {-0.1 0.5 1.1}
+    anchored  {0.45 0.91 1.37}        {0 1 0} {0.31 0.91 1.51}
+    spaced    {0 0.6}                 {1 1}   {0 0.6}
+    crowded   {0 0.595}               {1 1}   {}
+} {
+    test boost-spread-$label "the points $xs with $fixed fixed spread to $places" -body {
+        birlk::lvlconv::spread $xs 0.6 $fixed
+    } -result $places
+}
+
+foreach {label xs places levels} {
+    apart     {1.0 1.46} {1.0 1.6}   {0 1}
+    waiting   {4.13 4.59} {4.27 4.87} {2 1}
+    opposite  {3.21 3.67} {3.07 3.81} {1 1}
+} {
+    test boost-jogs-$label "lines from $xs to $places move at levels $levels" -body {
+        birlk::lvlconv::jogs $xs $places 0.26
+    } -result $levels
+}
 
 # THE SLICE
 # The converter stands in a slice at most 6 um wide, which a parent sets beside a copy of itself
