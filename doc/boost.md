@@ -37,50 +37,50 @@ The input devices set what is left of the delay. An `nfet_01v8_lvt` carries only
 
 ### Layout
 
-The converter is a slice 5.5 um wide and 20.76 um tall (sign-off area 103.9 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
+The converter is a slice 5.5 um wide and 19.29 um tall (sign-off area 97.9 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
 
 - the VNON_RETENT well with MP0 and its n-tap,
 - one diffusion for MN0, MN1 and MN2 with a VSS region between neighbours, then MD with the substrate tap beside it,
 - the VH well with MQ1 on MP1 and MQ2 on MP2, and the well's tap beside MP1,
-- the thick NMOS devices: MH, then MC1 and MC2 side by side on one gate, then MK with its substrate tap,
-- the VBOOST well with its tap below MS.
+- the thick NMOS devices: MH with MK beside it and MK's substrate tap past MK's spine, then MC1 and MC2 side by side on one gate,
+- the VBOOST well with MS and its tap beside MS's source.
 
 Every net has a metal2 column along the slice. AB and SLEEP_B share the leftmost one, since AB ends at the latch and SLEEP_B starts at MH.
 
 | column x (um) | net |
 |---|---|
 | 0.45 | AB below the latch, SLEEP_B from MH up |
-| 0.91 | VBOOST |
-| 1.37 | VH |
-| 1.83 | N1 |
-| 2.29 | N2 |
-| 2.75 | VSS |
-| 3.21 | YB |
-| 3.67 | VNON_RETENT |
-| 4.13 | Y |
-| 4.59 | A |
+| 0.91 | VNON_RETENT |
+| 1.37 | VBOOST |
+| 1.83 | VH |
+| 2.29 | N1 |
+| 2.75 | N2 |
+| 3.21 | VSS |
+| 3.67 | YB |
+| 4.13 | A |
+| 4.59 | Y |
 
-A device's gate spine lies on the column of its gate, and its sources and drains land through an mcon and a via1 on columns on the other side of the spine. Those columns stand at least one pitch (0.46 um) from the gate's, which keeps the via1 pad of the gate and of the nearest land m1.2 apart. A land whose column lies beyond the diffusion reaches it on a metal1 strip. Y and YB lie two pitches apart with VNON_RETENT between them. The slice draws on li, metal1 and metal2 only, so metal3 and above are free over it.
+A device's gate spine lies on the column of its gate, and its sources and drains land through an mcon and a via1 on columns on the other side of the spine. Those columns stand at least one pitch (0.46 um) from the gate's, which keeps the via1 pad of the gate and of the nearest land m1.2 apart. A land whose column lies beyond the diffusion reaches it on a metal1 strip. Y and YB lie two pitches apart with A between them. The slice draws on li, metal1 and metal2 only, so metal3 and above are free over it.
 
-The thin NMOS devices are folded into fingers as wide as the room between their spine and the far side allows (MN0 two of 3 um, MN1 four of 3 um, MN2 three of 4 um), with an even number where the next device takes over the VSS region. The node between a latch device and its series device is bare diffusion 0.415 um long (lvtn.3b with the lvt gate's lvtn.4b), against 0.8 um for two contacted ends and the gap between them. `birlk::cell lvlconv` works out the floorplan across the slice before it draws, so a size that does not fit (a series device too wide for one finger, a tap pushed out of the slice, a W that splits onto no 5 nm grid) is refused and leaves no cell behind.
+The thin NMOS devices are folded into fingers as wide as the room between their spine and the far side allows (MN0 two of 3 um, MN1 four of 3 um, MN2 three of 4 um), with an even number where the next device takes over the VSS region. MH and MK fold into two fingers each, so that MK fits between MH and its own spine, and the pair takes one row of 1.81 um instead of two. The node between a latch device and its series device is bare diffusion 0.415 um long (lvtn.3b with the lvt gate's lvtn.4b), against 0.8 um for two contacted ends and the gap between them. `birlk::cell lvlconv` works out the floorplan across the slice before it draws, so a size that does not fit (a series device too wide for one finger, a tap pushed out of the slice, a W that splits onto no 5 nm grid) is refused and leaves no cell behind.
 
 Each well keeps half of its spacing to the wells of a neighbouring slice, which stands 0.92 um away at 6.42 um. The VNON_RETENT and VH wells stay 0.175 um inside the sides (nwell.2a), and the VBOOST well 0.54 um (nwell.8). The VBOOST well reaches right as far as the thin wells, so a parent that keeps nwell.8 right of `boost` clears them too, as today's wordline keeper does. The thick NMOS devices start 0.825 um above the VH well (hvi.5 and the implant's margin), and the VBOOST well begins 0.43 um above them (hvdifftap.18).
 
-The ports end on metal2 at the upper edge, where a parent lands its via1. Above the last land they jog apart to 0.6 um, the column spacing of the parents' own routing.
+The ports end on metal2 at the upper edge, where a parent lands its via1, 0.6 um apart, the column spacing of the parents' own routing. The ports that land highest (YB, VNON_RETENT) keep their columns, and the others jog apart above their last land, so the pins add no height.
 
 | port | pin x (um) |
 |---|---|
-| A | 4.87 |
-| SLEEP_B | 0.38 |
-| Y | 4.27 |
-| YB | 3.07 |
-| VNON_RETENT | 3.67 |
-| VBOOST | 0.98 |
-| VSS | 2.47 |
+| A | 4.27 |
+| SLEEP_B | 0.31 |
+| Y | 4.87 |
+| YB | 3.67 |
+| VNON_RETENT | 0.91 |
+| VBOOST | 1.51 |
+| VSS | 3.07 |
 
 `birlk::cell lvlconv` returns the width, the height, the pin points and the box of the VBOOST well as `boost`. The Tcl tests check the slice's bounds and pins, match the default converter and a resized one against their schematic with netgen, and run Magic's full rules on each alone and on five copies at 6.42 um in both orientations.
 
-The row floorplan of the first landing was 46.84 um by 13.33 um (593 um2). The slice has shorter wiring on Y and YB, and its delay at ss, -40 C and 0.6 V fell from 41.03 ns to 27.26 ns (Figures below).
+The row floorplan of the first landing was 46.84 um by 13.33 um (593 um2). The slice has shorter wiring on Y and YB, and its delay at ss, -40 C and 0.6 V fell from 41.03 ns to 27.70 ns (Figures below).
 
 An earlier floorplan with Y and YB on neighbouring tracks and the ports at the left edge coupled 4.4 fF between Y and YB and had 202 ns at ss, -40 C and 0.6 V. Separating the tracks brought that to 172 ns, and the wider pull-ups of the table to 167 ns.
 
@@ -120,32 +120,32 @@ Every row runs all three corners at -40, 27 and 125 C. The sign-off command take
 
 ## Figures
 
-All figures below come from `signoff sim signoff/birlk.toml lvlconv -j 2` on the extracted slice, after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed. The printed lines are in `runs/lvlconv_slice.txt`. Every edge completed at the rows' points.
+All figures below come from `signoff sim signoff/birlk.toml lvlconv -j 1` on the extracted slice, after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed. The printed lines are in `runs/lvlconv_slice.txt`. Every edge completed at the rows' points.
 
 Delay at 0.8 V with VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 1.866 | 1.631 | 1.455 |
-| slow (ss) | 2.462 | 2.057 | 1.766 |
-| fast (ff) | 1.442 | 1.293 | 1.176 |
+| typical (tt) | 1.827 | 1.600 | 1.432 |
+| slow (ss) | 2.415 | 2.025 | 1.743 |
+| fast (ff) | 1.413 | 1.268 | 1.151 |
 
 Delay at 0.6 V with VBOOST 1.1 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 8.939 | 3.463 | 2.133 |
-| slow (ss) | 27.258 | 6.834 | 3.075 |
-| fast (ff) | 3.433 | 2.122 | 1.620 |
+| typical (tt) | 9.024 | 3.434 | 2.103 |
+| slow (ss) | 27.704 | 6.840 | 3.048 |
+| fast (ff) | 3.409 | 2.085 | 1.584 |
 
 The row floorplan took 41.029 ns at ss, -40 C and 0.6 V, and 2.096 ns at tt, 27 C and 0.8 V.
 The thick-oxide converter took 166.79 ns at ss and -40 C and 0.6 V, and 10.165 ns at 0.8 V (candidate A below).
 
-At every point of the level rows the outputs are within 1.46 mV of VBOOST (high_mv) and 8.82 mV of VSS (low_mv), both at ff, 125 C, 0.6 V and VBOOST 1.3 V, where the lvt latch leaks most. safe_mv is at most 10.71 mV (ff, -40 C, VBOOST 0.7 V). With MS at 1.2/1, YB sagged 63 mV at ff and 27 C with SLEEP_B low, while Y floated up from the switched rail and took its charge from YB, so MS became 2.4/0.5.
+At every point of the level rows the outputs are within 1.45 mV of VBOOST (high_mv) and 8.82 mV of VSS (low_mv), both at ff, 125 C, 0.6 V and VBOOST 1.3 V, where the lvt latch leaks most. safe_mv is at most 10.41 mV (ff, -40 C, VBOOST 0.7 V). With MS at 1.2/1, YB sagged 63 mV at ff and 27 C with SLEEP_B low, while Y floated up from the switched rail and took its charge from YB, so MS became 2.4/0.5.
 
 ### VBOOST equal to VSUPPLY
 
-At 0.8 V with VBOOST 0.8 V the thin latch has |Vgs| of 0.8 V. The extracted converter completes both edges at every corner and temperature (the `unboosted_` figures of the 0.8 V runs), in 193.65 ns at ss and -40 C with Y still 230 mV below VBOOST 1 ns before the window closes, and in 9.63 ns at tt and 27 C. The row floorplan took 245.11 ns and 12.36 ns. The thick-oxide converter completed only at 125 C and at ff and 27 C.
+At 0.8 V with VBOOST 0.8 V the thin latch has |Vgs| of 0.8 V. The extracted converter completes both edges at every corner and temperature (the `unboosted_` figures of the 0.8 V runs), in 187.8 ns at ss and -40 C with Y still 235 mV below VBOOST 1 ns before the window closes, and in 9.40 ns at tt and 27 C. The row floorplan took 245.11 ns and 12.36 ns. The thick-oxide converter completed only at 125 C and at ff and 27 C.
 
 ### Input domain off
 
@@ -153,7 +153,7 @@ With VNON_RETENT and A at 0 V, YB stays within 9.4 mV of VBOOST for 5 us at ever
 
 ## Second simulation at tt
 
-At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.631 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.12 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 3.8 fF on Y and 4.2 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.463 ns extracted.
+At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.600 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.10 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 3.0 fF on Y and 4.2 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.434 ns extracted.
 
 ## Wordline driver
 
