@@ -40,7 +40,9 @@ namespace eval birlk::lvlconv {
 
 # CHECKS
 # Each device has its polarity, its oxide and its input role fixed by the circuit. Each
-# device, or each finger of a folded one, holds its source and drain contacts apart.
+# device, or each finger of a folded one, holds its source and drain contacts apart. The
+# floorplan across the slice is worked out here as well, so sizes that it cannot hold are
+# refused before anything is drawn.
 proc birlk::lvlconv::check {sizes command} {
     set roles {
         MP0 {p thin} MN0 {n thin} MN1 {n thin} MN2 {n thin} MD {n thin}
@@ -63,6 +65,8 @@ proc birlk::lvlconv::check_width {command sizes name} {
 }
 
 # DEVICES
+# The procedures of this section and of ROUTING serve the wordline keeper's row. The
+# converter itself is drawn as a slice (SLICE).
 # The number of fingers of a device: a device of L up to fold (by default the cell's) is split
 # into as many fingers of at least `finger` as its W holds on the 5 nm grid; a longer one stays
 # whole.
