@@ -708,7 +708,10 @@ proc birlk::lvlconv::draw {command sizes} {
     set drawn [put $sizes $arranged MD [expr {[lindex [dict get $drawn diff] 3] + $thin + [sag]}]]
     lappend lands {*}[dict get $drawn lands]
     set tapped [tap_beside nfet_01v8_lvt VSS [lindex [dict get $drawn regions] 0] [dict get $drawn diff] right $thin]
-    set y [expr {[top_of [list [dict get $drawn diff] $tapped]] + [rule diff/tap.9] + [rule diff/tap.8] + [sag]}]
+    # The VH tap's n implant keeps nsdm.2 from the NMOS implant below, since Magic bridges a
+    # narrower gap with a notched implant that the kit's KLayout deck refuses.
+    set y [expr {[top_of [list [dict get $drawn diff] $tapped]] + [sag] +
+        max([rule diff/tap.9] + [rule diff/tap.8], 2 * [rule nsd.5a] + [rule nsdm.2])}]
 
     # VH WELL
     set boxes {}

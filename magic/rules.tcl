@@ -43,6 +43,7 @@ namespace eval birlk {
         npc.2              0.27
         licon.9+psdm.5a    0.235
         nsd.5a             0.125
+        nsdm.2             0.38
         psd.5b             0.125
         li.3               0.17
         li.5               0.08

@@ -106,6 +106,21 @@ proc ::birlktest::lvlconv_netlist {sizes} {
     return [join $lines \n]\n
 }
 
+# The kit's KLayout rules on a GDS file, as the sign-off runs them. Returns the number of
+# markers; a run that writes no report fails.
+proc ::birlktest::klayout_markers {gds top} {
+    variable scratch
+    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set report [file join $scratch [file rootname [file tail $gds]].lyrdb]
+    file delete $report
+    catch {exec klayout -b -r $deck -rd input=$gds -rd report=$report -rd top_cell=$top -rd topcell=$top \
+        -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 < /dev/null} output
+    if {![file exists $report]} {
+        error "KLayout wrote no report: [string range $output end-300 end]"
+    }
+    regexp -all {<item>} [read_text $report]
+}
+
 # Copies at the tiling pitch: two as drawn, two mirrored, one as drawn, so that every pair of
 # sides meets once
 proc ::birlktest::slice_tile_script {gds tile} {
@@ -152,7 +167,7 @@ foreach {label changes} {
     default {}
     resized {MN1 {w 16.0} MP1 {w 2.0} MQ2 {w 1.5} MK {w 1.6} MC2 {l 1.0} MS {w 2.0}}
 } {
-    test boost-lvlconv-$label "the converter with sizes {$changes} matches its schematic and meets the rules alone and tiled" -body {
+    test boost-lvlconv-$label "the converter with sizes {$changes} matches its schematic and meets Magic's and KLayout's rules alone and tiled" -body {
         set gds [file join $birlktest::scratch lvlconv_$label.gds]
         set tile [file join $birlktest::scratch lvlconv_${label}_tile.gds]
         birlktest::child [string map [list @SIZES@ [list $changes] @LABEL@ lvlconv_$label @HERE@ $birlktest::here] {
@@ -168,8 +183,8 @@ foreach {label changes} {
         set verdict [birlktest::lvs $layout $schematic lvlconv]
         set alone [birlktest::child [birlktest::drc_script $gds lvlconv]]
         set tiled [birlktest::child [birlktest::drc_script $tile slice_tile]]
-        list $verdict [birlktest::violations $alone] [birlktest::violations $tiled]
-    } -result {{Circuits match uniquely.} 0 0}
+        list $verdict [birlktest::violations $alone] [birlktest::violations $tiled] [birlktest::klayout_markers $tile slice_tile]
+    } -result {{Circuits match uniquely.} 0 0 0}
 }
 
 cleanupTests
