@@ -37,7 +37,7 @@ The input devices set what is left of the delay. An `nfet_01v8_lvt` carries only
 
 ### Layout
 
-The converter is a slice 5.5 um wide and 19.29 um tall (sign-off area 97.9 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
+The converter is a slice 5.5 um wide and 19.40 um tall (sign-off area 98.5 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
 
 - the VNON_RETENT well with MP0 and its n-tap,
 - one diffusion for MN0, MN1 and MN2 with a VSS region between neighbours, then MD with the substrate tap beside it,
@@ -64,7 +64,7 @@ A device's gate spine lies on the column of its gate, and its sources and drains
 
 The thin NMOS devices are folded into fingers as wide as the room between their spine and the far side allows (MN0 two of 3 um, MN1 four of 3 um, MN2 three of 4 um), with an even number where the next device takes over the VSS region. MH and MK fold into two fingers each, so that MK fits between MH and its own spine, and the pair takes one row of 1.81 um instead of two. The node between a latch device and its series device is bare diffusion 0.415 um long (lvtn.3b with the lvt gate's lvtn.4b), against 0.8 um for two contacted ends and the gap between them. `birlk::cell lvlconv` works out the floorplan across the slice before it draws, so a size that does not fit (a series device too wide for one finger, a tap pushed out of the slice, a W that splits onto no 5 nm grid) is refused and leaves no cell behind.
 
-Each well keeps half of its spacing to the wells of a neighbouring slice, which stands 0.92 um away at 6.42 um. The VNON_RETENT and VH wells stay 0.175 um inside the sides (nwell.2a), and the VBOOST well 0.54 um (nwell.8). The VBOOST well reaches right as far as the thin wells, so a parent that keeps nwell.8 right of `boost` clears them too, as today's wordline keeper does. The thick NMOS devices start 0.825 um above the VH well (hvi.5 and the implant's margin), and the VBOOST well begins 0.43 um above them (hvdifftap.18).
+Each well keeps half of its spacing to the wells of a neighbouring slice, which stands 0.92 um away at 6.42 um. The VNON_RETENT and VH wells stay 0.175 um inside the sides (nwell.2a), and the VBOOST well 0.54 um (nwell.8). The VBOOST well reaches right as far as the thin wells, so a parent that keeps nwell.8 right of `boost` clears them too, as today's wordline keeper does. The thick NMOS devices start 0.825 um above the VH well (hvi.5 and the implant's margin), and the VBOOST well begins 0.43 um above them (hvdifftap.18). The VH tap's n implant keeps the 0.38 um of nsdm.2 from MD's, because Magic fills a narrower gap with a notched implant that the kit's KLayout deck refuses.
 
 The ports end on metal2 at the upper edge, where a parent lands its via1, 0.6 um apart, the column spacing of the parents' own routing. The ports that land highest (YB, VNON_RETENT) keep their columns, and the others jog apart above their last land, so the pins add no height.
 
@@ -78,9 +78,9 @@ The ports end on metal2 at the upper edge, where a parent lands its via1, 0.6 um
 | VBOOST | 1.51 |
 | VSS | 3.07 |
 
-`birlk::cell lvlconv` returns the width, the height, the pin points and the box of the VBOOST well as `boost`. The Tcl tests check the slice's bounds and pins, match the default converter and a resized one against their schematic with netgen, and run Magic's full rules on each alone and on five copies at 6.42 um in both orientations.
+`birlk::cell lvlconv` returns the width, the height, the pin points and the box of the VBOOST well as `boost`. The Tcl tests check the slice's bounds and pins, match the default converter and a resized one against their schematic with netgen, and run Magic's full rules on each alone and on five copies at 6.42 um in both orientations, and the kit's KLayout rules on the five copies.
 
-The row floorplan of the first landing was 46.84 um by 13.33 um (593 um2). The slice has shorter wiring on Y and YB, and its delay at ss, -40 C and 0.6 V fell from 41.03 ns to 27.70 ns (Figures below).
+The row floorplan of the first landing was 46.84 um by 13.33 um (593 um2). The slice has shorter wiring on Y and YB, and its delay at ss, -40 C and 0.6 V fell from 41.03 ns to 27.72 ns (Figures below).
 
 An earlier floorplan with Y and YB on neighbouring tracks and the ports at the left edge coupled 4.4 fF between Y and YB and had 202 ns at ss, -40 C and 0.6 V. Separating the tracks brought that to 172 ns, and the wider pull-ups of the table to 167 ns.
 
@@ -126,26 +126,26 @@ Delay at 0.8 V with VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 1.827 | 1.600 | 1.432 |
-| slow (ss) | 2.415 | 2.025 | 1.743 |
-| fast (ff) | 1.413 | 1.268 | 1.151 |
+| typical (tt) | 1.828 | 1.601 | 1.432 |
+| slow (ss) | 2.417 | 2.026 | 1.744 |
+| fast (ff) | 1.414 | 1.269 | 1.152 |
 
 Delay at 0.6 V with VBOOST 1.1 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 9.024 | 3.434 | 2.103 |
-| slow (ss) | 27.704 | 6.840 | 3.048 |
-| fast (ff) | 3.409 | 2.085 | 1.584 |
+| typical (tt) | 9.030 | 3.437 | 2.104 |
+| slow (ss) | 27.723 | 6.845 | 3.050 |
+| fast (ff) | 3.412 | 2.086 | 1.585 |
 
 The row floorplan took 41.029 ns at ss, -40 C and 0.6 V, and 2.096 ns at tt, 27 C and 0.8 V.
 The thick-oxide converter took 166.79 ns at ss and -40 C and 0.6 V, and 10.165 ns at 0.8 V (candidate A below).
 
-At every point of the level rows the outputs are within 1.45 mV of VBOOST (high_mv) and 8.82 mV of VSS (low_mv), both at ff, 125 C, 0.6 V and VBOOST 1.3 V, where the lvt latch leaks most. safe_mv is at most 10.41 mV (ff, -40 C, VBOOST 0.7 V). With MS at 1.2/1, YB sagged 63 mV at ff and 27 C with SLEEP_B low, while Y floated up from the switched rail and took its charge from YB, so MS became 2.4/0.5.
+At every point of the level rows the outputs are within 1.45 mV of VBOOST (high_mv) and 8.82 mV of VSS (low_mv), both at ff, 125 C, 0.6 V and VBOOST 1.3 V, where the lvt latch leaks most. safe_mv is at most 10.40 mV (ff, -40 C, VBOOST 0.7 V). With MS at 1.2/1, YB sagged 63 mV at ff and 27 C with SLEEP_B low, while Y floated up from the switched rail and took its charge from YB, so MS became 2.4/0.5.
 
 ### VBOOST equal to VSUPPLY
 
-At 0.8 V with VBOOST 0.8 V the thin latch has |Vgs| of 0.8 V. The extracted converter completes both edges at every corner and temperature (the `unboosted_` figures of the 0.8 V runs), in 187.8 ns at ss and -40 C with Y still 235 mV below VBOOST 1 ns before the window closes, and in 9.40 ns at tt and 27 C. The row floorplan took 245.11 ns and 12.36 ns. The thick-oxide converter completed only at 125 C and at ff and 27 C.
+At 0.8 V with VBOOST 0.8 V the thin latch has |Vgs| of 0.8 V. The extracted converter completes both edges at every corner and temperature (the `unboosted_` figures of the 0.8 V runs), in 187.9 ns at ss and -40 C with Y still 235 mV below VBOOST 1 ns before the window closes, and in 9.41 ns at tt and 27 C. The row floorplan took 245.11 ns and 12.36 ns. The thick-oxide converter completed only at 125 C and at ff and 27 C.
 
 ### Input domain off
 
@@ -153,7 +153,7 @@ With VNON_RETENT and A at 0 V, YB stays within 9.4 mV of VBOOST for 5 us at ever
 
 ## Second simulation at tt
 
-At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.600 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.10 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 3.0 fF on Y and 4.2 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.434 ns extracted.
+At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.601 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.10 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 3.0 fF on Y and 4.2 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.437 ns extracted.
 
 ## Wordline driver
 
