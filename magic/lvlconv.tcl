@@ -825,7 +825,7 @@ proc birlk::lvlconv::draw {command sizes} {
         }
     }
     set rise [expr {$line + [rule m2.2]}]
-    set top [expr {max([lindex $well 3] + 0.2, $highest + 0.2)}]
+    set top [expr {max([lindex $well 3], $highest + 0.2)}]
     if {[tcl::mathfunc::max {*}$steps] > 0} {
         set top [expr {max($top, $base + ([tcl::mathfunc::max {*}$steps] - 1) * $rise + $line + [rule m2.2])}]
     }
