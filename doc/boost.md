@@ -37,7 +37,7 @@ The input devices set what is left of the delay. An `nfet_01v8_lvt` carries only
 
 ### Layout
 
-The converter is a slice 5.5 um wide and 19.40 um tall (sign-off area 98.5 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
+The converter is a slice 5.5 um wide and 19.20 um tall (sign-off area 97.4 um2), drawn so that a parent can set copies side by side at the keeper pitch of 6.42 um, as drawn or mirrored. The devices stand one above the other with their gates across the slice, grouped by well from the bottom up:
 
 - the VNON_RETENT well with MP0 and its n-tap,
 - one diffusion for MN0, MN1 and MN2 with a VSS region between neighbours, then MD with the substrate tap beside it,
@@ -66,7 +66,7 @@ The thin NMOS devices are folded into fingers as wide as the room between their 
 
 Each well keeps half of its spacing to the wells of a neighbouring slice, which stands 0.92 um away at 6.42 um. The VNON_RETENT and VH wells stay 0.175 um inside the sides (nwell.2a), and the VBOOST well 0.54 um (nwell.8). The VBOOST well reaches right as far as the thin wells, so a parent that keeps nwell.8 right of `boost` clears them too, as today's wordline keeper does. The thick NMOS devices start 0.825 um above the VH well (hvi.5 and the implant's margin), and the VBOOST well begins 0.43 um above them (hvdifftap.18). The VH tap's n implant keeps the 0.38 um of nsdm.2 from MD's, because Magic fills a narrower gap with a notched implant that the kit's KLayout deck refuses.
 
-The ports end on metal2 at the upper edge, where a parent lands its via1, 0.6 um apart, the column spacing of the parents' own routing. The ports that land highest (YB, VNON_RETENT) keep their columns, and the others jog apart above their last land, so the pins add no height.
+The slice ends at the top of the VBOOST well. The ports end on metal2 at the upper edge, where a parent lands its via1, 0.6 um apart, the column spacing of the parents' own routing. The ports that land highest (YB, VNON_RETENT) keep their columns, and the others jog apart above their last land, so the pins add no height.
 
 | port | pin x (um) |
 |---|---|
@@ -126,17 +126,17 @@ Delay at 0.8 V with VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 1.828 | 1.601 | 1.432 |
-| slow (ss) | 2.417 | 2.026 | 1.744 |
-| fast (ff) | 1.414 | 1.269 | 1.152 |
+| typical (tt) | 1.827 | 1.601 | 1.431 |
+| slow (ss) | 2.416 | 2.025 | 1.743 |
+| fast (ff) | 1.414 | 1.268 | 1.151 |
 
 Delay at 0.6 V with VBOOST 1.1 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 9.030 | 3.437 | 2.104 |
-| slow (ss) | 27.723 | 6.845 | 3.050 |
-| fast (ff) | 3.412 | 2.086 | 1.585 |
+| typical (tt) | 9.027 | 3.435 | 2.103 |
+| slow (ss) | 27.715 | 6.841 | 3.048 |
+| fast (ff) | 3.410 | 2.085 | 1.584 |
 
 The row floorplan took 41.029 ns at ss, -40 C and 0.6 V, and 2.096 ns at tt, 27 C and 0.8 V.
 The thick-oxide converter took 166.79 ns at ss and -40 C and 0.6 V, and 10.165 ns at 0.8 V (candidate A below).
@@ -153,7 +153,7 @@ With VNON_RETENT and A at 0 V, YB stays within 9.4 mV of VBOOST for 5 us at ever
 
 ## Second simulation at tt
 
-At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.601 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.10 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 3.0 fF on Y and 4.2 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.437 ns extracted.
+At tt, 27 C, 0.8 V and VBOOST 1.3 V the extracted slice gives 1.601 ns and the schematic (`signoff sim ... --schematic`) 1.457 ns, a ratio of 1.10 (`runs/lvlconv_slice.txt`). The extracted netlist of the slice has 2.9 fF on Y and 4.1 fF on YB, to ground and to other nets together, against 5 fF of load. The row floorplan gave 2.096 ns, a ratio of 1.44, with about 10 fF of wiring on each output. `test_lvlconv.py` runs both simulations and requires the ratio to lie between 1 and 2. At 0.6 V with VBOOST 1.1 V the schematic gives 2.811 ns against 3.435 ns extracted.
 
 ## Wordline driver
 
