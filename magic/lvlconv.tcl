@@ -769,9 +769,8 @@ proc birlk::lvlconv::draw {command sizes} {
     lappend lands {*}[dict get $drawn lands]
     set diff [dict get $drawn diff]
     set away [expr {[lindex [dict get $arranged MS] 1] eq "right" ? "left" : "right"}]
-    set tapped [list [tap_beside pfet_g5v0d10v5 VBOOST [lindex [dict get $drawn regions] 0] $diff $away $thin]]
-    set tapped [dict create diff [lindex $tapped 0]]
-    set well [grow [span [list $diff [dict get $tapped diff]]] $enclosure]
+    set tapped [tap_beside pfet_g5v0d10v5 VBOOST [lindex [dict get $drawn regions] 0] $diff $away $thin]
+    set well [grow [span [list $diff $tapped]] $enclosure]
     set gap [expr {$birlk::lvlconv::tile - $birlk::lvlconv::width}]
     lset well 2 [expr {max([lindex $well 2], min($right, $birlk::lvlconv::width - ([rule nwell.8] - $gap) / 2.0))}]
     rect nwell {*}$well
