@@ -23,10 +23,12 @@ namespace eval birlk {
 
         nwell.1            0.84
         nwell.2a           1.27
+        nwell.8            2.00
         hvi.2a             0.70
         hvi.5              0.70
         hvntm.3            0.185
         hvntm.4            0.185
+        lvtn.3b+lvtn.4b    0.415
 
         licon.1            0.17
         licon.2            0.17
@@ -41,6 +43,7 @@ namespace eval birlk {
         npc.2              0.27
         licon.9+psdm.5a    0.235
         nsd.5a             0.125
+        nsdm.2             0.38
         psd.5b             0.125
         li.3               0.17
         li.5               0.08
