@@ -13,16 +13,30 @@ namespace eval birlk::bldrv {
         MDB {dev nfet_01v8 w 3.0 l 2.0}
     }
     variable ports {D WE SLEEP_B BL BLB VNON_RETENT VBOOST VSS}
-    variable clearance 2.5 ;# from a converter to its neighbours, nwell.8 with margin
+    variable rails {WE SLEEP_B VNON_RETENT VBOOST VSS}
+    variable pitch 10.81   ;# the array's column
+    variable keep 0.7      ;# from either side of the column, kept free for the mirrored neighbour
+    variable bitlines {BL 0.625 BLB 2.29}
+    variable clearance 2.5 ;# from a converter or a thick-oxide well to another well, nwell.8 with margin
     variable boundary 1.0  ;# between blocks of different wells or oxides
     variable spacing 0.6   ;# between the gate bars of neighbouring columns
-    variable column 0.6    ;# between metal2 lines of different nets
     variable inset 0.35    ;# of a region's contact from the diffusion edge
     variable tapgap 0.6    ;# column to tap, so that the n implant of an NMOS column is not cut narrow (hvntm.1)
-    variable finger 2.0    ;# widest finger of MDB and of the header MHB, whose eight fingers stay lower than the converter
+    variable finger 2.0    ;# widest finger of MDB
+    variable header 3.2    ;# widest finger of MHB, whose five fingers stand as high as the pull-downs
+    variable pad 1.2       ;# side of the metal4 pad of D
+    variable lanes {BL 1.285 BLB 8.635 GA 2.65 GB 9.265 KA 2.02 KB 9.895 SLEEP_B 7.27 VBOOST 4.54 VHB 5.17 VSS 8.005 YD 1.915 YDB 9.895 YW 3.28 D 6.64}
+    variable lifts {
+        {PDA BL 1} -0.63 {PDB BLB 1} 1.26 {MHB VHB 1} 0.63 {MFA GA 1} 0.63
+        {NNA YD 1} 0.95 {NNA YW 1} 0.63 {NNB YDB 1} 0.95 {NNB YW 1} -0.95
+        {MDB VSS 2} 0.63 {NP YDB 1} 1.89 {NP YW 1} 1.26 {NP VHB 1} 1.26
+        {NP GA 1} -1.26 {NP VHB 3} 0.63 {PU BL 1} -1.89 {PU BLB 1} -0.63
+        {PU VHB 3} 0.63 {PU VHB 4} 0.63 {GK SLEEP_B 1} 1.89
+        BL 0.35 BLB 0.35
+    }
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
-        ::birlk::via2 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad ::birlk::track \
-        ::birlk::strip ::birlk::grow ::birlk::square ::birlk::span
+        ::birlk::via2 ::birlk::via3 ::birlk::pin ::birlk::mid ::birlk::tapsize ::birlk::viapad \
+        ::birlk::track ::birlk::strip ::birlk::grow ::birlk::square ::birlk::span
 }
 
 # COLUMNS
@@ -32,10 +46,9 @@ namespace eval birlk::bldrv {
 #   gates       {net side} or {net side L W}, side left or right
 #   at          the x offset of each region net's contact from x0
 #   tap         optional {kind net offset}: a well tap below the column
-# Gates of unequal W share their left edge. The gates of one side share a poly bar that stays
-# poly.2 clear of the other side's end caps, with its contact in the middle of the bar. An
-# offset outside the diffusion puts the mcon on the diffusion and runs metal1 out to the
-# offset, where the pin is.
+# Gates of unequal W share their left edge. The gates of one side share poly bars that stay
+# poly.2 clear of the other side's end caps. An offset outside the diffusion puts the mcon on
+# the diffusion and runs metal1 out to the offset, where the pin is.
 
 proc birlk::bldrv::bar {} {
     list [expr {[rule poly.8] + [rule poly.2]}] [expr {[rule licon.1] + 2 * [rule licon.8]}]
@@ -113,24 +126,25 @@ proc birlk::bldrv::column {command spec x0 y0} {
     set chain [birlk::chain $kind $x0 $y0 $items]
 
     # GATE BARS
+    # Neighbouring gates of one side and one net share a bar, with its contact in the middle.
     lassign [bar] clear width
     set pins {}
     foreach side {left right} {
-        set rows {}
-        set nets {}
+        set runs {}
+        set last {}
         foreach gate $gates box [dict get $chain gates] {
             lassign $gate net where
             birlk::check_choice $command "the side of a gate" $where {left right}
-            if {$where eq $side} {
-                lappend rows $box
-                lappend nets $net
+            if {$where ne $side} {
+                continue
             }
-        }
-        if {![llength $rows]} {
-            continue
-        }
-        if {[llength [lsort -unique $nets]] > 1} {
-            error "$command: the $side gates carry more than one net ([join [lsort -unique $nets] {, }])"
+            if {[llength $runs] && $net eq $last} {
+                set run [lindex $runs end]
+                lset runs end [list $net [concat [lindex $run 1] [list $box]]]
+            } else {
+                lappend runs [list $net [list $box]]
+            }
+            set last $net
         }
         if {$side eq "right"} {
             set inner [expr {$x0 + $wide + $clear}]
@@ -139,18 +153,21 @@ proc birlk::bldrv::column {command spec x0 y0} {
             set inner [expr {$x0 - $clear}]
             set outer [expr {$inner - $width}]
         }
-        foreach box $rows {
-            set edge [dict get $box [expr {$side eq "right" ? "x2" : "x1"}]]
-            rect poly $edge [dict get $box y1] $outer [dict get $box y2]
+        foreach run $runs {
+            lassign $run net rows
+            foreach box $rows {
+                set edge [dict get $box [expr {$side eq "right" ? "x2" : "x1"}]]
+                rect poly $edge [dict get $box y1] $outer [dict get $box y2]
+            }
+            set y1 [dict get [lindex $rows 0] y1]
+            set y2 [dict get [lindex $rows end] y2]
+            rect poly $inner $y1 $outer $y2
+            set x [mid $inner $outer]
+            set y [mid $y1 $y2]
+            polycontact $x $y y
+            mcon $x $y
+            lappend pins [list $net $x $y]
         }
-        set y1 [dict get [lindex $rows 0] y1]
-        set y2 [dict get [lindex $rows end] y2]
-        rect poly $inner $y1 $outer $y2
-        set x [mid $inner $outer]
-        set y [mid $y1 $y2]
-        polycontact $x $y y
-        mcon $x $y
-        lappend pins [list [lindex $nets 0] $x $y]
     }
 
     # REGION CONTACTS
@@ -203,104 +220,107 @@ proc birlk::bldrv::tap {kind net x y} {
 }
 
 # ROUTING
-# Every pin {net x y} gets a via1, a metal2 line up to its net's metal3 track and a via2
-# there. A pin {net x y m2} is already on metal2 and gets no via1. Each track runs over all
-# of its pins. Lines of different nets must keep m2.2 apart, and a pair that does not stops
-# the drawing before anything is painted.
-proc birlk::bldrv::route {command pins tracks {reach {}}} {
-    set line [expr {[lindex [viapad] 0] / 2.0}]
-    set pad2 [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
-    set pad2x [expr {$pad2 + [rule via2.5] - [rule via2.4]}]
-    set pad1y [expr {[lindex [viapad] 1] / 2.0}]
-    set shapes {}
-    foreach pin $pins {
-        lassign $pin net x y layer
-        set low [expr {$layer eq "m2" ? $y : $y - $pad1y}]
-        if {![dict exists $tracks $net]} {
-            error "$command: no track for net $net"
-        }
-        set ytrack [dict get $tracks $net]
-        if {$ytrack < $y} {
-            error "$command: the track of $net at $ytrack um lies below its pin at $y um"
-        }
-        lappend shapes [list $net [expr {$x - $line}] $low [expr {$x + $line}] [expr {$ytrack + $pad2}]]
-        lappend shapes [list $net [expr {$x - $pad2x}] [expr {$ytrack - $pad2}] [expr {$x + $pad2x}] [expr {$ytrack + $pad2}]]
+# Every net has a metal4 lane along y. A pin {net x y} on an mcon pad rises through a via1 and
+# via2 stack and runs on metal3 along y = const to its lane, where a via3 lands. Each shape is
+# planned first and checked against the shapes of other nets on its layer, so that a clash
+# stops the drawing before anything is painted.
+
+proc birlk::bldrv::reach {} {
+    expr {([rule via3.1] + 2 * [rule via3.4]) / 2.0 + [rule via3.5] - [rule via3.4]}
+}
+
+# The metal3 of a jog from x to a lane at xlane, at least m3.6 in area
+proc birlk::bldrv::jog {x y xlane} {
+    set half [expr {[track] / 2.0}]
+    set x1 [expr {min($x, $xlane) - [reach]}]
+    set x2 [expr {max($x, $xlane) + [reach]}]
+    set short [expr {[rule m3.6] / [track] - ($x2 - $x1)}]
+    if {$short > 0} {
+        set grow [expr {ceil($short * 100) / 200.0}]
+        set x1 [expr {$x1 - $grow}]
+        set x2 [expr {$x2 + $grow}]
     }
-    set space [rule m2.2]
+    list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# The metal2 of a via1 and via2 stack at (x, y)
+proc birlk::bldrv::stack {x y} {
+    set half [expr {[rule via2.1a] / 2.0 + [rule via2.5]}]
+    set high [expr {[rule via2.1a] / 2.0 + [rule via2.4]}]
+    list [expr {$x - $half}] [expr {$y - $high}] [expr {$x + $half}] [expr {$y + $high}]
+}
+
+proc birlk::bldrv::lane_box {x y1 y2} {
+    set half [expr {([rule via3.1] + 2 * [rule m4.3]) / 2.0}]
+    list [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Shapes {net x1 y1 x2 y2} of one layer. Two of different nets must keep space apart. Two of
+# one net that come closer without touching are bridged, since Magic spaces them too; the
+# bridges are returned and must keep space from the other nets as well.
+proc birlk::bldrv::clash {command layer shapes space} {
+    set bridges {}
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $shapes $i] neta ax1 ay1 ax2 ay2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $shapes $j] netb bx1 by1 bx2 by2
-            if {$neta eq $netb} {
+            if {!($ax1 < $bx2 + $space - 1e-6 && $bx1 < $ax2 + $space - 1e-6 &&
+                  $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6)} {
                 continue
             }
-            if {$ax1 < $bx2 + $space - 1e-6 && $bx1 < $ax2 + $space - 1e-6 &&
-                $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6} {
-                error "$command: the metal2 of $neta and $netb come closer than [rule m2.2] um near x = [format %.3f [expr {($ax1 + $ax2) / 2.0}]] um"
+            set where [format "(%.3f, %.3f)" [expr {($ax1 + $ax2) / 2.0}] [expr {($ay1 + $ay2) / 2.0}]]
+            if {$neta ne $netb} {
+                error "$command: the $layer of $neta and $netb come closer than $space um near $where"
+            }
+            set x1 [expr {max($ax1, $bx1)}]
+            set x2 [expr {min($ax2, $bx2)}]
+            set y1 [expr {max($ay1, $by1)}]
+            set y2 [expr {min($ay2, $by2)}]
+            if {$x2 >= $x1 - 1e-6 && $y2 >= $y1 - 1e-6} {
+                continue
+            }
+            if {$x2 - $x1 >= $space - 1e-6} {
+                lappend bridges [list $neta $x1 $y2 $x2 $y1]
+            } elseif {$y2 - $y1 >= $space - 1e-6} {
+                lappend bridges [list $neta $x2 $y1 $x1 $y2]
+            } else {
+                error "$command: two pieces of $neta on $layer come closer than $space um near $where and cannot be bridged"
             }
         }
     }
-
-    set spans {}
-    foreach pin $pins {
-        lassign $pin net x y layer
-        set ytrack [dict get $tracks $net]
-        if {$layer ne "m2"} {
-            via1 $x $y
+    foreach bridge $bridges {
+        lassign $bridge net x1 y1 x2 y2
+        foreach shape $shapes {
+            lassign $shape other bx1 by1 bx2 by2
+            if {$other ne $net && $x1 < $bx2 + $space - 1e-6 && $bx1 < $x2 + $space - 1e-6 &&
+                $y1 < $by2 + $space - 1e-6 && $by1 < $y2 + $space - 1e-6} {
+                error "$command: a bridge of $net on $layer comes closer than $space um to $other"
+            }
         }
-        rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $ytrack
-        via2 $x $ytrack
-        dict lappend spans $net $x
     }
-    dict for {net xs} $reach {
-        dict lappend spans $net {*}$xs
-    }
-    set half [expr {[track] / 2.0}]
-    dict for {net xs} $spans {
-        set y [dict get $tracks $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $pad2x}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $pad2x}]
-        rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    }
+    return $bridges
 }
 
-# Tracks from y upwards, one pitch apart, in the order given
-proc birlk::bldrv::tracks {nets y} {
-    set pitch [expr {[track] + [rule m3.2]}]
-    set found {}
-    foreach net $nets {
-        dict set found $net $y
-        set y [expr {$y + $pitch}]
-    }
-    return $found
-}
-
-# A subcell whose own origin lands at (x, y)
-proc birlk::bldrv::place {cell x y} {
+# A subcell whose own origin lands at (x, y), flipped upside down when asked
+proc birlk::bldrv::place {cell x y {flip 0}} {
     box values 0i 0i 0i 0i
-    getcell $cell child 0i 0i parent [birlk::grid $x]i [birlk::grid $y]i
-}
-
-# A drawn cell's pins {net x y layer}, moved to its place; names maps its pins to the parent's nets
-proc birlk::bldrv::pins_of {command drawn x y names {layer m1}} {
-    set found {}
-    dict for {pin net} $names {
-        if {![dict exists $drawn pins $pin]} {
-            error "$command: the subcell has no pin $pin (it has [join [dict keys [dict get $drawn pins]] {, }])"
-        }
-        lassign [dict get $drawn pins $pin] px py
-        lappend found [list $net [expr {$x + $px}] [expr {$y + $py}] $layer]
+    set at [list child 0i 0i parent [birlk::grid $x]i [birlk::grid $y]i]
+    if {$flip} {
+        getcell $cell v {*}$at
+    } else {
+        getcell $cell {*}$at
     }
-    return $found
 }
 
 # CHECKS
-# The header and the capacitor are folded into equal fingers no wider than the finger
-# variable. A header finger holds three contact columns (VHB, the substrate tap and VBOOST).
+# The header and the capacitor are folded into equal fingers no wider than the header and
+# finger variables. A header finger holds three contact columns (VHB, the substrate tap and
+# VBOOST).
 proc birlk::bldrv::fingers {sizes name} {
+    set widest [expr {$name eq "MHB" ? $birlk::bldrv::header : $birlk::bldrv::finger}]
     set w [dict get $sizes $name w]
-    set count [expr {int(ceil($w / $birlk::bldrv::finger - 1e-9))}]
+    set count [expr {int(ceil($w / $widest - 1e-9))}]
     return [list $count [expr {$w / $count}]]
 }
 
@@ -342,10 +362,12 @@ proc birlk::bldrv::check {sizes command} {
 }
 
 # CELL
-# From left to right: the converters for D and WE, the header MHB and the footers MFA and MFB,
-# the thin NMOS stacks of both NAND gates with the VHB capacitor MDB, the VHB well with their
-# PMOS and the pull-ups, the thick pull-down stacks, and the VBOOST well with the keepers. All
-# nets meet on metal3 tracks above the cell.
+# The driver fills one column of the array. From the array's edge up: the thick pull-down
+# stacks, the header MHB with the NAND footers, the thin NAND stacks with the VHB capacitor,
+# the VHB well with the NAND pull-ups and the bitline pull-ups, the VBOOST well with the
+# keepers, then the converter for D and, upside down above it, the one for WE. The converters
+# face each other across the rails, and every other net runs on a metal4 lane over the
+# devices and the converter for D.
 proc birlk::cells::bldrv {args} {
     set command "birlk::cell bldrv"
     set options [birlk::options $command $args {sizes {}}]
@@ -354,14 +376,28 @@ proc birlk::cells::bldrv {args} {
     return [birlk::bldrv::draw $command $sizes]
 }
 
-# The columns in groups of one well or oxide, left to right
-proc birlk::bldrv::groups {sizes} {
+# The rows of columns from the array's edge up, each {name well columns} with a column
+# {name spec}, or {name tap {kind net}} for a tap beside the column before it
+proc birlk::bldrv::rows {sizes} {
     set inset $birlk::bldrv::inset
     foreach name [dict keys $sizes] {
         foreach field {dev w l} {
             set $field$name [dict get $sizes $name $field]
         }
     }
+    set rows {}
+
+    # PULL-DOWNS
+    set columns {}
+    foreach {side gate line} {A GA BL B GB BLB} {
+        lappend columns PD$side [dict create dev $devPD1 w $wPD1 l $lPD1 regions [list $line {} VSS] \
+            gates [list [list $gate left $lPD2 $wPD2] {SLEEP_B right}] \
+            at [dict create $line $inset VSS [expr {$wPD1 - $inset}]] \
+            tap [list $devPD1 VSS [expr {$wPD1 - $inset}]]]
+    }
+    lappend rows pulldown {} $columns
+
+    # HEADER AND FOOTERS
     lassign [fingers $sizes MHB] count finger
     set regions {}
     set gates {}
@@ -370,30 +406,22 @@ proc birlk::bldrv::groups {sizes} {
         lappend gates {SLEEP_B right}
     }
     lappend regions [expr {$count % 2 ? "VBOOST" : "VHB"}]
-    set groups {}
-
-    # HEADER AND FOOTERS
-    # A footer has no VSS contact of its own, so its tap rises on a metal2 column left of the
-    # column of its stack node.
-    set thick [list [dict create dev $devMHB w $finger l $lMHB regions $regions gates $gates \
+    set columns [list MHB [dict create dev $devMHB w $finger l $lMHB regions $regions gates $gates \
         at [dict create VHB $inset VBOOST [expr {$finger - $inset}]] \
         tap [list $devMHB VSS [mid 0 $finger]]]]
-    foreach {gate node} {GA KA GB KB} {
-        lappend thick [dict create dev $devMF w $wMF l $lMF regions [list $node $gate] gates {{SLEEP_B right}} \
-            at [dict create $node $inset $gate [expr {$wMF - $inset}]] \
-            tap [list $devMF VSS [expr {$inset - $birlk::bldrv::column}]]]
+    foreach {side node gate} {A KA GA B KB GB} {
+        lappend columns MF$side [dict create dev $devMF w $wMF l $lMF regions [list $node $gate] \
+            gates {{SLEEP_B right}} at [dict create $node $inset $gate [expr {$wMF - $inset}]]]
     }
-    lappend groups thick $thick
+    lappend rows header {} $columns
 
     # THIN NMOS
-    set nmos [list [dict create tap [list $devNN1 VSS]]]
-    foreach {node data} {KA YD KB YDB} {
-        lappend nmos [dict create dev $devNN1 w $wNN1 l $lNN1 regions [list VSS {} $node] \
+    set columns {}
+    foreach {side data node} {A YD KA B YDB KB} {
+        lappend columns NN$side [dict create dev $devNN1 w $wNN1 l $lNN1 regions [list VSS {} $node] \
             gates [list [list YW right $lNN2] [list $data left $lNN1]] \
             at [dict create VSS $inset $node [expr {$wNN1 - $inset}]]]
     }
-
-    # VHB CAPACITOR
     lassign [fingers $sizes MDB] count finger
     set regions VSS
     set gates {}
@@ -401,144 +429,305 @@ proc birlk::bldrv::groups {sizes} {
         lappend regions VSS
         lappend gates {VHB right}
     }
-    lappend nmos [dict create dev $devMDB w $finger l $lMDB regions $regions gates $gates \
+    lappend columns MDB [dict create dev $devMDB w $finger l $lMDB regions $regions gates $gates \
         at [dict create VSS $inset] tap [list $devMDB VSS $inset]]
-    lappend groups thin $nmos
+    lappend rows thin {} $columns
 
     # VHB WELL
-    set pmos {}
-    foreach {gate data} {GA YD GB YDB} {
-        lappend pmos [dict create dev $devNP1 w $wNP1 l $lNP1 regions [list VHB $gate VHB] \
-            gates [list [list $data left $lNP1] [list YW right $lNP2]] \
-            at [dict create VHB $inset $gate [expr {$wNP1 - $inset}]] tap [list $devNP1 VHB $inset]]
-    }
-    # The pull-ups of both bitlines share one column, each pair of fingers around its own
-    # bitline contact.
-    lappend pmos [dict create dev $devPU w $wPU l $lPU regions {VHB BL VHB BLB VHB} \
+    # Both NAND gates' pull-ups share one column, with the pull-ups of YW in the middle. The
+    # bitline pull-ups of each bitline are two fingers around their own drain.
+    set columns [list NP [dict create dev $devNP1 w $wNP1 l $lNP1 regions {VHB GA VHB GB VHB} \
+        gates [list {YD left} [list YW right $lNP2] [list YW right $lNP2] {YDB left}] \
+        at [dict create VHB $inset GA [expr {$wNP1 - $inset}] GB [expr {$wNP1 - $inset}]]]]
+    lappend columns PU [dict create dev $devPU w $wPU l $lPU regions {VHB BL VHB BLB VHB} \
         gates {{GA left} {GA left} {GB right} {GB right}} \
         at [dict create VHB $inset BL [expr {$wPU - $inset}] BLB [mid 0 $wPU]] tap [list $devPU VHB $inset]]
-    lappend groups lowwell $pmos
-
-    # PULL-DOWNS
-    set pulldowns {}
-    foreach {gate line} {GA BL GB BLB} {
-        lappend pulldowns [dict create dev $devPD1 w $wPD1 l $lPD1 regions [list VSS {} $line] \
-            gates [list {SLEEP_B right} [list $gate left $lPD2 $wPD2]] \
-            at [dict create VSS [expr {$wPD1 - $inset}] $line $inset] \
-            tap [list $devPD1 VSS [expr {$wPD1 - $inset}]]]
-    }
-    lappend groups thick $pulldowns
+    lappend rows vhb low $columns
 
     # VBOOST WELL
-    # Both keepers share one chain with VBOOST in the middle. The chain is too narrow for more
-    # than one contact column, so VBOOST and GA leave on metal1 to columns left of it.
     set middle [mid 0 $wGK]
-    set jog [expr {$birlk::bldrv::column + 0.1}]
-    set xv [expr {$middle - $jog}]
-    lappend groups highwell [list \
-        [dict create dev $devGK w $wGK l $lGK regions {GA VBOOST GB} gates {{SLEEP_B right} {SLEEP_B right}} \
-            at [dict create GA [expr {$xv - $jog}] VBOOST $xv GB $middle] tap [list $devGK VBOOST $xv]]]
-    return $groups
+    lappend rows boost high [list GK [dict create dev $devGK w $wGK l $lGK regions {GA VBOOST GB} \
+        gates {{SLEEP_B right} {SLEEP_B right}} at [dict create GA $middle VBOOST $middle GB $middle]] \
+        GKTAP [list tap $devGK VBOOST]]
+    return $rows
+}
+
+# Columns placed left to right from x, each spacing from the last; returns {name x0} pairs
+# and the right edge
+proc birlk::bldrv::pack {columns x} {
+    lassign [tapsize] tapx tapy
+    set places {}
+    set gap 0
+    foreach {name spec} $columns {
+        if {[lindex $spec 0] eq "tap"} {
+            set left [expr {-$tapx / 2.0}]
+            set edge [expr {$tapx / 2.0}]
+        } else {
+            lassign [extent $spec] left edge
+        }
+        set x0 [expr {ceil(($x + $gap - $left) * 200 - 1e-6) / 200.0}]
+        lappend places $name $x0
+        set x [expr {$x0 + $edge}]
+        set gap $birlk::bldrv::spacing
+    }
+    return [list $places $x]
 }
 
 proc birlk::bldrv::draw {command sizes} {
-    set clearance $birlk::bldrv::clearance
-    set y0 1.2
+    variable pitch
+    variable keep
+    variable clearance
+    variable boundary
+    variable tapgap
     lassign [tapsize] tapx tapy
-    set half [expr {[lindex [viapad] 0] / 2.0}]
+    set below [expr {$tapgap + $tapy}]
+    set limit [expr {$pitch - $keep}]
+    set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
 
-    # CONVERTERS
+    # CONVERTER
     set converter [birlk::cell lvlconv]
     foreach key {width height pins} {
         if {![dict exists $converter $key]} {
             error "$command: birlk::cell lvlconv returned no $key"
         }
     }
-    birlk::start bldrv
-    set pins {}
-    set tops {}
-    set x 0.4
-    foreach {input output} {D YD WE YW} {
-        set names [dict create A $input SLEEP_B SLEEP_B Y $output VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS]
-        if {$input eq "D"} {
-            dict set names YB YDB
+    foreach port {A SLEEP_B Y YB VNON_RETENT VBOOST VSS} {
+        if {![dict exists $converter pins $port]} {
+            error "$command: birlk::cell lvlconv returned no pin $port"
         }
-        birlk::bldrv::place lvlconv $x 0
-        # The converter's pins are on metal2 at its upper edge.
-        lappend pins {*}[birlk::bldrv::pins_of $command $converter $x 0 $names m2]
-        lappend tops [dict get $converter height]
-        set x [expr {$x + [dict get $converter width] + $clearance}]
     }
+    birlk::start bldrv
 
     # DEVICES
-    # Each column keeps the spacing of the gate bars from its neighbour and the metal2 column
-    # from its neighbour's pins; a change of well or oxide adds the boundary.
-    set right [expr {$x - $clearance}]
-    set last $right
-    set gap $clearance
-    foreach {group items} [birlk::bldrv::groups $sizes] {
-        set boxes {}
-        foreach spec $items {
-            if {[dict exists $spec regions]} {
-                lassign [birlk::bldrv::extent $spec] left edge low high
-            } else {
-                set left [expr {-max($tapx, 2 * $half) / 2.0}]
-                set edge [expr {-$left}]
-                set low 0
-                set high 0
-            }
-            set x0 [expr {max($right + $gap - $left, $last + $birlk::bldrv::column - $low)}]
-            set x0 [expr {ceil($x0 * 200 - 1e-6) / 200.0}]
-            set gap $birlk::bldrv::spacing
-            if {[dict exists $spec regions]} {
-                set drawn [birlk::bldrv::column $command $spec $x0 $y0]
-                lappend pins {*}[dict get $drawn pins]
-                lappend boxes {*}[dict get $drawn diff]
-                lappend tops [dict get $drawn top]
-            } else {
-                lassign [dict get $spec tap] kind net
-                set tapped [birlk::bldrv::tap $kind $net $x0 [expr {$y0 + $tapy / 2.0}]]
-                lappend pins [dict get $tapped pin]
-                lappend boxes [dict get $tapped diff]
-            }
-            set right [expr {$x0 + $edge}]
-            set last [expr {$x0 + $high}]
+    # Each row starts a space above the row below: the tap of a thick or thin row, the
+    # oxide boundary, the n-well's spacing and enclosure, or the thick well's clearance.
+    set pins {}
+    set named {}
+    set top 1.9
+    set wells {}
+    foreach {row well columns} [rows $sizes] {
+        switch -- $row {
+            pulldown { set y0 $top }
+            header { set y0 [expr {$top + 0.4 + $below}] }
+            thin { set y0 [expr {$top + $boundary + $below}] }
+            vhb { set y0 [expr {$top + [rule diff/tap.9] + 0.2 + $enclosure + $below}] }
+            boost { set y0 [expr {[lindex $wells end 3] + $clearance + $enclosure}] }
         }
+        set y0 [expr {ceil($y0 * 200 - 1e-6) / 200.0}]
+        lassign [pack $columns $keep] places right
+        if {$right > $limit + 1e-6} {
+            error [format "%s: the %s row is %.3f um wide, more than the %.3f um between the keep-out strips" \
+                $command $row [expr {$right - $keep}] [expr {$limit - $keep}]]
+        }
+        set boxes {}
+        set tops {}
+        set last {}
+        foreach {name spec} $columns {
+            set x0 [dict get $places $name]
+            if {[lindex $spec 0] eq "tap"} {
+                lassign $spec - kind net
+                set tapped [tap $kind $net $x0 [mid [dict get $last y1] [dict get $last y2]]]
+                lappend pins [dict get $tapped pin]
+                dict set named $name [list [dict get $tapped pin]]
+                lappend boxes [dict get $tapped diff]
+                continue
+            }
+            set drawn [column $command $spec $x0 $y0]
+            lappend pins {*}[dict get $drawn pins]
+            dict set named $name [dict get $drawn pins]
+            lappend boxes {*}[dict get $drawn diff]
+            lappend tops [dict get $drawn top]
+            set last [dict create y1 $y0 y2 [dict get $drawn top]]
+        }
+        set top [tcl::mathfunc::max {*}$tops]
 
         # WELLS
-        if {$group in {lowwell highwell}} {
-            set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
-            set well [grow [span $boxes] $enclosure]
-            rect nwell {*}$well
-            set right [expr {max($right, [lindex $well 2])}]
+        if {$well eq "low"} {
+            set box [grow [span $boxes] $enclosure]
+            if {[lindex $box 0] < $keep - 1e-6 || [lindex $box 2] > $limit + 1e-6} {
+                error "$command: the VHB well reaches into the keep-out strips"
+            }
+            rect nwell {*}$box
+            lappend wells $box
+            set top [lindex $box 3]
+        } elseif {$well eq "high"} {
+            # The VBOOST well runs to both sides, where it merges with the neighbours'.
+            lassign [grow [span $boxes] $enclosure] - y1 - y2
+            set box [list 0 $y1 $pitch $y2]
+            rect nwell {*}$box
+            lappend wells $box
+            set top $y2
         }
-        set gap $birlk::bldrv::boundary
+    }
+    set ydevices $top
+
+    # LANES
+    # Each pin's metal2 runs from its contact to where its metal3 jog lies, as far as the
+    # lift of birlk::bldrv::lifts.
+    variable lanes
+    variable lifts
+    set m2 {}
+    set m3 {}
+    set jogs {}
+    set spans {}
+    dict for {name found} $named {
+        set count {}
+        foreach pin $found {
+            lassign $pin net x y
+            dict incr count $net
+            if {![dict exists $lanes $net]} {
+                error "$command: no lane for net $net"
+            }
+            set key [list $name $net [dict get $count $net]]
+            set lift [expr {[dict exists $lifts $key] ? [dict get $lifts $key] : 0}]
+            lappend jogs [list $net $x $y [expr {$y + $lift}] 1]
+        }
+    }
+    # The bitlines leave the lower edge on metal2 and turn onto their lanes at once.
+    dict for {net x} $birlk::bldrv::bitlines {
+        lappend jogs [list $net $x 0 [dict get $lifts $net] 0]
+    }
+    foreach job $jogs {
+        lassign $job net x y yjog contact
+        set xlane [dict get $lanes $net]
+        if {$contact} {
+            lappend m2 [list $net {*}[stack $x $y]]
+        }
+        if {$yjog != $y} {
+            set line [expr {[lindex [viapad] 0] / 2.0}]
+            lappend m2 [list $net [expr {$x - $line}] [expr {min($y, $yjog)}] [expr {$x + $line}] [expr {max($y, $yjog)}]]
+        }
+        lappend m2 [list $net {*}[stack $x $yjog]]
+        set box [jog $x $yjog $xlane]
+        if {[lindex $box 0] < $keep - 1e-6 && $x > $keep || [lindex $box 2] > $limit + 1e-6} {
+            set box [list $keep [lindex $box 1] [expr {[lindex $box 2] + $keep - [lindex $box 0]}] [lindex $box 3]]
+        }
+        lappend m3 [list $net {*}$box]
+        dict lappend spans $net $yjog
     }
 
-    # TRACKS
-    set ytrack [expr {ceil(([tcl::mathfunc::max {*}$tops] + 0.8) * 100) / 100.0}]
-    set order {VSS VNON_RETENT D WE SLEEP_B YD YDB YW KA KB VHB GA GB BL BLB VBOOST}
-    set tracks [birlk::bldrv::tracks $order $ytrack]
-    set reach {}
-    foreach net $birlk::bldrv::ports {
-        dict set reach $net 0.2
+    # CONVERTERS
+    # The converter for D faces up and the one for WE down, so that the pins of one port
+    # share a column and the rails lie between them. A port of one converter alone has its
+    # track on that converter's side of the shared rails.
+    set height [dict get $converter height]
+    set ylow [expr {ceil(([lindex $wells end 3] + $clearance) * 100 - 1e-6) / 100.0}]
+    set yedge [expr {$ylow + $height}]
+    set order {D YD YDB VSS VBOOST SLEEP_B VNON_RETENT WE YW}
+    set pitch3 [expr {[track] + [rule m3.2]}]
+    set tracks {}
+    set y [expr {$yedge + 0.6}]
+    foreach net $order {
+        dict set tracks $net $y
+        set y [expr {$y + $pitch3}]
     }
-    set right [expr {$right + 0.3}]
-    foreach net {VSS VNON_RETENT VBOOST} {
-        dict lappend reach $net $right
+    set yhigh [expr {$y - $pitch3 + 0.6}]
+    set top [expr {$yhigh + $height}]
+    place lvlconv $keep $ylow
+    place lvlconv $keep $top 1
+    set width [expr {max($pitch, ceil(($keep + [dict get $converter width] + $keep) * 100 - 1e-6) / 100.0)}]
+    set risers {}
+    foreach {names yport} [list {A D SLEEP_B SLEEP_B Y YD YB YDB VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS} $yedge \
+            {A WE SLEEP_B SLEEP_B Y YW VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS} $yhigh] {
+        dict for {port net} $names {
+            set x [expr {$keep + [lindex [dict get $converter pins $port] 0]}]
+            lappend risers [list $net $x $yport [dict get $tracks $net]]
+        }
     }
-    birlk::bldrv::route $command $pins $tracks $reach
+    set line [expr {[lindex [viapad] 0] / 2.0}]
+    foreach riser $risers {
+        lassign $riser net x y1 y2
+        lappend m2 [list $net [expr {$x - $line}] [expr {min($y1, $y2)}] [expr {$x + $line}] [expr {max($y1, $y2)}]]
+        lappend m2 [list $net {*}[stack $x $y2]]
+    }
+    dict for {net y} $tracks {
+        if {[dict exists $lanes $net]} {
+            dict lappend spans $net $y
+        }
+    }
+
+    # METAL4
+    set xpad [dict get $lanes D]
+    set ypad [expr {$birlk::bldrv::pad / 2.0 + 0.2}]
+    dict lappend spans D $ypad
+    set m4 {}
+    dict for {net ys} $spans {
+        lappend m4 [list $net {*}[lane_box [dict get $lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]]
+    }
+    lappend m4 [list D {*}[square $xpad $ypad $birlk::bldrv::pad]]
+
+    # CLASHES
+    set bridges {}
+    foreach {layer shapes space} [list metal2 $m2 [rule m2.2] metal3 $m3 [rule m3.2] metal4 $m4 [rule m4.2]] {
+        foreach bridge [clash $command $layer $shapes $space] {
+            lappend bridges [list $layer {*}[lrange $bridge 1 end]]
+        }
+    }
+
+    # PAINT
+    set line [expr {[lindex [viapad] 0] / 2.0}]
+    foreach job $jogs box $m3 {
+        lassign $job net x y yjog contact
+        if {$contact} {
+            via1 $x $y
+        } else {
+            rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $yjog
+        }
+        if {$yjog != $y} {
+            rect metal2 [expr {$x - $line}] [expr {min($y, $yjog)}] [expr {$x + $line}] [expr {max($y, $yjog)}]
+        }
+        via2 $x $yjog
+        rect metal3 {*}[lrange $box 1 end]
+        via3 [dict get $lanes $net] $yjog
+    }
+    foreach riser $risers {
+        lassign $riser net x y1 y2
+        rect metal2 [expr {$x - $line}] [expr {min($y1, $y2)}] [expr {$x + $line}] [expr {max($y1, $y2)}]
+        via2 $x $y2
+    }
+    set half [expr {[track] / 2.0}]
+    set reach2 [expr {[rule via2.1a] / 2.0 + [rule m3.4]}]
+    dict for {net y} $tracks {
+        if {$net in $birlk::bldrv::rails} {
+            set x1 0
+            set x2 $width
+        } else {
+            set xs [lmap riser $risers { if {[lindex $riser 0] ne $net} continue; lindex $riser 1 }]
+            lappend xs [dict get $lanes $net]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - [reach]}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + [reach]}]
+        }
+        rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        if {[dict exists $lanes $net]} {
+            via3 [dict get $lanes $net] $y
+        }
+    }
+    foreach shape $m4 {
+        rect metal4 {*}[lrange $shape 1 end]
+    }
+    foreach bridge $bridges {
+        rect {*}$bridge
+    }
 
     # PORTS
+    set pins {}
+    set rails {}
     set index 0
     foreach net $birlk::bldrv::ports {
-        pin $net metal3 0.2 [dict get $tracks $net] [incr index]
+        incr index
+        if {$net eq "D"} {
+            pin D metal4 $xpad $ypad $index
+            dict set pins D [list $xpad $ypad]
+        } elseif {[dict exists $birlk::bldrv::bitlines $net]} {
+            set x [dict get $birlk::bldrv::bitlines $net]
+            pin $net metal2 $x 0.1 $index
+            dict set pins $net [list $x 0]
+        } else {
+            set y [dict get $tracks $net]
+            pin $net metal3 0.3 $y $index
+            dict set pins $net [list 0.3 $y]
+            dict set rails $net $y
+        }
     }
-    set top [expr {round(([dict get $tracks VBOOST] + [track]) * 100) / 100.0}]
-    set width [expr {ceil(($right + 0.3) * 100) / 100.0}]
-    set pins {}
-    foreach net $birlk::bldrv::ports {
-        dict set pins $net [list 0.2 [dict get $tracks $net]]
-    }
-    return [dict create width $width height $top pins $pins]
+    return [dict create width $width height [expr {round($top * 100) / 100.0}] pins $pins rails $rails]
 }

@@ -61,6 +61,7 @@ namespace eval birlk {
         m3.1               0.30
         m3.2               0.30
         m3.4               0.065
+        m3.6               0.24
         via3.1             0.20
         via3.4             0.06
         via3.5             0.09
