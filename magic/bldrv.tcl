@@ -25,13 +25,15 @@ namespace eval birlk::bldrv {
     variable finger 2.0    ;# widest finger of MDB
     variable header 3.2    ;# widest finger of MHB, whose five fingers stand as high as the pull-downs
     variable pad 1.2       ;# side of the metal4 pad of D
-    variable lanes {BL 1.285 BLB 8.635 GA 2.65 GB 9.265 KA 2.02 KB 9.895 SLEEP_B 7.27 VBOOST 4.54 VHB 5.17 VSS 8.005 YD 1.915 YDB 9.895 YW 3.28 D 6.64}
+    # The metal4 lane of each net and the metal2 lift of each pin, {column net count} or a
+    # bitline, come from scripts/bldrv_lanes.py, which searches them from the drawn rows.
+    variable lanes {BL 0.97 BLB 9.265 GA 2.23 GB 9.895 KA 2.86 KB 7.165 SLEEP_B 8.005 VBOOST 6.535 VHB 5.065 VSS 8.635 YD 1.6 YDB 3.595 YW 5.905 D 4.33}
     variable lifts {
         {PDA BL 1} -0.63 {PDB BLB 1} 1.26 {MHB VHB 1} 0.63 {MFA GA 1} 0.63
-        {NNA YD 1} 0.95 {NNA YW 1} 0.63 {NNB YDB 1} 0.95 {NNB YW 1} -0.95
-        {MDB VSS 2} 0.63 {NP YDB 1} 1.89 {NP YW 1} 1.26 {NP VHB 1} 1.26
-        {NP GA 1} -1.26 {NP VHB 3} 0.63 {PU BL 1} -1.89 {PU BLB 1} -0.63
-        {PU VHB 3} 0.63 {PU VHB 4} 0.63 {GK SLEEP_B 1} 1.89
+        {NNA YD 1} 0.95 {NNA YW 1} -0.95 {NNB YW 1} -0.95 {MDB VSS 2} 0.63
+        {NP YD 1} 0.95 {NP VHB 1} -0.63 {NP GA 1} -1.89 {NP VHB 2} -1.89
+        {NP GB 1} 1.89 {NP VHB 3} 0.63 {PU GA 1} -1.89 {PU VHB 1} -0.63
+        {PU VHB 2} 0.95 {PU BLB 1} 0.63 {GK SLEEP_B 1} 1.89
         BL 0.35 BLB 0.35
     }
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
@@ -229,8 +231,9 @@ proc birlk::bldrv::reach {} {
     expr {([rule via3.1] + 2 * [rule via3.4]) / 2.0 + [rule via3.5] - [rule via3.4]}
 }
 
-# The metal3 of a jog from x to a lane at xlane, at least m3.6 in area
-proc birlk::bldrv::jog {x y xlane} {
+# The metal3 of a jog from x to a lane at xlane, at least m3.6 in area and, once lengthened
+# for that, still between low and high
+proc birlk::bldrv::jog {x y xlane low high} {
     set half [expr {[track] / 2.0}]
     set x1 [expr {min($x, $xlane) - [reach]}]
     set x2 [expr {max($x, $xlane) + [reach]}]
@@ -239,6 +242,13 @@ proc birlk::bldrv::jog {x y xlane} {
         set grow [expr {ceil($short * 100) / 200.0}]
         set x1 [expr {$x1 - $grow}]
         set x2 [expr {$x2 + $grow}]
+        if {$x1 < $low} {
+            set x2 [expr {$x2 + $low - $x1}]
+            set x1 $low
+        } elseif {$x2 > $high} {
+            set x1 [expr {$x1 - ($x2 - $high)}]
+            set x2 $high
+        }
     }
     list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
@@ -473,7 +483,9 @@ proc birlk::bldrv::pack {columns x} {
     return [list $places $x]
 }
 
-proc birlk::bldrv::draw {command sizes} {
+# The rows of devices, drawn into the current cell. Returns the pins {net x y} of each column
+# as contacts and the n-well boxes from the array's edge up as wells.
+proc birlk::bldrv::devices {command sizes} {
     variable pitch
     variable keep
     variable clearance
@@ -484,24 +496,9 @@ proc birlk::bldrv::draw {command sizes} {
     set limit [expr {$pitch - $keep}]
     set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
 
-    # CONVERTER
-    set converter [birlk::cell lvlconv]
-    foreach key {width height pins} {
-        if {![dict exists $converter $key]} {
-            error "$command: birlk::cell lvlconv returned no $key"
-        }
-    }
-    foreach port {A SLEEP_B Y YB VNON_RETENT VBOOST VSS} {
-        if {![dict exists $converter pins $port]} {
-            error "$command: birlk::cell lvlconv returned no pin $port"
-        }
-    }
-    birlk::start bldrv
-
-    # DEVICES
+    # ROWS
     # Each row starts a space above the row below: the tap of a thick or thin row, the
     # oxide boundary, the n-well's spacing and enclosure, or the thick well's clearance.
-    set pins {}
     set named {}
     set top 1.9
     set wells {}
@@ -527,13 +524,11 @@ proc birlk::bldrv::draw {command sizes} {
             if {[lindex $spec 0] eq "tap"} {
                 lassign $spec - kind net
                 set tapped [tap $kind $net $x0 [mid [dict get $last y1] [dict get $last y2]]]
-                lappend pins [dict get $tapped pin]
                 dict set named $name [list [dict get $tapped pin]]
                 lappend boxes [dict get $tapped diff]
                 continue
             }
             set drawn [column $command $spec $x0 $y0]
-            lappend pins {*}[dict get $drawn pins]
             dict set named $name [dict get $drawn pins]
             lappend boxes {*}[dict get $drawn diff]
             lappend tops [dict get $drawn top]
@@ -559,7 +554,32 @@ proc birlk::bldrv::draw {command sizes} {
             set top $y2
         }
     }
-    set ydevices $top
+    return [dict create contacts $named wells $wells]
+}
+
+proc birlk::bldrv::draw {command sizes} {
+    variable pitch
+    variable keep
+    variable clearance
+    set limit [expr {$pitch - $keep}]
+
+    # CONVERTER
+    set converter [birlk::cell lvlconv]
+    foreach key {width height pins} {
+        if {![dict exists $converter $key]} {
+            error "$command: birlk::cell lvlconv returned no $key"
+        }
+    }
+    foreach port {A SLEEP_B Y YB VNON_RETENT VBOOST VSS} {
+        if {![dict exists $converter pins $port]} {
+            error "$command: birlk::cell lvlconv returned no pin $port"
+        }
+    }
+    birlk::start bldrv
+
+    set placed [devices $command $sizes]
+    set named [dict get $placed contacts]
+    set wells [dict get $placed wells]
 
     # LANES
     # Each pin's metal2 runs from its contact to where its metal3 jog lies, as far as the
@@ -598,10 +618,7 @@ proc birlk::bldrv::draw {command sizes} {
             lappend m2 [list $net [expr {$x - $line}] [expr {min($y, $yjog)}] [expr {$x + $line}] [expr {max($y, $yjog)}]]
         }
         lappend m2 [list $net {*}[stack $x $yjog]]
-        set box [jog $x $yjog $xlane]
-        if {[lindex $box 0] < $keep - 1e-6 && $x > $keep || [lindex $box 2] > $limit + 1e-6} {
-            set box [list $keep [lindex $box 1] [expr {[lindex $box 2] + $keep - [lindex $box 0]}] [lindex $box 3]]
-        }
+        set box [jog $x $yjog $xlane [expr {min($x, $keep)}] $limit]
         lappend m3 [list $net {*}$box]
         dict lappend spans $net $yjog
     }
@@ -686,7 +703,6 @@ proc birlk::bldrv::draw {command sizes} {
         via2 $x $y2
     }
     set half [expr {[track] / 2.0}]
-    set reach2 [expr {[rule via2.1a] / 2.0 + [rule m3.4]}]
     dict for {net y} $tracks {
         if {$net in $birlk::bldrv::rails} {
             set x1 0
@@ -694,8 +710,7 @@ proc birlk::bldrv::draw {command sizes} {
         } else {
             set xs [lmap riser $risers { if {[lindex $riser 0] ne $net} continue; lindex $riser 1 }]
             lappend xs [dict get $lanes $net]
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - [reach]}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + [reach]}]
+            lassign [jog [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $keep $limit] x1 - x2
         }
         rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {[dict exists $lanes $net]} {
