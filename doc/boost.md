@@ -175,7 +175,7 @@ In standby WWLB stays at or above VBOOST (699.98 to 819.46 mV) at every corner a
 | BL, BLB | inout | VBOOST | bitlines |
 | VNON_RETENT, VBOOST, VSS | supply | | |
 
-Every port is labelled on its metal3 track at the left edge of the cell.
+BL and BLB are metal2 pins on the lower edge, D is a metal4 pad, and the other ports are labelled on their metal3 rails at the left edge of the cell.
 
 ### Circuit
 
@@ -191,7 +191,7 @@ The rest of the cell sits in the switched domain VHB, which the thick-oxide head
 
 | device | kind | W/L (um) | note |
 |---|---|---|---|
-| MHB | nfet_g5v0d10v5 | 16 / 1 | header, eight fingers |
+| MHB | nfet_g5v0d10v5 | 16 / 1 | header, five fingers |
 | NP1, NP2 | pfet_01v8_lvt | 1.2 / 0.35 | NAND2 pull-ups |
 | MF | nfet_g5v0d10v5 | 1.2 / 1 | NAND2 footer |
 | NN1, NN2 | nfet_01v8_lvt | 1.2 / 0.15 | NAND2 pull-downs |
@@ -211,17 +211,19 @@ We load each bitline with 68 fF. The wiring of BLB14, the worst of the 32 bitlin
 
 ### Layout
 
-The cell is one row. The converters for D and WE are placed as subcells at the left, 2.5 um apart and 2.5 um from the devices, which follow from left to right in five blocks.
+The driver fills one column of the array, 10.81 um wide, and is placed directly above it, mirrored in x in the odd columns like the cells. Nothing but the rails, the VBOOST well and the bitline pins comes within 0.7 um of either side, so that mirrored neighbours abut. From the array's edge up, five rows of devices lie below the two converters.
 
-- The header MHB, folded into eight fingers of 2 um so that it stays lower than the converter, then the footers MFA and MFB. Each has a thick-oxide substrate tap below it.
-- A thin substrate tap, the NMOS stacks of the two NAND gates and the capacitor MDB. Each stack is one column with NN2 at VSS below NN1 and the stack node KA or KB at the top. MDB is folded into two fingers of 1.5 um, which halves its width, and has its own substrate tap.
-- The VHB well, a thin-oxide n-well with a thin n-tap below each column. It holds NP1 and NP2 of each gate in one column and the four pull-up fingers in another.
-- The pull-down stacks, one column for each bitline with PD2 above PD1, each with a thick-oxide substrate tap.
-- The VBOOST well with GKA and GKB in one chain and a thick-oxide n-tap.
+- The pull-down stacks, one column for each bitline with PD2 at the bitline contact and PD1 laid 4 um long along the column up to VSS, each with a thick-oxide substrate tap below it.
+- The header MHB, folded into five fingers of 3.2 um so that it stands as high as the pull-downs, with a thick-oxide tap, and the footers MFA and MFB.
+- The thin NMOS stacks of both NAND gates and the capacitor MDB in two fingers of 1.5 um with a thin substrate tap, 1 um above the thick row.
+- The VHB well, with one column for the NAND pull-ups of both gates (those of YW in the middle) and one for the four bitline pull-up fingers, each pair around its own drain of 3 um by 0.28 um, and a thin n-tap.
+- The VBOOST well with GKA and GKB in one chain and a thick-oxide n-tap, 2.5 um above the VHB well. This well runs across the whole column and merges with the neighbours'.
 
-A footer is thick oxide and its NMOS stack thin, so the two cannot share a diffusion. Each footer stands in the thick block and meets its stack node on a metal3 track. The footer has no VSS contact, and its tap rises on a metal2 column left of the stack node. The two pull-up fingers of a bitline share one drain contact, so BL and BLB each have a single drain of 3 um by 0.28 um in the VHB well. The keepers are too narrow for two contact columns, so GA and VBOOST leave their chain on metal1. Blocks of different oxide or well keep 1 um apart, where Magic asks 0.825 um from thick-oxide diffusion to a thin-oxide well, and the pull-downs keep the VHB and VBOOST wells 9.6 um apart. Every net meets on a metal3 track above the row, reached by metal2 from each pin, and the drawing stops with an error where two metal2 lines of different nets would come closer than m2.2.
+The converter for D stands 2.5 um above the VBOOST well with its pins up, and the one for WE stands upside down above it, so that the pins of one port share a metal2 column. Between them lie the metal3 tracks of D, YD and YDB, the five rails (VSS, VBOOST, SLEEP_B, VNON_RETENT and WE), then YW. A port of one converter alone has its track on that converter's side of the rails. The rails cross the whole width and join the neighbouring drivers by abutment. The cell takes the converter only through the width, height and pins that `birlk::cell lvlconv` returns.
 
-With the converter drawn as it now stands the cell is 141.6 um by 23.91 um (sign-off area 3376 um2), and the two converters take 99 um of the width. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv`.
+Every other net runs on a metal4 lane along the column, over the devices and the converter for D. A contact reaches its lane through a via1 and via2 stack, a metal2 lift of up to 1.89 um where its neighbours need one, and a metal3 jog. The lane of each net and the lift of each contact are searched by `scripts/bldrv_lanes.py` from the contacts of the drawn rows (coordinate descent from random starts, seed 14), and the table it prints is kept in `magic/bldrv.tcl`; `--check` tells whether the table is still current. Before anything is painted, the drawing checks every metal2, metal3 and metal4 shape against those of other nets, bridges pieces of one net that come closer than the spacing, and stops with an error at a clash. D lands on a 1.2 um metal4 pad at x = 4.33 um just above the lower edge, where the macro lands its via4, and BL and BLB leave the lower edge on metal2 at x = 0.625 um and 2.29 um. The cell has no metal5.
+
+With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 92.44 um (sign-off area 999 um2). The rows and their clearance to the converter take 34.78 um, the two converters 51.42 um and the tracks between them 6.24 um. With the converter of 46.84 um by 13.33 um it was 49.44 um by 67.68 um, since that converter does not fit the column. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv` and `lvlconv`, with 165 fF of wiring in the extracted driver. Three drivers placed as in the array (column 0, column 1 mirrored, column 2) meet Magic's full rules (`tests/tcl/boost.test`).
 
 ### Testbench
 
@@ -258,35 +260,35 @@ Each row runs every corner at -40, 27 and 125 C. Two bitlines at 50 pA and 0.7 V
 
 ### Figures
 
-All figures are on the extracted cell, from `signoff run signoff/birlk.toml` on the cells as now drawn. Every row was met and no write stalled.
+All figures are on the extracted cell on the column pitch, from `signoff sim signoff/birlk.toml bldrv --corner C -j 1` for each of the three corners (`runs/bldrv_pitch/sim_typical.txt`, `sim_slow.txt` and `sim_fast.txt`), after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed for `bldrv`. Every row was met at its own points and no write stalled. The figures of the driver as a row of devices beside its converters are in brackets where they differ.
 
 Delay to 90% of VBOOST at VSUPPLY 0.8 V and VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 6.815 | 5.715 | 5.105 |
-| slow (ss) | 8.776 | 7.091 | 6.098 |
-| fast (ff) | 5.383 | 4.732 | 4.330 |
+| typical (tt) | 5.274 (6.815) | 4.411 (5.715) | 3.931 (5.105) |
+| slow (ss) | 6.819 (8.776) | 5.453 (7.091) | 4.682 (6.098) |
+| fast (ff) | 4.185 (5.383) | 3.708 (4.732) | 3.378 (4.330) |
 
 Rise to within 20 mV of VBOOST with the selected cell, VSUPPLY 0.6 V and VBOOST 1.1 V (ns), row `cell_bldrv_rise`:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 30.13 | 12.90 | 8.35 |
-| slow (ss) | 68.37 | 20.43 | 10.81 |
-| fast (ff) | 16.34 | 9.18 | 6.96 |
+| typical (tt) | 24.03 (30.13) | 9.80 (12.90) | 6.56 (8.35) |
+| slow (ss) | 50.99 (68.37) | 15.29 (20.43) | 8.40 (10.81) |
+| fast (ff) | 13.64 (16.34) | 7.33 (9.18) | 5.38 (6.96) |
 
-The thick-oxide driver took 496.1 ns to 90% of VBOOST at ss and -40 C with 20 fF and no cell; this one takes 64.53 ns to 90% with 68 fF and the cell.
+The bench keeps the 68 fF load of the first landing, so the gain is the driver's own wiring. The thick-oxide driver took 496.1 ns to 90% of VBOOST at ss and -40 C with 20 fF and no cell.
 
 Standby bitline current (pA), row `cell_bldrv_leak`:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 1.82 | 1.40 | 22.4 |
-| slow (ss) | 5.32 | 1.43 | 17.6 |
-| fast (ff) | 1.14 | 1.33 | 44.4 |
+| typical (tt) | 1.42 (1.82) | 1.40 | 22.4 |
+| slow (ss) | 4.21 (5.32) | 3.77 (1.43) | 17.6 |
+| fast (ff) | 12.4 (1.14) | 1.33 | 44.4 |
 
-The largest is the bitline held at 0 V at ff and 125 C, most of it the pull-up's drain junction, and it stands 11% under the row's bound. thin_v is at most 1.675 V (ss, -40 C). Over all 36 points high_mv was at most 1.42 mV and low_mv at most 0.30 mV.
+The largest is still the bitline held at 0 V at ff and 125 C, most of it the pull-up's drain junction, which the new layout keeps at one drain of 3 um by 0.28 um for each bitline, and it stands 11% under the row's bound. thin_v is at most 1.561 V (ss, -40 C; 1.675 V before). Over all 36 points high_mv was at most 1.43 mV (ff, 125 C, 0.6 V, VBOOST 1.3 V) and low_mv at most 1.46 mV (ss, -40 C, 0.6 V, VBOOST 1.1 V; 0.30 mV before).
 
 ### Special cases
 
@@ -331,7 +333,8 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 
 ## Open items
 
-- The converter, the wordline driver and the bitline driver are wide (46.84 um, 68.5 um and 141.6 um) because every terminal has its own metal2 column, against a 10.81 um column and a 3.21 um row pitch. The macro needs them folded or another floorplan.
+- The bitline driver fits the 10.81 um column but is 92.44 um tall against a target of 60 um, because the two converters stand one above the other and take 51.42 um of it. It uses metal4 for its lanes and its D pad over the devices and the converter for D, which the macro's straps must leave free. The macro as now drawn still stacks the drivers in a tower and fails drc and lvs with this driver, and so do the Tcl test `array-macro-drc` and the Python test `test_hand_estimate_against_the_signoff_write_time`, until the floorplan on the array's pitch lands.
 - The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
-- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 68.4 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
+- The wordline driver does not fit the 3.21 um row pitch yet.
+- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 51.0 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
