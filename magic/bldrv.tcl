@@ -576,14 +576,12 @@ proc birlk::bldrv::draw {command sizes} {
         }
     }
     birlk::start bldrv
-
     set placed [devices $command $sizes]
     set named [dict get $placed contacts]
     set wells [dict get $placed wells]
 
     # LANES
-    # Each pin's metal2 runs from its contact to where its metal3 jog lies, as far as the
-    # lift of birlk::bldrv::lifts.
+    # A pin's metal2 runs from its contact as far as its lift, where its metal3 jog lies.
     variable lanes
     variable lifts
     set m2 {}
@@ -687,8 +685,6 @@ proc birlk::bldrv::draw {command sizes} {
         lassign $job net x y yjog contact
         if {$contact} {
             via1 $x $y
-        } else {
-            rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $yjog
         }
         if {$yjog != $y} {
             rect metal2 [expr {$x - $line}] [expr {min($y, $yjog)}] [expr {$x + $line}] [expr {max($y, $yjog)}]
