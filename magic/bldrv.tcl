@@ -223,9 +223,9 @@ proc birlk::bldrv::tap {kind net x y} {
 
 # ROUTING
 # Every net has a metal4 lane along y. A pin {net x y} on an mcon pad rises through a via1 and
-# via2 stack and runs on metal3 along y = const to its lane, where a via3 lands. Each shape is
-# planned first and checked against the shapes of other nets on its layer, so that a clash
-# stops the drawing before anything is painted.
+# via2 stack and runs across on metal3 to its lane, where a via3 lands. Each shape is planned
+# first and checked against the shapes of other nets on its layer, so that a clash stops the
+# drawing before any wiring is painted.
 
 proc birlk::bldrv::reach {} {
     expr {([rule via3.1] + 2 * [rule via3.4]) / 2.0 + [rule via3.5] - [rule via3.4]}
