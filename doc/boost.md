@@ -231,7 +231,7 @@ With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 92.44 um (sign
 
 - The first holds the schedule of the driver's own rows. D = 1 is written from 100 ns to 1100 ns and D = 0 from 2100 ns to 3100 ns, each write followed by 1 us of parking. VNON_RETENT falls to 0 V at 4100 ns with SLEEP_B still at 3.3 V (the unpowered input domain). SLEEP_B falls at 4500 ns and VBOOST drops to 0.7 V. Switches then hold both bitlines at 0 V for 50 us and at 0.7 V for 50 us.
 - The second switches a selected `bit10t` (WWLB at 0 V, VRETENT at vdd) onto the bitlines and runs the two writes to 3200 ns, for `rise_ns`.
-- The third repeats the writes and the standby entry of the first from VBOOST 1.3 V with the bitlines floating, then the standby exit in the mode order (VBOOST at 5.0 us, VNON_RETENT at 5.3 us, SLEEP_B at 5.4 us) and a write of 0 at 5.6 us, and writes every node for `measure/thin_stress.py`. It first ran the whole 105.8 us schedule before the exit, which gave the same figures at 20.6 CPU s a run against 7.3 s now (`runs/bench_cpu.csv`).
+- The third repeats the writes and the standby entry of the first from VBOOST 1.3 V with the bitlines floating, then the standby exit in the mode order (VBOOST at 5.0 us, VNON_RETENT at 5.3 us, SLEEP_B at 5.4 us) and a write of 0 at 5.6 us, and writes every node for `measure/thin_stress.py`. It first ran the whole 105.8 us schedule before the exit, which gave the same figures at 20.6 CPU s a run against 7.3 s after the cut. On the driver as now drawn a run takes 5.7 CPU s (`runs/bench_cpu.csv`, `python3 scripts/bench_cpu.py` for this bench alone with two jobs).
 
 The standby currents come from the transient because a DC operating point in that state did not converge at -40 C. The transient uses Gear integration, because with the trapezoid rule the current into a held bitline alternated by 15 nA from step to step.
 
