@@ -23,17 +23,17 @@ namespace eval birlk::bldrv {
     variable inset 0.35    ;# of a region's contact from the diffusion edge
     variable tapgap 0.6    ;# column to tap, so that the n implant of an NMOS column is not cut narrow (hvntm.1)
     variable finger 2.0    ;# widest finger of MDB
-    variable header 3.2    ;# widest finger of MHB, whose five fingers stand as high as the pull-downs
+    variable header 2.0    ;# widest finger of MHB, so that it fits beside a converter
+    variable beside 0.3    ;# from a converter to the devices beside it
     variable pad 1.2       ;# side of the metal4 pad of D
     # The metal4 lane of each net and the metal2 lift of each pin, {column net count} or a
     # bitline, come from scripts/bldrv_lanes.py, which searches them from the drawn rows.
-    variable lanes {BL 0.97 BLB 9.265 GA 2.23 GB 9.895 KA 2.86 KB 7.165 SLEEP_B 8.005 VBOOST 6.535 VHB 5.065 VSS 8.635 YD 1.6 YDB 3.595 YW 5.905 D 4.33}
+    variable lanes {BL 0.865 BLB 9.685 GA 3.385 GB 7.48 KA 8.11 KB 9.79 SLEEP_B 5.695 VBOOST 2.65 VHB 6.64 VSS 5.065 YD 0.865 YDB 4.015 YW 8.74 D 2.02}
     variable lifts {
-        {PDA BL 1} -0.63 {PDB BLB 1} 1.26 {MHB VHB 1} 0.63 {MFA GA 1} 0.63
-        {NNA YD 1} 0.95 {NNA YW 1} -0.95 {NNB YW 1} -0.95 {MDB VSS 2} 0.63
-        {NP YD 1} 0.95 {NP VHB 1} -0.63 {NP GA 1} -1.89 {NP VHB 2} -1.89
-        {NP GB 1} 1.89 {NP VHB 3} 0.63 {PU GA 1} -1.89 {PU VHB 1} -0.63
-        {PU VHB 2} 0.95 {PU BLB 1} 0.63 {GK SLEEP_B 1} 1.89
+        {PDA BL 1} -0.63 {PDB GB 1} 0.63 {NP YDB 1} 0.63 {NP VHB 1} -0.63
+        {NP VHB 2} -1.89 {NP VHB 3} 1.89 {PU GB 1} 0.63 {PU BL 1} -1.89
+        {PU VHB 2} -0.63 {PU BLB 1} 1.89 {PU VHB 3} 0.63 {PU VHB 4} 0.63
+        {GK SLEEP_B 1} -1.89 {MHB VHB 3} -0.63 {MDB VSS 2} 0.63
         BL 0.35 BLB 0.35
     }
     namespace import ::birlk::rule ::birlk::rect ::birlk::polycontact ::birlk::mcon ::birlk::via1 \
@@ -386,8 +386,10 @@ proc birlk::cells::bldrv {args} {
     return [birlk::bldrv::draw $command $sizes]
 }
 
-# The rows of columns from the array's edge up, each {name well columns} with a column
-# {name spec}, or {name tap {kind net}} for a tap beside the column before it
+# The rows of columns from the array's edge up, each {name place columns} with a column
+# {name spec}, or {name tap {kind net}} for a tap beside the column before it. The place is
+# the well of a row (low for VHB, high for VBOOST) or the converter that the row may stand
+# beside, one column above the other, where the column leaves room.
 proc birlk::bldrv::rows {sizes} {
     set inset $birlk::bldrv::inset
     foreach name [dict keys $sizes] {
@@ -423,7 +425,7 @@ proc birlk::bldrv::rows {sizes} {
         lappend columns MF$side [dict create dev $devMF w $wMF l $lMF regions [list $node $gate] \
             gates {{SLEEP_B right}} at [dict create $node $inset $gate [expr {$wMF - $inset}]]]
     }
-    lappend rows header {} $columns
+    lappend rows header XD $columns
 
     # THIN NMOS
     set columns {}
@@ -441,7 +443,7 @@ proc birlk::bldrv::rows {sizes} {
     }
     lappend columns MDB [dict create dev $devMDB w $finger l $lMDB regions $regions gates $gates \
         at [dict create VSS $inset] tap [list $devMDB VSS $inset]]
-    lappend rows thin {} $columns
+    lappend rows thin XW $columns
 
     # VHB WELL
     # Both NAND gates' pull-ups share one column, with the pull-ups of YW in the middle. The
@@ -483,18 +485,46 @@ proc birlk::bldrv::pack {columns x} {
     return [list $places $x]
 }
 
-# The rows of devices, drawn into the current cell. Returns the pins {net x y} of each column
-# as contacts and the n-well boxes from the array's edge up as wells.
-proc birlk::bldrv::devices {command sizes} {
+# The devices and the converters, drawn into the current cell. Returns the pins {net x y} of
+# each column as contacts, the n-well boxes of the rows, the bottom of each converter (low and
+# high, which is the edge that the upside-down converter for WE faces the rails with), the
+# metal3 tracks between the converters and the top of the cell.
+proc birlk::bldrv::layout {command sizes converter} {
     variable pitch
     variable keep
     variable clearance
     variable boundary
     variable tapgap
+    variable beside
     lassign [tapsize] tapx tapy
     set below [expr {$tapgap + $tapy}]
     set limit [expr {$pitch - $keep}]
     set enclosure [expr {max([rule diff/tap.17], [rule diff/tap.19]) + 0.1}]
+    set height [dict get $converter height]
+
+    # PLACES
+    # A row stands beside its converter, one column above the other, where each of its columns
+    # fits between the converter and the keep-out strip and all of them fit its height.
+    set xside [expr {$keep + [dict get $converter width] + $beside}]
+    set stacked {}
+    set sides {}
+    foreach {row place columns} [rows $sizes] {
+        if {$place in {XD XW}} {
+            set fits 1
+            foreach {name spec} $columns {
+                lassign [extent $spec] left right
+                if {$xside - $left + $right > $limit + 1e-6} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                dict set sides $place $columns
+                continue
+            }
+            set place {}
+        }
+        lappend stacked $row $place $columns
+    }
 
     # ROWS
     # Each row starts a space above the row below: the tap of a thick or thin row, the
@@ -502,14 +532,19 @@ proc birlk::bldrv::devices {command sizes} {
     set named {}
     set top 1.9
     set wells {}
-    foreach {row well columns} [rows $sizes] {
+    set previous {}
+    foreach {row well columns} $stacked {
         switch -- $row {
             pulldown { set y0 $top }
             header { set y0 [expr {$top + 0.4 + $below}] }
             thin { set y0 [expr {$top + $boundary + $below}] }
-            vhb { set y0 [expr {$top + [rule diff/tap.9] + 0.2 + $enclosure + $below}] }
+            vhb {
+                set space [expr {$previous eq "thin" ? [rule diff/tap.9] + 0.2 : $boundary}]
+                set y0 [expr {$top + $space + $enclosure + $below}]
+            }
             boost { set y0 [expr {[lindex $wells end 3] + $clearance + $enclosure}] }
         }
+        set previous $row
         set y0 [expr {ceil($y0 * 200 - 1e-6) / 200.0}]
         lassign [pack $columns $keep] places right
         if {$right > $limit + 1e-6} {
@@ -554,13 +589,52 @@ proc birlk::bldrv::devices {command sizes} {
             set top $y2
         }
     }
-    return [dict create contacts $named wells $wells]
+
+    # CONVERTERS
+    # The converter for D faces up and the one for WE down, so that the pins of one port
+    # share a column and the rails lie between them. A port of one converter alone has its
+    # track on that converter's side of the shared rails.
+    set ylow [expr {ceil(([lindex $wells end 3] + $clearance) * 100 - 1e-6) / 100.0}]
+    set yedge [expr {$ylow + $height}]
+    set pitch3 [expr {[track] + [rule m3.2]}]
+    set tracks {}
+    set y [expr {$yedge + 0.6}]
+    foreach net {D YD YDB VSS VBOOST SLEEP_B VNON_RETENT WE YW} {
+        dict set tracks $net $y
+        set y [expr {$y + $pitch3}]
+    }
+    set yhigh [expr {$y - $pitch3 + 0.6}]
+    set top [expr {$yhigh + $height}]
+    place lvlconv $keep $ylow
+    place lvlconv $keep $top 1
+
+    # BESIDE THE CONVERTERS
+    # The columns stand one above the other, a spacing apart, and a micron from the tracks.
+    foreach {place y1 y2} [list XD [expr {$ylow + $beside}] [expr {$yedge - 1.0}] \
+            XW [expr {$yhigh + 1.0}] [expr {$top - $beside}]] {
+        if {![dict exists $sides $place]} {
+            continue
+        }
+        set y $y1
+        foreach {name spec} [dict get $sides $place] {
+            lassign [extent $spec] left
+            set x0 [expr {ceil(($xside - $left) * 200 - 1e-6) / 200.0}]
+            set y0 [expr {ceil(($y + ([dict exists $spec tap] ? $below : 0)) * 200 - 1e-6) / 200.0}]
+            set drawn [column $command $spec $x0 $y0]
+            dict set named $name [dict get $drawn pins]
+            set y [expr {[dict get $drawn top] + $birlk::bldrv::spacing}]
+        }
+        if {$y - $birlk::bldrv::spacing > $y2 + 1e-6} {
+            error [format "%s: the columns beside %s reach %.3f um, above the %.3f um that it leaves" \
+                $command $place [expr {$y - $birlk::bldrv::spacing}] $y2]
+        }
+    }
+    return [dict create contacts $named wells $wells low $ylow high $yhigh tracks $tracks top $top]
 }
 
 proc birlk::bldrv::draw {command sizes} {
     variable pitch
     variable keep
-    variable clearance
     set limit [expr {$pitch - $keep}]
 
     # CONVERTER
@@ -576,9 +650,10 @@ proc birlk::bldrv::draw {command sizes} {
         }
     }
     birlk::start bldrv
-    set placed [devices $command $sizes]
+    set placed [layout $command $sizes $converter]
     set named [dict get $placed contacts]
-    set wells [dict get $placed wells]
+    set tracks [dict get $placed tracks]
+    set top [dict get $placed top]
 
     # LANES
     # A pin's metal2 runs from its contact as far as its lift, where its metal3 jog lies.
@@ -621,25 +696,9 @@ proc birlk::bldrv::draw {command sizes} {
         dict lappend spans $net $yjog
     }
 
-    # CONVERTERS
-    # The converter for D faces up and the one for WE down, so that the pins of one port
-    # share a column and the rails lie between them. A port of one converter alone has its
-    # track on that converter's side of the shared rails.
-    set height [dict get $converter height]
-    set ylow [expr {ceil(([lindex $wells end 3] + $clearance) * 100 - 1e-6) / 100.0}]
-    set yedge [expr {$ylow + $height}]
-    set order {D YD YDB VSS VBOOST SLEEP_B VNON_RETENT WE YW}
-    set pitch3 [expr {[track] + [rule m3.2]}]
-    set tracks {}
-    set y [expr {$yedge + 0.6}]
-    foreach net $order {
-        dict set tracks $net $y
-        set y [expr {$y + $pitch3}]
-    }
-    set yhigh [expr {$y - $pitch3 + 0.6}]
-    set top [expr {$yhigh + $height}]
-    place lvlconv $keep $ylow
-    place lvlconv $keep $top 1
+    # CONVERTERS' PINS
+    set yedge [expr {[dict get $placed low] + [dict get $converter height]}]
+    set yhigh [dict get $placed high]
     set width [expr {max($pitch, ceil(($keep + [dict get $converter width] + $keep) * 100 - 1e-6) / 100.0)}]
     set risers {}
     foreach {names yport} [list {A D SLEEP_B SLEEP_B Y YD YB YDB VNON_RETENT VNON_RETENT VBOOST VBOOST VSS VSS} $yedge \
@@ -672,8 +731,14 @@ proc birlk::bldrv::draw {command sizes} {
     lappend m4 [list D {*}[square $xpad $ypad $birlk::bldrv::pad]]
 
     # CLASHES
+    # The tracks between the converters count at their full width.
+    set half [expr {[track] / 2.0}]
+    set barriers $m3
+    dict for {net y} $tracks {
+        lappend barriers [list $net 0 [expr {$y - $half}] $width [expr {$y + $half}]]
+    }
     set bridges {}
-    foreach {layer shapes space} [list metal2 $m2 [rule m2.2] metal3 $m3 [rule m3.2] metal4 $m4 [rule m4.2]] {
+    foreach {layer shapes space} [list metal2 $m2 [rule m2.2] metal3 $barriers [rule m3.2] metal4 $m4 [rule m4.2]] {
         foreach bridge [clash $command $layer $shapes $space] {
             lappend bridges [list $layer {*}[lrange $bridge 1 end]]
         }
@@ -681,6 +746,7 @@ proc birlk::bldrv::draw {command sizes} {
 
     # PAINT
     set line [expr {[lindex [viapad] 0] / 2.0}]
+    set landed {}
     foreach job $jogs box $m3 {
         lassign $job net x y yjog contact
         if {$contact} {
@@ -691,7 +757,18 @@ proc birlk::bldrv::draw {command sizes} {
         }
         via2 $x $yjog
         rect metal3 {*}[lrange $box 1 end]
-        via3 [dict get $lanes $net] $yjog
+        # Jogs of one net that meet their lane closer than a via3 pitch share the first's via3,
+        # since their metal3 overlaps or is bridged.
+        set near 0
+        foreach done [expr {[dict exists $landed $net] ? [dict get $landed $net] : {}}] {
+            if {abs($done - $yjog) < 0.5} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            via3 [dict get $lanes $net] $yjog
+            dict lappend landed $net $yjog
+        }
     }
     foreach riser $risers {
         lassign $riser net x y1 y2

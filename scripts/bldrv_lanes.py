@@ -14,8 +14,6 @@ REPO = Path(__file__).resolve().parent.parent
 TCL = REPO / "magic" / "bldrv.tcl"
 
 KEEP, LIMIT = 0.7, 10.11             # the column less its keep-out strips
-TOP = 40.0                           # above every row; the nets of the converters run on up
-RISING = {"SLEEP_B", "VSS", "VBOOST", "VNON_RETENT", "YD", "YDB", "YW", "D"}
 BOTTOM = {"BL": 0.625, "BLB": 2.29}  # bitline pins on the lower edge
 BOTTOM_Y = 0.35
 LIFTS = [0.0, 0.63, -0.63, 1.26, -1.26, 0.95, -0.95, 1.89, -1.89]
@@ -31,17 +29,21 @@ SPACE = {"metal2": 0.14, "metal3": 0.3, "metal4": 0.3}
 CONTACTS = r"""
 lappend auto_path [file join [pwd] magic]
 package require birlk
+set converter [birlk::cell lvlconv]
 birlk::start bldrv_lanes
-set placed [birlk::bldrv::devices search $birlk::bldrv::sizes]
+set placed [birlk::bldrv::layout search $birlk::bldrv::sizes $converter]
 dict for {name pins} [dict get $placed contacts] {
     puts "CONTACTS $name: $pins"
+}
+dict for {net y} [dict get $placed tracks] {
+    puts "TRACK $net $y"
 }
 quit -noprompt
 """
 
 
 def contacts():
-    """The pins of each column of the drawn rows, as [(column, [(net, x, y)])]."""
+    """The pins of each column as [(column, [(net, x, y)])] and the tracks between the converters."""
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
         handle.write(CONTACTS)
@@ -51,7 +53,11 @@ def contacts():
     finally:
         os.unlink(handle.name)
     found = []
+    tracks = {}
     for line in run.stdout.splitlines():
+        track = re.match(r"^TRACK (\w+) ([-\d.e]+)$", line)
+        if track:
+            tracks[track.group(1)] = float(track.group(2))
         match = re.match(r"^CONTACTS (\w+): (.*)$", line)
         if match:
             pins = [(net, float(x), float(y))
@@ -59,7 +65,7 @@ def contacts():
             found.append((match.group(1), pins))
     if not found:
         raise SystemExit(f"bldrv_lanes: Magic printed no contacts:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return found
+    return found, tracks
 
 
 def jog(x, y, lane):
@@ -81,8 +87,9 @@ def near(a, b, space):
 
 
 class Plan:
-    def __init__(self, pins):
+    def __init__(self, pins, tracks=None):
         self.pins = pins  # (net, x, y, movable)
+        self.tracks = tracks or {}
         self.nets = sorted({pin[0] for pin in pins}) + ["D"]
         grid = [round(KEEP + LANE_HALF + 0.105 * k, 3) for k in range(100)
                 if KEEP + LANE_HALF + 0.105 * k <= LIMIT - LANE_HALF + 1e-9]
@@ -103,9 +110,11 @@ class Plan:
             metal3.append((net, jog(x, at, lanes[net])))
             low, high = spans.get(net, (at, at))
             spans[net] = (min(low, at), max(high, at))
-        spans["D"] = (PAD, TOP)
-        for net in RISING & set(spans):
-            spans[net] = (spans[net][0], TOP)
+        spans.setdefault("D", (PAD, PAD))
+        for net, y in self.tracks.items():
+            if net in spans:
+                spans[net] = (min(spans[net][0], y), max(spans[net][1], y))
+            metal3.append((net, (0.0, y - JOG_HALF, LIMIT + KEEP, y + JOG_HALF)))
         metal4 = [(net, (lanes[net] - LANE_HALF, spans[net][0] - LANE_HALF, lanes[net] + LANE_HALF,
                          spans[net][1] + LANE_HALF)) for net in self.nets]
         metal4.append(("D", (lanes["D"] - PAD, 0.2, lanes["D"] + PAD, 0.2 + 2 * PAD)))
@@ -190,10 +199,10 @@ def main():
     parser.add_argument("--restarts", type=int, default=40)
     parser.add_argument("--check", action="store_true", help="fail if magic/bldrv.tcl holds other tables")
     args = parser.parse_args()
-    columns = contacts()
+    columns, tracks = contacts()
     pins = [(net, x, y, True) for _, found in columns for net, x, y in found]
     pins += [(net, x, BOTTOM_Y, False) for net, x in BOTTOM.items()]
-    plan = Plan(pins)
+    plan = Plan(pins, tracks)
     cost, lanes, lifts = plan.search(args.seed, args.restarts)
     if cost >= 1:
         for clash in plan.clashes(lanes, lifts)[:10]:

@@ -22,7 +22,7 @@ foreach {label call message} {
     wlkeeper-narrow  {birlk::cell wlkeeper -sizes {MNO {w 1.0}}}      {*W of MNO must be at least 1.2 um to hold its source and drain contacts apart*}
     wlkeeper-option  {birlk::cell wlkeeper -pitch 3}                  {*unknown option -pitch*}
     bldrv-device     {birlk::cell bldrv -sizes {PU0 {l 0.5}}}         {*unknown device PU0*}
-    bldrv-header     {birlk::cell bldrv -sizes {MHB {w 16.01}}}       {*W of MHB does not split into 6 fingers on the 5 nm grid*}
+    bldrv-header     {birlk::cell bldrv -sizes {MHB {w 16.01}}}       {*W of MHB does not split into 9 fingers on the 5 nm grid*}
     bldrv-footer     {birlk::cell bldrv -sizes {MF {w 1.0}}}          {*W of MF must be at least 1.2 um to hold two contacts side by side*}
     bldrv-capacitor  {birlk::cell bldrv -sizes {MDB {dev nfet_g5v0d10v5}}} {*MDB must be a thin-oxide NMOS kind*}
     bldrv-fold       {birlk::cell bldrv -sizes {MDB {w 3.005}}}       {*W of MDB does not split into 2 fingers on the 5 nm grid*}
