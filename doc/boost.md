@@ -191,7 +191,7 @@ The rest of the cell sits in the switched domain VHB, which the thick-oxide head
 
 | device | kind | W/L (um) | note |
 |---|---|---|---|
-| MHB | nfet_g5v0d10v5 | 16 / 1 | header, five fingers |
+| MHB | nfet_g5v0d10v5 | 16 / 1 | header, eight fingers |
 | NP1, NP2 | pfet_01v8_lvt | 1.2 / 0.35 | NAND2 pull-ups |
 | MF | nfet_g5v0d10v5 | 1.2 / 1 | NAND2 footer |
 | NN1, NN2 | nfet_01v8_lvt | 1.2 / 0.15 | NAND2 pull-downs |
@@ -211,19 +211,19 @@ We load each bitline with 68 fF. The wiring of BLB14, the worst of the 32 bitlin
 
 ### Layout
 
-The driver fills one column of the array, 10.81 um wide, and is placed directly above it, mirrored in x in the odd columns like the cells. Nothing but the rails, the VBOOST well and the bitline pins comes within 0.7 um of either side, so that mirrored neighbours abut. From the array's edge up, five rows of devices lie below the two converters.
+The driver fills one column of the array, 10.81 um wide, and is placed directly above it, mirrored in x in the odd columns like the cells. Nothing but the rails, the VBOOST well and the bitline pins comes within 0.7 um of either side, so that mirrored neighbours abut. Three rows of devices lie below the two converters, and the other devices stand beside the converters.
 
 - The pull-down stacks, one column for each bitline with PD2 at the bitline contact and PD1 laid 4 um long along the column up to VSS, each with a thick-oxide substrate tap below it.
-- The header MHB, folded into five fingers of 3.2 um so that it stands as high as the pull-downs, with a thick-oxide tap, and the footers MFA and MFB.
-- The thin NMOS stacks of both NAND gates and the capacitor MDB in two fingers of 1.5 um with a thin substrate tap, 1 um above the thick row.
-- The VHB well, with one column for the NAND pull-ups of both gates (those of YW in the middle) and one for the four bitline pull-up fingers, each pair around its own drain of 3 um by 0.28 um, and a thin n-tap.
+- The VHB well, 1 um above them, with one column for the NAND pull-ups of both gates (those of YW in the middle) and one for the four bitline pull-up fingers, each pair around its own drain of 3 um by 0.28 um, and a thin n-tap.
 - The VBOOST well with GKA and GKB in one chain and a thick-oxide n-tap, 2.5 um above the VHB well. This well runs across the whole column and merges with the neighbours'.
 
-The converter for D stands 2.5 um above the VBOOST well with its pins up, and the one for WE stands upside down above it, so that the pins of one port share a metal2 column. Between them lie the metal3 tracks of D, YD and YDB, the five rails (VSS, VBOOST, SLEEP_B, VNON_RETENT and WE), then YW. A port of one converter alone has its track on that converter's side of the rails. The rails cross the whole width and join the neighbouring drivers by abutment. The cell takes the converter only through the width, height and pins that `birlk::cell lvlconv` returns.
+The converter for D stands 2.5 um above the VBOOST well with its pins up, and the one for WE stands upside down above it, so that the pins of one port share a metal2 column. Between them lie the metal3 tracks of D, YD and YDB, the five rails (VSS, VBOOST, SLEEP_B, VNON_RETENT and WE), then YW. A port of one converter alone has its track on that converter's side of the rails. The rails cross the whole width and join the neighbouring drivers by abutment.
 
-Every other net runs on a metal4 lane along the column, over the devices and the converter for D. A contact reaches its lane through a via1 and via2 stack, a metal2 lift of up to 1.89 um where its neighbours need one, and a metal3 jog. The lane of each net and the lift of each contact are searched by `scripts/bldrv_lanes.py` from the contacts of the drawn rows (coordinate descent from random starts, seed 14), and the table it prints is kept in `magic/bldrv.tcl`; `--check` tells whether the table is still current. Before anything is painted, the drawing checks every metal2, metal3 and metal4 shape against those of other nets, bridges pieces of one net that come closer than the spacing, and stops with an error at a clash. D lands on a 1.2 um metal4 pad at x = 4.33 um just above the lower edge, where the macro lands its via4, and BL and BLB leave the lower edge on metal2 at x = 0.625 um and 2.29 um. The cell has no metal5.
+A converter 5.5 um wide leaves 3.6 um of the column beside it. The header MHB, folded into eight fingers of 2 um, stands there beside the converter for D with its thick-oxide tap below it and the footers MFA and MFB above it. The thin NMOS stacks of both NAND gates and the capacitor MDB (two fingers of 1.5 um) with a thin substrate tap stand beside the converter for WE, 1 um from the tracks. A row whose columns do not fit beside its converter is stacked with the others instead, as with the converter of 46.84 um. The cell takes the converter only through the width, height and pins that `birlk::cell lvlconv` returns.
 
-With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 92.44 um (sign-off area 999 um2). The rows and their clearance to the converter take 34.78 um, the two converters 51.42 um and the tracks between them 6.24 um. With the converter of 46.84 um by 13.33 um it was 49.44 um by 67.68 um, since that converter does not fit the column. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv` and `lvlconv`, with 165 fF of wiring in the extracted driver. Three drivers placed as in the array (column 0, column 1 mirrored, column 2) meet Magic's full rules (`tests/tcl/boost.test`).
+Every other net runs on a metal4 lane along the column, over the devices and the converters. A contact reaches its lane through a via1 and via2 stack, a metal2 lift of up to 1.89 um where its neighbours need one, and a metal3 jog. The lane of each net and the lift of each contact are searched by `scripts/bldrv_lanes.py` from the contacts and tracks of the drawn cell (coordinate descent from random starts, seed 14), and the table it prints is kept in `magic/bldrv.tcl`; `--check` tells whether the table is still current, and it must be run again when the converter or a size changes. Before the wiring is painted, the drawing checks every metal2, metal3 and metal4 shape against those of other nets and against the tracks, bridges pieces of one net that come closer than the spacing, and stops with an error at a clash. D lands on a 1.2 um metal4 pad at x = 2.02 um just above the lower edge, where the macro lands its via4, and BL and BLB leave the lower edge on metal2 at x = 0.625 um and 2.29 um. The cell has no metal5.
+
+With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 78.2 um (sign-off area 846 um2). The rows and their clearance to the converter take 20.54 um, the two converters 51.42 um and the tracks between them 6.24 um, so the 60 um of the floorplan cannot be met while the converters stand one above the other. With all rows stacked below the converters it was 92.44 um, and with the converter of 46.84 um by 13.33 um 49.44 um by 67.68 um. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv` and `lvlconv`, with 168 fF of wiring in the extracted driver. Three drivers placed as in the array (column 0, column 1 mirrored, column 2) meet Magic's full rules (`tests/tcl/boost.test`).
 
 ### Testbench
 
@@ -231,7 +231,7 @@ With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 92.44 um (sign
 
 - The first holds the schedule of the driver's own rows. D = 1 is written from 100 ns to 1100 ns and D = 0 from 2100 ns to 3100 ns, each write followed by 1 us of parking. VNON_RETENT falls to 0 V at 4100 ns with SLEEP_B still at 3.3 V (the unpowered input domain). SLEEP_B falls at 4500 ns and VBOOST drops to 0.7 V. Switches then hold both bitlines at 0 V for 50 us and at 0.7 V for 50 us.
 - The second switches a selected `bit10t` (WWLB at 0 V, VRETENT at vdd) onto the bitlines and runs the two writes to 3200 ns, for `rise_ns`.
-- The third repeats the writes and the standby entry of the first from VBOOST 1.3 V with the bitlines floating, then the standby exit in the mode order (VBOOST at 5.0 us, VNON_RETENT at 5.3 us, SLEEP_B at 5.4 us) and a write of 0 at 5.6 us, and writes every node for `measure/thin_stress.py`. It first ran the whole 105.8 us schedule before the exit, which gave the same figures at 20.6 CPU s a run against 7.3 s after the cut. On the driver as now drawn a run takes 5.7 CPU s (`runs/bench_cpu.csv`, `python3 scripts/bench_cpu.py` for this bench alone with two jobs).
+- The third repeats the writes and the standby entry of the first from VBOOST 1.3 V with the bitlines floating, then the standby exit in the mode order (VBOOST at 5.0 us, VNON_RETENT at 5.3 us, SLEEP_B at 5.4 us) and a write of 0 at 5.6 us, and writes every node for `measure/thin_stress.py`. It first ran the whole 105.8 us schedule before the exit, which gave the same figures at 20.6 CPU s a run against 7.3 s after the cut. On the driver as now drawn a run takes 5.5 CPU s (`runs/bench_cpu.csv`, `python3 scripts/bench_cpu.py` for this bench alone with two jobs).
 
 The standby currents come from the transient because a DC operating point in that state did not converge at -40 C. The transient uses Gear integration, because with the trapezoid rule the current into a held bitline alternated by 15 nA from step to step.
 
@@ -260,23 +260,23 @@ Each row runs every corner at -40, 27 and 125 C. Two bitlines at 50 pA and 0.7 V
 
 ### Figures
 
-All figures are on the extracted cell on the column pitch, from `signoff sim signoff/birlk.toml bldrv --corner C -j 1` for each of the three corners (`runs/bldrv_pitch/sim_typical.txt`, `sim_slow.txt` and `sim_fast.txt`), after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed for `bldrv`. Every row was met at its own points and no write stalled. The figures of the driver as a row of devices beside its converters are in brackets where they differ.
+All figures are on the extracted cell as now drawn, from `signoff sim signoff/birlk.toml bldrv --corner C` for each of the three corners (`runs/bldrv_pitch/sim_typical.txt`, `sim_slow.txt` and `sim_fast.txt`), after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed for `bldrv`. Every row was met at its own points and no write stalled. The figures of the driver as a row of devices beside its converters, before it was drawn on the column pitch, are in brackets.
 
 Delay to 90% of VBOOST at VSUPPLY 0.8 V and VBOOST 1.3 V (ns):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 5.274 (6.815) | 4.411 (5.715) | 3.931 (5.105) |
-| slow (ss) | 6.819 (8.776) | 5.453 (7.091) | 4.682 (6.098) |
-| fast (ff) | 4.185 (5.383) | 3.708 (4.732) | 3.378 (4.330) |
+| typical (tt) | 5.187 (6.815) | 4.310 (5.715) | 3.882 (5.105) |
+| slow (ss) | 6.691 (8.776) | 5.362 (7.091) | 4.629 (6.098) |
+| fast (ff) | 4.055 (5.383) | 3.580 (4.732) | 3.302 (4.330) |
 
 Rise to within 20 mV of VBOOST with the selected cell, VSUPPLY 0.6 V and VBOOST 1.1 V (ns), row `cell_bldrv_rise`:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 24.03 (30.13) | 9.80 (12.90) | 6.56 (8.35) |
-| slow (ss) | 50.99 (68.37) | 15.29 (20.43) | 8.40 (10.81) |
-| fast (ff) | 13.64 (16.34) | 7.33 (9.18) | 5.38 (6.96) |
+| typical (tt) | 23.16 (30.13) | 9.62 (12.90) | 6.40 (8.35) |
+| slow (ss) | 48.87 (68.37) | 14.80 (20.43) | 8.17 (10.81) |
+| fast (ff) | 12.74 (16.34) | 6.98 (9.18) | 5.27 (6.96) |
 
 The bench keeps the 68 fF load of the first landing, so the gain is the driver's own wiring. The thick-oxide driver took 496.1 ns to 90% of VBOOST at ss and -40 C with 20 fF and no cell.
 
@@ -284,11 +284,11 @@ Standby bitline current (pA), row `cell_bldrv_leak`:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| typical (tt) | 1.42 (1.82) | 1.40 | 22.4 |
-| slow (ss) | 4.21 (5.32) | 3.77 (1.43) | 17.6 |
-| fast (ff) | 12.4 (1.14) | 1.33 | 44.4 |
+| typical (tt) | 1.28 (1.82) | 1.41 (1.40) | 22.4 (22.4) |
+| slow (ss) | 2.85 (5.32) | 1.20 (1.43) | 17.6 (17.6) |
+| fast (ff) | 2.64 (1.14) | 1.34 (1.33) | 44.4 (44.4) |
 
-The largest is still the bitline held at 0 V at ff and 125 C, most of it the pull-up's drain junction, which the new layout keeps at one drain of 3 um by 0.28 um for each bitline, and it stands 11% under the row's bound. thin_v is at most 1.561 V (ss, -40 C; 1.675 V before). Over all 36 points high_mv was at most 1.43 mV (ff, 125 C, 0.6 V, VBOOST 1.3 V) and low_mv at most 1.46 mV (ss, -40 C, 0.6 V, VBOOST 1.1 V; 0.30 mV before).
+The largest is still the bitline held at 0 V at ff and 125 C, most of it the pull-up's drain junction, which stays one drain of 3 um by 0.28 um for each bitline, and it stands 11% under the row's bound. thin_v is at most 1.653 V (ss, -40 C; 1.675 V before), 0.15 V under the row's bound. Over all 36 points high_mv was at most 1.42 mV (ff, 125 C, 0.6 V, VBOOST 1.3 V) and low_mv at most 0.09 mV (ss, -40 C, 0.6 V, VBOOST 1.1 V).
 
 ### Special cases
 
@@ -333,8 +333,8 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 
 ## Open items
 
-- The bitline driver fits the 10.81 um column but is 92.44 um tall against a target of 60 um, because the two converters stand one above the other and take 51.42 um of it. It uses metal4 for its lanes and its D pad over the devices and the converter for D, which the macro's straps must leave free. The macro as now drawn still stacks the drivers in a tower and fails drc and lvs with this driver, and so do the Tcl test `array-macro-drc` and the Python test `test_hand_estimate_against_the_signoff_write_time`, until the floorplan on the array's pitch lands.
+- The bitline driver fits the 10.81 um column but is 78.2 um tall against a target of 60 um, because the two converters stand one above the other and, with the tracks between them, take 57.66 um of it. It uses metal4 for its lanes and its D pad over the devices and the converters, which the macro's straps must leave free. The macro as now drawn still stacks the drivers in a tower and fails drc and lvs with this driver, and so do the Tcl test `array-macro-drc` and the Python test `test_hand_estimate_against_the_signoff_write_time`, until the floorplan on the array's pitch lands.
 - The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
 - The wordline driver does not fit the 3.21 um row pitch yet.
-- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 51.0 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
+- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 48.9 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.
