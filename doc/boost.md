@@ -219,7 +219,7 @@ The driver fills one column of the array, 10.81 um wide, and is placed directly 
 
 The converter for D stands 2.5 um above the VBOOST well with its pins up, and the one for WE stands upside down above it, so that the pins of one port share a metal2 column. Between them lie the metal3 tracks of D, YD and YDB, the five rails (VSS, VBOOST, SLEEP_B, VNON_RETENT and WE), then YW. A port of one converter alone has its track on that converter's side of the rails. The rails cross the whole width and join the neighbouring drivers by abutment.
 
-A converter 5.5 um wide leaves 3.6 um of the column beside it. The header MHB, folded into eight fingers of 2 um, stands there beside the converter for D with its thick-oxide tap below it and the footers MFA and MFB above it. The thin NMOS stacks of both NAND gates and the capacitor MDB (two fingers of 1.5 um) with a thin substrate tap stand beside the converter for WE, 1 um from the tracks. A row whose columns do not fit beside its converter is stacked with the others instead, as with the converter of 46.84 um. The cell takes the converter only through the width, height and pins that `birlk::cell lvlconv` returns.
+A converter 5.5 um wide leaves 3.6 um of the column beside it. The header MHB, folded into eight fingers of 2 um, stands there beside the converter for D with its thick-oxide tap below it and the footers MFA and MFB above it. The thin NMOS stacks of both NAND gates and the capacitor MDB (two fingers of 1.5 um) with a thin substrate tap stand beside the converter for WE, 1 um from the tracks. A row whose columns do not fit beside its converter, as with the converter of 46.84 um, is stacked with the others instead, and the lane table must then be searched again. The cell takes the converter only through the width, height and pins that `birlk::cell lvlconv` returns.
 
 Every other net runs on a metal4 lane along the column, over the devices and the converters. A contact reaches its lane through a via1 and via2 stack, a metal2 lift of up to 1.89 um where its neighbours need one, and a metal3 jog. The lane of each net and the lift of each contact are searched by `scripts/bldrv_lanes.py` from the contacts and tracks of the drawn cell (coordinate descent from random starts, seed 14), and the table it prints is kept in `magic/bldrv.tcl`; `--check` tells whether the table is still current, and it must be run again when the converter or a size changes. Before the wiring is painted, the drawing checks every metal2, metal3 and metal4 shape against those of other nets and against the tracks, bridges pieces of one net that come closer than the spacing, and stops with an error at a clash. D lands on a 1.2 um metal4 pad at x = 2.02 um just above the lower edge, where the macro lands its via4, and BL and BLB leave the lower edge on metal2 at x = 0.625 um and 2.29 um. The cell has no metal5.
 
