@@ -182,7 +182,7 @@ The first landing held no margin at the sf corner in the cold, and a review of t
 Periphery, floorplan and budget review
 --------------------------------------
 
-The macro's first landing stalled every write at the pattern's point (0.6 V, VBOOST 1.1 V, ss, -40 C), stood at 0.161 mm2 with the drivers and keepers in towers, and took 56 of its 60 CI minutes on two cores. One reviewer worked cases through the plan's change for it with short device and bare-core runs.
+The macro's first landing stalled every write at the pattern's point (0.6 V, VBOOST 1.1 V, ss, -40 C), stood at 0.161 mm2 with the drivers and keepers in towers, and took 56 of its 60 CI minutes on two cores. The macro is now on the array's pitch at 39,454 um2 (``doc/write.md``, Floorplan). One reviewer worked cases through the plan's change for it with short device and bare-core runs.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The macro's first landing stalled every write at the pattern's point (0.6 V, VBO
      - The budget's pattern line buys too few time points for five writes and eight reads, the 0.6 V macro write and the thin pull-down's nine-run write entry were missing from it, and a bare ``uic`` start of the core began with Q at 1.22 V.
      - serious
      - The pattern target is 90 s with shared events, one pattern run on the macro as built is measured before the pattern bench is written, the 0.6 V macro write is judged in CI at the slow corner only, and ``uic`` stays only where every fixed node is set and the figure equals the operating-point start within 1%.
-     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone, and the thin pull-down's write entry moved to retention (C2). The write bench's ``uic`` start equals an operating-point start within 0.01% at ss and -40 C with the new periphery (``runs/write_uic.txt``). The measured pattern run, ``runs/ci_budget.md`` and the same comparison for the bench at the pattern's supply are *planned* with the floorplan and budget work.
+     - The 0.6 V macro write is the row ``cell_birlk16x16_write_pattern``, judged at ss and -40 C alone, and the thin pull-down's write entry moved to retention (C2). The write bench's ``uic`` start equals an operating-point start within 0.01% at ss and -40 C with the new periphery (``runs/write_uic.txt``). The bench at the pattern's supply agrees with its operating-point start within 0.06% (``runs/economy/uic.md``). One pattern run on the extracted macro at tt took 145.5 CPU s against the 90 s target (``runs/pattern_probe/``), and ``runs/ci_budget.md`` projects the first release at about 149 CPU minutes against 105, so it does not fit two cores in 60 minutes with every row; that finding stands open for review and no check is dropped.
    * - C2
      - The thin pull-down cannot fail leakage, a missed ``[[fault]]`` blocks a release for good, and its write entry rests on the macro's boosted node.
      - serious

@@ -13,9 +13,9 @@ make test       # own tests: the Tcl library, the measures and the sizing code
 make signoff    # build every layout and netlist from source, then signoff run on both configurations
 ```
 
-`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. The schematic of `array16x16` and the read testbench are typed out by `python3 scripts/array_schematic.py`, and the flat schematic of the macro `birlk16x16` with the write, boost and pattern-supply write testbenches by `python3 scripts/macro_schematic.py`. Their outputs are committed; `--check` tells whether they are up to date, and the Python tests run it. `make signoff` runs `signoff run signoff/birlk.toml` (the specification) and `signoff run signoff/crossings.toml` (our own rows at the skew corners sf and fs), each whole, and writes the time of each check to `runs/ci_times_birlk.csv` and `runs/ci_times_crossings.csv`. `.ci/run` installs the system packages, runs `make test` and `make signoff`, fails if either fails, and prints `signoff/pending`, `tests/misses.md` and the CPU files.
+`make layout` and `make netlist` build the layouts (`build/mag`, `build/gds`) and the netlists (`build/netlist`) alone. `make floorplan` draws the picture of the macro's floorplan, `doc/floorplan.png`, from its GDS with `scripts/floorplan_png.py` (KLayout's Python module, as in `$PYTHON_EXE`). The schematic of `array16x16` and the read testbench are typed out by `python3 scripts/array_schematic.py`, and the flat schematic of the macro `birlk16x16` with the write, boost and pattern-supply write testbenches by `python3 scripts/macro_schematic.py`. Their outputs are committed; `--check` tells whether they are up to date, and the Python tests run it. `make signoff` runs `signoff run signoff/birlk.toml` (the specification) and `signoff run signoff/crossings.toml` (our own rows at the skew corners sf and fs), each whole, and writes the time of each check to `runs/ci_times_birlk.csv` and `runs/ci_times_crossings.csv`. `.ci/run` installs the system packages, runs `make test` and `make signoff`, fails if either fails, and prints `signoff/pending`, `tests/misses.md` and the CPU files.
 
-`make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. It is not part of CI. Run it whenever a bench, its cell, its corners or its rows change, and commit the file.
+`runs/ci_budget.md` sets the architecture's CPU budget beside what each item costs, with the projection for the first release from a scratch pattern run on the extracted macro (`runs/pattern_probe/`, not part of CI). `make bench-cpu` simulates each bench once more on its own and writes its CPU time to `runs/bench_cpu.csv`, because `signoff run` runs all benches in one process. It is not part of CI. Run it whenever a bench, its cell, its corners or its rows change, and commit the file.
 
 The sizing runs are `python3 sizing/size_cell.py` (about 15 minutes on two cores); they write `runs/sizing.txt`, which `doc/sizing.md` explains. The hold study over the five process corners is `python3 measure/hold_skew.py` (`doc/hold.md`).
 
@@ -49,7 +49,7 @@ The project needs the kit sky130A under `$PDK_ROOT` and these tools on the PATH:
 |---|---|
 | `magic/` | the `birlk` Tcl package, one file per primitive and per cell, and the kit rule values in `rules.tcl` |
 | `xschem/` | schematics, symbols and testbenches |
-| `measure/` | scripts that turn simulation output into the figures that the benches print, among them `thin_stress.py`, which finds the largest voltage across any thin-oxide device of an extracted cell over a bench's stress run |
+| `measure/` | scripts that turn simulation output into the figures that the benches print, among them `thin_stress.py`, which finds the largest voltage across any thin-oxide device of an extracted cell over a bench's stress run, and `net_cap.py`, which sums the extracted wiring capacitance of named nets |
 | `sizing/` | the hand sizing scripts |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | own tests (`tcl/`, `python/`), their inputs (`cases/`, `fixtures/`) and the planted faults (`faults/`) |

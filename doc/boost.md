@@ -172,24 +172,24 @@ The keeper is drawn for a stack of keepers at 6.42 um, two rows of the array, al
 
 The output stage lies left of the converter in one row: MPO in the VHK well with its thin-oxide n-tap above it, MNO, MNS and MHK with a thick-oxide substrate tap above MHK, then MPK in the VBOOST well with its thick-oxide n-tap above it. In the pull-down MNS lies between WWLB and M and the thin MNO between M and VSS, so the thin device is at the foot of the stack. MNO has no tap of its own, because the thick tap covers it within LU.2. The thick NMOS devices hold the VHK well and the VBOOST well apart. The VBOOST well spans the keeper's height and merges with the wells of the keepers above and below, while the VHK well keeps nwell.2a from the next keeper's. Every device is folded into fingers of 2 um whatever its length (two each for MHK, MNS and MPO), so MNS is the tallest at 4.8 um. The drawing stops with an error where a device would not fit the pitch.
 
-SLEEP_B, VNON_RETENT, VBOOST and VSS run on metal1 rails over the keeper's full height between the output stage and the converter, so that stacked keepers join by abutment. Each pin of the converter continues on metal2 to its rail, and A and Y to a via2 over the first rail. The nets of the output stage run on horizontal metal3 tracks. WSEL and Y keep the height of the converter's pins. Every other track takes the lowest height that keeps m3.2 from the tracks beside it and keeps its via stack on a rail clear of the converter's metal2. WSEL and WWLB end in metal3 pads of 1.2 by 0.33 um at the left edge. The cell has no metal4 or metal5, so the macro can route over it on both.
+SLEEP_B, VNON_RETENT, VBOOST and VSS run on metal1 rails over the keeper's full height between the output stage and the converter, so that stacked keepers join by abutment. Each pin of the converter continues on metal2 to its rail, and A and Y to a via2 over the first rail. The nets of the output stage run on horizontal metal3 tracks. WSEL and Y keep the height of the converter's pins, except that Y's track moves off its pin by the 0.03 um that the slice's pins of A and Y, 0.6 um apart, lack for two tracks. Every other track takes the lowest height that keeps m3.2 from the tracks beside it and keeps its via stack on a rail clear of the converter's metal2. WSEL and WWLB end in metal3 pads of 1.2 by 0.33 um at the left edge. The cell has no metal4 or metal5, so the macro can route over it on both.
 
 | item | x (um) | y (um) |
 |---|---|---|
-| WSEL pad, centre | 0.800 | 5.310 |
+| WSEL pad, centre | 0.800 | 4.480 |
 | WWLB pad, centre | 0.800 | 0.315 |
 | VSS rail | 14.295 | 0 to 6.42 |
 | VBOOST rail | 14.895 | 0 to 6.42 |
 | SLEEP_B rail | 15.495 | 0 to 6.42 |
 | VNON_RETENT rail | 16.095 | 0 to 6.42 |
 
-The rails are 0.4 um wide. `birlk::cell wlkeeper` returns the pad centres as `pads` and the rails' x as `rails`. The towered macro of today lands a metal2 line from above on each point of `pins`, so each rail has a via1 at its top and WSEL and WWLB each rise on a metal2 column to the upper edge.
+The rails are 0.4 um wide. `birlk::cell wlkeeper` returns the pad centres as `pads` and the rails' x as `rails`.
 
-The cell is 42.51 um by 6.42 um (sign-off area 272 um2), and the converter takes 25.71 um of the width. With the converter as it stood before its slice (48.04 um by 13.33 um) the same code drew 30.13 um by 48.46 um. The Tcl test `boost-keeper-tile` stacks three keepers at their height and checks them with Magic's full rules.
+The cell is 36.00 um by 6.42 um (sign-off area 229.8 um2) with the converter slice of 19.20 um, which takes that much of the width. With the first slice of 25.71 um it was 42.51 um wide. With the converter as it stood before its slice (48.04 um by 13.33 um) the same code drew 30.13 um by 48.46 um. The Tcl test `boost-keeper-tile` stacks three keepers at their height and checks them with Magic's full rules.
 
 ### Testbench
 
-`xschem/wlkeeper_tb.sch` loads WWLB with 146 fF: the 32 access-device gates of a row (`pfet_g5v0d10v5` 0.42/0.5, about 0.85 fF each) and 119 fF of wiring. The wiring is that of WWLB14, the worst row of the extracted `birlk16x16` of the first landing (129.3 fF), less the 10.7 fF inside the keeper as it was then drawn. The keeper as now drawn has 4.6 fF of its own on WWLB, and the load is kept until the macro is on the pitch (see Open items). The bench first loaded 35 fF, which counted 16 gates instead of 32 and the array's wordline alone. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
+`xschem/wlkeeper_tb.sch` loads WWLB with 146 fF: the 32 access-device gates of a row (`pfet_g5v0d10v5` 0.42/0.5, about 0.85 fF each) and 119 fF of wiring. The wiring is that of WWLB14, the worst row of the extracted `birlk16x16` of the first landing (129.3 fF), less the 10.7 fF inside the keeper as it was then drawn. The keeper as now drawn has 4.6 fF of its own on WWLB. On the pitch the macro's worst wordline (WWLB1) carries 61.7 fF of wiring, keeper and channel included, so a row loads its keeper with about 89 fF with the gates. The bench keeps 146 fF, which leaves the keeper rows on the safe side (see Bitline load for the measure). The bench first loaded 35 fF, which counted 16 gates instead of 32 and the array's wordline alone. WSEL steps as A does in the converter's testbench, once at the row's point and once with VBOOST at VNON_RETENT. A third run is a standby episode from the active levels with WSEL low: SLEEP_B falls at 100 ns, VNON_RETENT at 200 ns, and VBOOST drops to 0.7 V between 300 and 400 ns and stays there until 5 us. `measure/wlkeeper.py` prints `delay_ns` (WSEL at 50% to WWLB at 50%, the slower edge, the 300 ns window when an edge stalls), `high_mv`, `low_mv`, their unboosted counterparts and `standby_mv`, the lowest WWLB from 500 ns on.
 
 | row | figure | bound | at | from |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ select_ns and release_ns at 0.6 V with VBOOST 1.1 V (ns):
 | slow (ss) | 36.156 | 11.166 | 7.710 | 54.116 | 15.478 | 6.957 |
 | fast (ff) | 6.371 | 5.042 | 5.142 | 8.456 | 5.038 | 3.826 |
 
-The keeper in one row beside the converter of 46.84 um, 68.5 um wide, gave 5.405 ns, 51.841 ns and 74.514 ns for the first three figures at ss and -40 C. The keeper on the pitch around the converter before its slice gave 4.942 ns, 50.294 ns and 70.401 ns, and with the slice 4.073 ns, 36.156 ns and 54.116 ns, so most of the gain comes with the slice.
+The keeper in one row beside the converter of 46.84 um, 68.5 um wide, gave 5.405 ns, 51.841 ns and 74.514 ns for the first three figures at ss and -40 C. The keeper on the pitch around the converter before its slice gave 4.942 ns, 50.294 ns and 70.401 ns, and with the slice 4.073 ns, 36.156 ns and 54.116 ns, so most of the gain comes with the slice. These runs had the first slice of 25.71 um. The sign-off run with the final slice of 19.20 um gave 3.968 ns, 34.918 ns, 44.94 ns and 1.4645 V as the worst delay, select, release and thin_v (`signoff run signoff/birlk.toml`, spec check).
 
 The release is the tighter of the two. It waits for the converter's Y to fall through MN2, whose gate AB comes from the input inverter at 0.6 V, and then for the 0.15 um `pfet_01v8` MPO to pull 146 fF up through the header.
 
@@ -268,7 +268,7 @@ PU is 0.25 um long. At ss and -40 C a 0.25 um `pfet_01v8` carries 3.1 uA/um at |
 
 #### Bitline load
 
-We load each bitline with 68 fF. The wiring of BLB14, the worst of the 32 bitlines in the extracted `birlk16x16` of the first landing, is 104.0 fF, of which 38.9 fF lies inside the bitline driver as it was then drawn, so 65.0 fF lies between the driver and the cells. Fifteen unselected access-device drains take 3.0 fF (0.2 fF each, from an ngspice ramp at tt). The sixteenth cell is a real `bit10t`, switched onto the bitlines for the run of the `cell_bldrv_rise` row. The extracted driver brings its own wiring. The array alone has 16.7 fF on BLB0, so the floorplan on the array's pitch will lighten this load.
+We load each bitline with 68 fF. The wiring of BLB14, the worst of the 32 bitlines in the extracted `birlk16x16` of the first landing, is 104.0 fF, of which 38.9 fF lies inside the bitline driver as it was then drawn, so 65.0 fF lies between the driver and the cells. Fifteen unselected access-device drains take 3.0 fF (0.2 fF each, from an ngspice ramp at tt). The sixteenth cell is a real `bit10t`, switched onto the bitlines for the run of the `cell_bldrv_rise` row. The extracted driver brings its own wiring. The array alone has 16.7 fF on BLB0. With the macro on the array's pitch the worst bitline, BLB0, carries 22.7 fF of wiring, 4.5 fF of it inside the driver, and the lightest 16.8 fF (`python3 measure/net_cap.py` on the macro's netlist of `signoff run signoff/birlk.toml`, the sum of the extracted capacitors on each net). We keep the 68 fF, which now covers the macro's bitline three times over. As a hand check, BLB0 of the array is a metal2 line of about 67 um between the VBOOST and VRETENT lines, at about 0.23 fF/um for its area, fringe and two neighbours, or 15.4 fF against the extracted 16.7 fF.
 
 ### Layout
 
@@ -284,7 +284,7 @@ A converter 5.5 um wide leaves 3.6 um of the column beside it. The header MHB, f
 
 Every other net runs on a metal4 lane along the column, over the devices and the converters. A contact reaches its lane through a via1 and via2 stack, a metal2 lift of up to 1.89 um where its neighbours need one, and a metal3 jog. The lane of each net and the lift of each contact are searched by `scripts/bldrv_lanes.py` from the contacts and tracks of the drawn cell (coordinate descent from random starts, seed 14), and the table it prints is kept in `magic/bldrv.tcl`; `--check` tells whether the table is still current, and it must be run again when the converter or a size changes. Before the wiring is painted, the drawing checks every metal2, metal3 and metal4 shape against those of other nets and against the tracks, bridges pieces of one net that come closer than the spacing, and stops with an error at a clash. D lands on a 1.2 um metal4 pad at x = 2.02 um just above the lower edge, where the macro lands its via4, and BL and BLB leave the lower edge on metal2 at x = 0.625 um and 2.29 um. The cell has no metal5.
 
-With the converter of 5.50 um by 25.71 um the cell is 10.81 um by 78.2 um (sign-off area 846 um2). The rows and their clearance to the converter take 20.54 um, the two converters 51.42 um and the tracks between them 6.24 um, so the 60 um of the floorplan cannot be met while the converters stand one above the other. With all rows stacked below the converters it was 92.44 um, and with the converter of 46.84 um by 13.33 um 49.44 um by 67.68 um. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv` and `lvlconv`, with 168 fF of wiring in the extracted driver. Three drivers placed as in the array (column 0, column 1 mirrored, column 2) meet Magic's full rules (`tests/tcl/boost.test`).
+With the converter of 5.50 um by 19.20 um the cell is 10.81 um by 65.18 um (sign-off area 704.6 um2 in `signoff run signoff/birlk.toml`), with the same lane table. With the first slice of 25.71 um it was 78.2 um: the rows and their clearance to the converter took 20.54 um, the two converters 51.42 um and the tracks between them 6.24 um, so the 60 um of the floorplan cannot be met while the converters stand one above the other. With all rows stacked below the converters it was 92.44 um, and with the converter of 46.84 um by 13.33 um 49.44 um by 67.68 um. `signoff run signoff/birlk.toml --only drc,lvs,pex` passes drc, lvs and pex for `bldrv` and `lvlconv`, with 168 fF of wiring in the extracted driver. Three drivers placed as in the array (column 0, column 1 mirrored, column 2) meet Magic's full rules (`tests/tcl/boost.test`).
 
 ### Testbench
 
@@ -321,7 +321,7 @@ Each row runs every corner at -40, 27 and 125 C. Two bitlines at 50 pA and 0.7 V
 
 ### Figures
 
-All figures are on the extracted cell as now drawn, from `signoff sim signoff/birlk.toml bldrv --corner C` for each of the three corners (`runs/bldrv_pitch/sim_typical.txt`, `sim_slow.txt` and `sim_fast.txt`), after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed for `bldrv`. Every row was met at its own points and no write stalled. The figures of the driver as a row of devices beside its converters, before it was drawn on the column pitch, are in brackets.
+All figures are on the extracted cell as now drawn, from `signoff sim signoff/birlk.toml bldrv --corner C` for each of the three corners (`runs/bldrv_pitch/sim_typical.txt`, `sim_slow.txt` and `sim_fast.txt`), after `signoff run signoff/birlk.toml --only drc,lvs,pex` had passed for `bldrv`. Every row was met at its own points and no write stalled. The figures of the driver as a row of devices beside its converters, before it was drawn on the column pitch, are in brackets. These runs had the converter slice of 25.71 um. The sign-off run with the final slice of 19.20 um gave 6.612 ns, 49.22 ns, 1.652 V and 44.4 pA as the worst delay, rise, thin_v and leakage (`signoff run signoff/birlk.toml`, spec check).
 
 Delay to 90% of VBOOST at VSUPPLY 0.8 V and VBOOST 1.3 V (ns):
 
@@ -394,8 +394,7 @@ When SLEEP_B rises at the standby exit, the thick NMOS devices that it drives co
 
 ## Open items
 
-- The converter is a 5.5 um slice, the wordline driver fits two rows' pitch and the bitline driver the column pitch; the macro places them on the array's pitch.
-- The loads of the keeper and driver benches come from the extracted macro of the first landing, with its towers. A floorplan on the array's pitch will shorten the wordlines and bitlines, and the loads are then derived again.
-- The wordline driver does not fit the 3.21 um row pitch yet.
-- The margins that are left: release_ns 74.5 ns against 100 ns and rise_ns 48.9 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
+- The loads of the keeper and driver benches (146 fF and 68 fF) come from the macro's first landing with its towers. On the array's pitch the macro loads them with about 89 fF and 26 fF, so the benches stay conservative. They are not lowered.
+- The bitline driver is 65.18 um tall, above the 60 um that was aimed at, because its two converters stand one above the other. A converter for WE shared by all columns would take 19.2 um off each driver, but changes the driver's circuit and its bench.
+- The margins that are left: release_ns 44.9 ns against 100 ns and rise_ns 49.2 ns against 100 ns at ss and -40 C, and the standby current of a bitline held at 0 V, 44.4 pA against 50 pA at ff and 125 C.
 - At -40 C the operating point of the bitline driver's bench converged only by ngspice's transient fallback, which the sign-off run notes.

@@ -64,7 +64,7 @@ The worst is 21.7 ns at ss and -40 C against the 50 ns of the read row. The same
 
 The periphery was 90.5 um wide while the row drivers stood in four bands left of the group selects, and the array's box was 17809 um2. Moving the drivers into the selects' inverter columns and closing the gaps between the select gates from 3.0 um to their channels brought it to 43.6 um. The RWL tracks left of the array shrink from about 60 um to 7 um and the RWLB tracks to about half, while RSEL now runs about 25 um in from the left edge. The macro `birlk16x16` as built from the same source shrinks from 167,032 to 145,006 um2 (the size that `make layout` prints). In `signoff run signoff/birlk.toml --only drc,lvs,pex`, `array16x16`, every cell it places and the macro are DRC and LVS clean.
 
-The read bench was run again on the extracted array with `signoff sim signoff/birlk.toml read --corner C --at vdd=0.8 --at vboost=1.3 --at temp=-40,27,125` for the slow, typical and fast corners (`runs/read_periphery.csv`). Every read completed. The access times moved by 3% at most, all of them down, and the worst is 21.236 ns at ss and -40 C against 21.731 ns before.
+The read bench was run again on the extracted array with `signoff sim signoff/birlk.toml read --corner C --at vdd=0.8 --at vboost=1.3 --at temp=-40,27,125` for the slow, typical and fast corners (`runs/read_periphery.csv`). Every read completed. The access times moved by 3% at most, all of them down, and the worst is 21.236 ns at ss and -40 C against 21.731 ns before. The whole sign-off run with the macro on the array's pitch (`signoff run signoff/birlk.toml`) gave the same worst, 21.236 ns, and the macro is now 39,454 um2 against 167,032 um2 with the old periphery and the towers (`doc/write.md`, Floorplan).
 
 | corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
 |---|---|---|---|

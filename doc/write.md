@@ -4,21 +4,42 @@
 
 ## Floorplan
 
-The keeper and the driver are far wider or taller than the pitch that they serve (the driver is 156.8 um wide against a 10.81 um column, the keeper 19.6 um tall against a 3.21 um row), so neither is tiled in the pitch yet. Both are stacked beside the array and wired to it.
+The periphery stands on the array's pitch (picture: `doc/floorplan.png`, drawn from the GDS by `make floorplan`).
 
-- The drivers are stacked above the array, column 0 nearest. Each bitline leaves the array's upper edge on metal2, changes to metal4 and rises at its own x over the drivers below its own, whose metal3 tracks it crosses, to its driver's BL or BLB track.
-- The nets that every driver shares (WE, SLEEP_B, VNON_RETENT, VBOOST, VSS) run on metal4 buses left of the stack. The supply buses drop over the read periphery to the metal3 rails of the output strip.
-- The keepers are stacked right of the array, from above the output strip's rails. Each WWLB leaves the array's right edge on its row rail and rises in a channel of sixteen metal4 lines to the gap above its keeper, where the keeper's six ports turn onto metal3 lines.
-- SLEEP_B crosses from the driver buses to the keeper buses on metal5, the only metal5 of the macro.
-
-The macro is 351.0 x 458.1 um (0.161 mm2), of which the core array takes 17,809 um2. The stacks lengthen the wires: in the extraction WWLB0 carries 67 fF of wiring and WWLB15 105 fF, and the bitlines 53 to 87 fF. Folding the driver and the keeper into the pitch is later work.
+- The sixteen bitline drivers stand in one row 1.0 um above the array, each in its own column of 10.81 um and mirrored in x in the odd columns like the cells. BL and BLB continue on metal2 straight up into the driver. WE, SLEEP_B, VNON_RETENT, VBOOST and VSS run on the drivers' metal3 rails, which join by abutment and are extended to both edges of the macro.
+- The keepers stand right of the array in two columns, one keeper a band of two rows, stacked at 6.42 um. The keeper of an even row stands level with its wordline, 0.075 um above its band, and WWLB runs straight on metal3 with a step of metal3 in the 1.5 um channel. The keeper of an odd row is mirrored in y at its band's edge in the farther column, and its wordline crosses the nearer column on metal4. The keepers' metal1 rails run over each column and rise to the drivers' rails.
+- WSEL comes in from the left edge on metal4 over the read periphery and the array, which use metal1 to metal3 only, and lands on its keeper's pad. D comes up from the lower edge on a metal5 line over its column to the driver's metal4 pad.
+- The supplies are metal5 straps over the whole height: four left of the columns, which land on the array's rails and on the drivers' rails, and eight on the column boundaries that the data lines leave free, which land on the array's rails. Four metal4 straps along the lower edge join every metal5 strap of their net and reach both side edges.
+- `magic/macro.tcl` refuses a driver wider than the column pitch, a keeper taller than two rows, a cell without a pin, pad or rail that the floorplan needs, and two metal4 lines of different nets that would come closer than m4.2 with their pads (`tests/tcl/macro.test`).
 
 | port | edge | layer |
 |---|---|---|
-| WSEL0 to WSEL15 | right, on the keepers' lines | metal3 |
-| RSEL0 to RSEL15, VRETENT, VNON_RETENT, VBOOST, VSS | left, on the array's rails | metal3 |
-| WE, D0 to D15, SLEEP_B | left, on the drivers' tracks | metal3 |
-| Q0 to Q15 | lower | metal2 |
+| WSEL0 to WSEL15 | left, at their keepers' pads in their rows' bands | metal4 |
+| RSEL0 to RSEL15 | left, on the rows' rails | metal3 |
+| WE, SLEEP_B | left, above the rows, on the drivers' rails | metal3 |
+| D0 to D15 | lower, one in each column | metal5 |
+| Q0 to Q15 | lower, one in each column | metal2 |
+| VRETENT, VNON_RETENT, VBOOST, VSS | upper and lower, straps over the whole height | metal5 |
+
+The macro is 293.36 x 134.26 um in `make layout`, and `signoff run signoff/birlk.toml` gives `birlk16x16.area_um2` = 39,454 um2, against at most 45,000 um2. The core array takes 14,641 um2 of it. The sizes came down in these steps, each measured by `make layout` or the sign-off run:
+
+| step | macro (um2) |
+|---|---|
+| first landing, drivers and keepers in towers | 167,032 |
+| read periphery of the array from 90.5 to 43.6 um wide (`doc/read.md`) | 145,006 |
+| converter as a slice of 5.5 x 25.71 um, keeper 42.51 x 6.42 um, driver 10.81 x 78.2 um, on the pitch | 43,711 |
+| converter slice of 5.5 x 19.20 um, keeper 36.00 x 6.42 um, driver 10.81 x 65.18 um | 39,454 |
+
+The shorter wires lighten the lines. In the extraction of the sign-off run the bitlines carry 16.8 to 22.7 fF of wiring and the wordlines at most 61.7 fF (WWLB1), keeper and channel included (`python3 measure/net_cap.py` on `build/signoff/birlk/netlists/birlk16x16.spice`), against 53 to 104 fF and 67 to 129 fF in the towers. The figures of the macro's rows before and after, from `signoff run signoff/birlk.toml`:
+
+| row | towers | on the pitch |
+|---|---|---|
+| write_time, worst (ss, -40 C) | 34.29 ns | 32.602 ns |
+| cell_birlk16x16_write_pattern (ss, -40 C) | 197.25 ns | 193.754 ns |
+| boost_speedup (tt, 27 C) | 36.69 | 37.994 |
+| read_access, worst (ss, -40 C, `array16x16`) | 21.73 ns | 21.236 ns |
+
+Writing the macro's GDS in `make layout`, Magic reports 28 problems in its feedback, with no reason given, at the same two spots of the converter for D (about 0.6 x 0.1 um, 12 um above the converter's foot) in each of the fourteen inner drivers. The cells' own GDS have none, and the macro's GDS passes DRC and LVS in the sign-off run. The cause is not found yet.
 
 Every storage node of the array is labelled in the top cell of both `array16x16` and `birlk16x16`, as `S<row>_<column>` (Q) and `SB<row>_<column>` (QB), on a minimum square of metal1 over the cell's own. A bench's probes and initial conditions then find them under a layout fault too, where only top-cell labels name nets. Before this, the read bench's `.ic` lines were ignored under `rbuf_enable_inverted` (ngspice warns and goes on), so that fault ran from an operating point with undefined data.
 

@@ -77,6 +77,21 @@ The standby rows, the pull-down fault on standby and the ring check are not buil
 
 None of the four fits. With today's figures the first release needs 151.4 CPU minutes, which on two cores is about 76 minutes of wall time before any serial step. If the read and write rows reach their targets (B), 20 minutes remain over. For B to fit, all 27 pattern runs together may take 45.3 minutes, about 100 s a run. The probe needs 145.5 s (123.4 s with 50 ns steps), and a pattern bench whose reads cover today's read path at ss and -40 C needs more than 210 s. Following the architecture, these numbers go to review and no check is dropped.
 
+## After the floorplan
+
+The macro on the array's pitch, the narrower read periphery and the cut boost bench were measured again on 2026-12-25 (`make bench-cpu`, `runs/bench_cpu.csv`, eight runs in parallel on an otherwise idle machine, and `signoff run signoff/birlk.toml` on eight cores, 3,867 s user and 174 s system, 4,041 CPU s against 4,292 s).
+
+| item | before (CPU min) | after (CPU min) | a run |
+|---|---|---|---|
+| hold and crossing rows | 9.1 | 10.0 | 0.41 s |
+| cell rows of the periphery | 5.5 | 5.6 | lvlconv 0.90 s, wlkeeper 1.58 s, bldrv 7.39 s |
+| read row | 14.6 | 13.9 | 92.8 s |
+| write and boost rows | 19.3 | 17.0 | write 101.8 s, boost 103.7 s |
+| whole write at 0.6 V | 1.8 | 1.6 | 96.6 s |
+| faults (read and converter, by difference) | 23.9 | 23.2 | |
+
+Column A of the projection then comes to 148.6 CPU minutes, 43.6 over. The shorter wires saved little, because a macro run's cost is in its devices, its events and its windows, not in its wiring capacitors (the write bench's segment profile in `runs/economy/write.md`). Only the whole write at 0.6 V now meets its target of 100 s. The read and write benches stay near twice their 50 s, and the bitline driver's bench at 7.4 s against 2 s. The attempts at a cheaper read and write bench and why each was not taken are in `runs/economy/read.md` and `runs/economy/write.md`.
+
 ## Not measured
 
 - The pattern at any corner other than tt at 27 C, and the pattern with mismatch.
