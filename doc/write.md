@@ -62,29 +62,29 @@ Steps of at most 10 ns keep a run at about 75 s of CPU. At tt and -40 C steps of
 
 ## Write figures
 
-From `signoff run signoff/birlk.toml` on the extracted macro with the boost domain cells redrawn for the pattern's supply (`runs/write_signoff.csv`):
+From `signoff run signoff/birlk.toml` on the extracted macro on the array's pitch (`runs/write_signoff.csv`):
 
 | corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
 |---|---|---|---|
-| tt | 22.890 | 21.942 | 21.946 |
-| ss | 34.287 | 28.420 | 26.982 |
-| ff | 17.143 | 17.058 | 18.040 |
+| tt | 22.415 | 20.360 | 20.269 |
+| ss | 32.602 | 27.297 | 25.528 |
+| ff | 15.959 | 15.924 | 16.838 |
 
-The worst is 34.3 ns at ss and -40 C against the 200 ns of the write row, and no write stalled. With the thick-oxide periphery of the first landing the same run gave 35.635, 28.658 and 26.758 ns at tt, 53.758, 39.883 and 33.759 ns at ss and 24.327, 22.524 and 21.620 ns at ff.
+The worst is 32.6 ns at ss and -40 C against the 200 ns of the write row, and no write stalled. With the drivers and keepers in towers the same run gave 22.890, 21.942 and 21.946 ns at tt, 34.287, 28.420 and 26.982 ns at ss and 17.143, 17.058 and 18.040 ns at ff, and with the thick-oxide periphery of the first landing 35.635, 28.658 and 26.758 ns at tt, 53.758, 39.883 and 33.759 ns at ss and 24.327, 22.524 and 21.620 ns at ff.
 
 The charge pushed back into VRETENT per write, and its peak current, from the same run:
 
 | corner | -40 C (pC, uA) | 27 C (pC, uA) | 125 C (pC, uA) |
 |---|---|---|---|
-| tt | 4.56, 28.0 | 6.81, 38.0 | 9.78, 53.4 |
-| ss | 2.59, 18.2 | 4.42, 26.1 | 7.05, 38.9 |
-| ff | 7.30, 41.9 | 9.87, 53.5 | 13.01, 69.8 |
+| tt | 4.58, 28.3 | 6.83, 38.1 | 9.81, 52.7 |
+| ss | 2.60, 19.2 | 4.44, 26.6 | 7.07, 40.0 |
+| ff | 7.33, 40.7 | 9.90, 54.0 | 13.05, 70.4 |
 
-A write of 16 columns with WSEL held for 200 ns pushes up to 13.0 pC into VRETENT, at ff and 125 C, with a peak of 69.8 uA (4.4 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak. The faster bitline now reaches VBOOST sooner, so the charge rose by about 7% against the first landing.
+A write of 16 columns with WSEL held for 200 ns pushes up to 13.1 pC into VRETENT, at ff and 125 C, with a peak of 70.4 uA (4.4 uA a column). The current flows for as long as WSEL is high, so a shorter pulse cuts the charge, not the peak.
 
 ### Start without an operating point
 
-The write bench starts from its `.ic` values without an operating point (`uic`). With the redrawn periphery the converters' switched rails and latch nodes are not among those values, so the start was compared again at ss and -40 C with an operating-point start of the same deck (`runs/write_uic.txt`): 34.290 ns against 34.287 ns, within 0.01%. The bench at the pattern's supply at its row's point (ss, -40 C) gave 197.254 ns from an operating point against 197.247 ns, and the boost bench with its shorter schedule at tt and 27 C gave 21.179 ns, 778.275 ns and 36.748 against 21.180 ns, 778.280 ns and 36.747 (`runs/economy/uic.md`). Both operating points converged only through ngspice's dynamic gmin stepping and added 70 to 85 s of CPU to the run.
+The write bench starts from its `.ic` values without an operating point (`uic`). With the redrawn periphery the converters' switched rails and latch nodes are not among those values, so the start was compared again at ss and -40 C with an operating-point start of the same deck (`runs/write_uic.txt`): 34.290 ns against 34.287 ns, within 0.01%. With the macro on the array's pitch the two starts gave 32.602 ns both, and 2.604 against 2.601 pC into VRETENT. The bench at the pattern's supply at its row's point (ss, -40 C) gave 197.254 ns from an operating point against 197.247 ns, and the boost bench with its shorter schedule at tt and 27 C gave 21.179 ns, 778.275 ns and 36.748 against 21.180 ns, 778.280 ns and 36.747 (`runs/economy/uic.md`). Both operating points converged only through ngspice's dynamic gmin stepping and added 70 to 85 s of CPU to the run.
 
 ## Write at the pattern's supply
 
@@ -92,17 +92,17 @@ The write bench starts from its `.ic` values without an operating point (`uic`).
 
 | corner | -40 C (ns) | 27 C (ns) | 125 C (ns) |
 |---|---|---|---|
-| tt | 76.785 | 44.539 | 33.817 |
-| ss | 197.247 | 69.467 | 43.790 |
-| ff | 42.223 | 31.559 | 26.762 |
+| tt | 70.616 | 41.386 | 30.352 |
+| ss | 193.750 | 66.701 | 40.113 |
+| ff | 39.981 | 30.066 | 24.443 |
 
-The figure at ss and -40 C comes from `signoff run signoff/birlk.toml`, the other eight from `signoff sim signoff/birlk.toml write_pattern --corner C --at vdd=0.6 --at vboost=1.1 --at temp=T` on the same extracted macro (`runs/write_pattern.csv`). No write stalled. With the periphery of the first landing every write at that point stalled in the 300 ns window of the write bench, and a write with WSEL held for 2 us took 550 ns. The schematic gives 127.06 ns at the same point (`signoff sim signoff/birlk.toml write_pattern --schematic --corner slow`).
+The nine points come from `signoff sim signoff/birlk.toml write_pattern --corner C --at vdd=0.6 --at vboost=1.1 --at temp=-40,27,125` on the extracted macro on the array's pitch (`runs/write_pattern.csv`), and the sign-off run gave 193.754 ns at ss and -40 C. No write stalled. With the drivers and keepers in towers the same points gave 76.785, 44.539 and 33.817 ns at tt, 197.247, 69.467 and 43.790 ns at ss and 42.223, 31.559 and 26.762 ns at ff. With the periphery of the first landing every write at that point stalled in the 300 ns window of the write bench, and a write with WSEL held for 2 us took 550 ns. The schematic gives 127.06 ns at the same point (`signoff sim signoff/birlk.toml write_pattern --schematic --corner slow`).
 
 ## Boost testbench
 
 `xschem/boost_tb.sch` writes row 0 twice with VBOOST at 1.3 V, lowers VBOOST to VSUPPLY (0.8 V) over 100 ns, and writes the same two words again, at the typical corner only. The unboosted writes get 200 ns of set-up, so that the bitline driver has its bitline up before WSEL, and a window of 1.2 us. `measure/write.py --boost` prints the worst of each phase and their ratio as `speedup`. Were the unboosted write to stall, the speedup would be the window over the boosted time, a lower bound, with `unboosted_stalled` set.
 
-In the sign-off run the boosted writes took 21.18 ns and the unboosted ones 777.07 ns, which completed inside the window, so `speedup` is 36.69 against the stretch row's 5. That run had 1 us of set-up and a window of 4 us. The shorter schedule gives 21.18 ns, 778.28 ns and 36.747 at the same point (Bench cost below). With the thick-oxide periphery of the first landing the figures were 28.50 ns, 2048.0 ns and 71.87. The thin-oxide periphery now switches at VBOOST equal to VSUPPLY, so the unboosted write is set more by the cell's access device and less by the drivers.
+In the sign-off run the boosted writes took 21.18 ns and the unboosted ones 777.07 ns, which completed inside the window, so `speedup` is 36.69 against the stretch row's 5. That run had 1 us of set-up and a window of 4 us. The shorter schedule gives 21.18 ns, 778.28 ns and 36.747 at the same point (Bench cost below). With the macro on the array's pitch and the shorter schedule the sign-off run gave 20.355 ns, 773.36 ns and 37.994 (`runs/write_signoff.csv`). With the thick-oxide periphery of the first landing the figures were 28.50 ns, 2048.0 ns and 71.87. The thin-oxide periphery now switches at VBOOST equal to VSUPPLY, so the unboosted write is set more by the cell's access device and less by the drivers.
 
 ## Hand estimate
 
@@ -132,6 +132,6 @@ In the faults check of the sign-off run with the redrawn driver the write time w
 
 ### Bench cost
 
-We cut the boost bench's unboosted phase, whose time points were mostly idle steps of 10 ns. The unboosted writes now get 200 ns of set-up instead of 1 us and a window of 1.2 us instead of 4 us, and the next data change follows WE by 100 ns instead of 300 ns. The run simulates 3.96 us instead of 11.36 us, with 710 time points instead of 1450. At tt and 27 C the figures went from 21.18 ns, 777.07 ns and a speedup of 36.69 to 21.18 ns, 778.28 ns and 36.747 (0.16%), and at ff and 27 C they stayed at 17.058 ns, 316.07 ns and 18.529. The ngspice process took 99 s of CPU instead of 173 s at tt and 27 C, and 104 s instead of 179 s at ff and 27 C (`runs/economy/boost.md`). `scripts/bench_cpu.py` now gives 118 s for the boost run, extraction included, against 199 s (`runs/bench_cpu.csv`), still above the architecture's 100 s. The window is 1.54 times the unboosted write at the row's point. Were a redrawn layout to stall that write, the speedup would print as the window over the boosted time, a lower bound that stays above the row's 5 for any boosted write within the 200 ns of the write row. Outside the row, at ss and 27 C, every unboosted write stalled in the new window and the speedup printed 43.693 as such a bound, with the boosted writes at 27.465 ns (`signoff sim signoff/birlk.toml boost --corner slow --at temp=27`). The old schedule was not run there.
+We cut the boost bench's unboosted phase, whose time points were mostly idle steps of 10 ns. The unboosted writes now get 200 ns of set-up instead of 1 us and a window of 1.2 us instead of 4 us, and the next data change follows WE by 100 ns instead of 300 ns. The run simulates 3.96 us instead of 11.36 us, with 710 time points instead of 1450. At tt and 27 C the figures went from 21.18 ns, 777.07 ns and a speedup of 36.69 to 21.18 ns, 778.28 ns and 36.747 (0.16%), and at ff and 27 C they stayed at 17.058 ns, 316.07 ns and 18.529. The ngspice process took 99 s of CPU instead of 173 s at tt and 27 C, and 104 s instead of 179 s at ff and 27 C (`runs/economy/boost.md`). `scripts/bench_cpu.py` gave 118 s for the boost run, extraction included, against 199 s, and 103.7 s with the macro on the array's pitch (`runs/bench_cpu.csv`), still above the architecture's 100 s. The window is 1.54 times the unboosted write at the row's point. Were a redrawn layout to stall that write, the speedup would print as the window over the boosted time, a lower bound that stays above the row's 5 for any boosted write within the 200 ns of the write row. Outside the row, at ss and 27 C, every unboosted write stalled in the new window and the speedup printed 43.693 as such a bound, with the boosted writes at 27.465 ns (`signoff sim signoff/birlk.toml boost --corner slow --at temp=27`). The old schedule was not run there.
 
-The same kind of cut does not pay on the write bench. A period of 300 ns instead of 400 ns, with each window at 250 ns, removed 6% of the time points at ss and -40 C but only 3% of the CPU, and it moved the peak reverse current by 1.2%, so it was not taken (`runs/economy/write.md`). A run stopped at every segment shows why (`runs/economy/write.md`). Of the 89 s that the transient took at ss and -40 C, the start from the `.ic` values and the first data change took 14 s, and each write about 21 s, of which its idle spans took only about 3.5 s. The rest goes to the 16 events of the run (data with WE rising, WSEL rising, WSEL falling and WE falling, for each of four writes), and each of them belongs to the write row's schedule. The write bench therefore stays at about 107 s a run against the architecture's 50 s, and the write at the pattern's supply, whose schedule leaves only 130 ns of each 700 ns period between WE falling and the next data change, at 108 s against 100 s. Both are findings for the budget.
+The same kind of cut does not pay on the write bench. A period of 300 ns instead of 400 ns, with each window at 250 ns, removed 6% of the time points at ss and -40 C but only 3% of the CPU, and it moved the peak reverse current by 1.2%, so it was not taken (`runs/economy/write.md`). A run stopped at every segment shows why (`runs/economy/write.md`). Of the 89 s that the transient took at ss and -40 C, the start from the `.ic` values and the first data change took 14 s, and each write about 21 s, of which its idle spans took only about 3.5 s. The rest goes to the 16 events of the run (data with WE rising, WSEL rising, WSEL falling and WE falling, for each of four writes), and each of them belongs to the write row's schedule. The write bench therefore stays at about 107 s a run against the architecture's 50 s, and the write at the pattern's supply, whose schedule leaves only 130 ns of each 700 ns period between WE falling and the next data change, at 108 s against 100 s. Both are findings for the budget. With the macro on the array's pitch `make bench-cpu` gives 101.8 s a write run and 96.6 s for the write at the pattern's supply, which now meets its target (`runs/bench_cpu.csv`, `runs/ci_budget.md`).
