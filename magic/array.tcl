@@ -169,12 +169,6 @@ proc birlk::array::gate_pin {gate x y flipy pin} {
     list [expr {$x + $px}] [expr {$flipy ? $y - $py : $y + $py}]
 }
 
-proc birlk::array::gate_box {gate x y flipy} {
-    variable drawn
-    set height [dict get $drawn $gate height]
-    list $x [expr {$flipy ? $y - $height : $y}] [expr {$x + [dict get $drawn $gate width]}] [expr {$flipy ? $y : $y + $height}]
-}
-
 proc birlk::array::gate_width {gate} {
     variable drawn
     dict get $drawn $gate width

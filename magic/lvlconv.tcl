@@ -65,8 +65,9 @@ proc birlk::lvlconv::check_width {command sizes name} {
 }
 
 # DEVICES
-# The procedures of this section and of ROUTING serve the wordline keeper's row. The
-# converter itself is drawn as a slice (SLICE).
+# The procedures of this section serve the wordline keeper's row. The converter itself is
+# drawn as a slice (SLICE).
+
 # The number of fingers of a device: a device of L up to fold (by default the cell's) is split
 # into as many fingers of at least `finger` as its W holds on the 5 nm grid; a longer one stays
 # whole.
@@ -117,70 +118,6 @@ proc birlk::lvlconv::tap {kind net x y} {
     rect [birlk::kind $kind tapcontact] {*}[square $x $y [rule licon.1]]
     rect li {*}[grow [square $x $y [rule licon.1]] [rule li.5] 0]
     return [dict create terminal [list $net $x $y li] diff $box]
-}
-
-# A row of devices from x, each {name nets}, after a tap of kind on net. Returns the terminals,
-# the diffusions (the tap's first), the tops and the next free column.
-proc birlk::lvlconv::group {sizes x y0 kind net devices {fold {}}} {
-    lassign [tapsize] tapx tapy
-    set tapped [tap $kind $net $x [expr {$y0 + $tapy / 2.0}]]
-    set terminals [list [dict get $tapped terminal]]
-    set diffs [list [dict get $tapped diff]]
-    set tops {}
-    set x [expr {$x + $birlk::lvlconv::column + 0.2}]
-    foreach {name nets} $devices {
-        set drawn [device [dict get $sizes $name] $x $y0 $nets $fold]
-        lappend terminals {*}[dict get $drawn terminals]
-        lappend diffs [dict get $drawn diff]
-        lappend tops [lindex [dict get $drawn diff] 3]
-        set x [dict get $drawn next]
-    }
-    return [dict create terminals $terminals diffs $diffs tops $tops next $x]
-}
-
-# ROUTING
-# Each terminal rises on metal2 to its net's metal3 track. Magic spaces metal2 whatever the
-# net, so two columns either coincide or stand a column apart, or the cell is refused.
-proc birlk::lvlconv::route {command terminals tracks} {
-    set column $birlk::lvlconv::column
-    set count [llength $terminals]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $terminals $i] neta xa
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $terminals $j] netb xb
-            set gap [expr {abs($xa - $xb)}]
-            if {$gap > 1e-6 && $gap < $column - 1e-6 || $gap <= 1e-6 && $neta ne $netb} {
-                error "$command: the columns of $neta and $netb are [format %.3f [expr {abs($xa - $xb)}]] um apart, less than $column um"
-            }
-        }
-    }
-    set line [expr {[lindex [viapad] 0] / 2.0}]
-    set reach [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0 + [rule via2.5] - [rule via2.4]}]
-    set spans {}
-    foreach terminal $terminals {
-        lassign $terminal net x y layer
-        if {![dict exists $tracks $net]} {
-            error "$command: no track for net $net"
-        }
-        set ytrack [dict get $tracks $net]
-        if {$layer eq "li"} {
-            mcon $x $y
-        }
-        if {$layer ne "m2"} {
-            via1 $x $y
-        }
-        if {$ytrack > $y + 1e-6} {
-            rect metal2 [expr {$x - $line}] $y [expr {$x + $line}] $ytrack
-        }
-        via2 $x $ytrack
-        dict lappend spans $net $x
-    }
-    set half [expr {[track] / 2.0}]
-    dict for {net xs} $spans {
-        set y [dict get $tracks $net]
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$y - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$y + $half}]
-    }
 }
 
 # SLICE
@@ -858,21 +795,6 @@ proc birlk::lvlconv::draw {command sizes} {
         dict set pins $net [list [format %.3f $place] $top]
     }
     return [dict create width $birlk::lvlconv::width height $top pins $pins boost $boost]
-}
-
-# Each port's metal2 runs from its track up to the upper edge, where the parent lands its
-# via1. Returns the pin points.
-proc birlk::lvlconv::port_columns {ports xports tracks top} {
-    set line [expr {[lindex [viapad] 0] / 2.0}]
-    set pins {}
-    set index 0
-    foreach net $ports {
-        set x [dict get $xports $net]
-        rect metal2 [expr {$x - $line}] [dict get $tracks $net] [expr {$x + $line}] $top
-        pin $net metal2 $x [expr {$top - 0.2}] [incr index]
-        dict set pins $net [list [format %.3f $x] $top]
-    }
-    return $pins
 }
 
 proc birlk::cells::lvlconv {args} {
