@@ -260,7 +260,7 @@ proc birlk::macro::draw {name core rows cols local drawn cell keeper driver} {
     # The keepers' rails are metal1 over the whole height of their column, across the gap
     # between the groups and up to the drivers' rails.
     set ylow [tcl::mathfunc::min {*}$kbottom]
-    set rail [expr {[info exists ::birlk::wlkeeper::rail] ? $::birlk::wlkeeper::rail : [rule m1.1]}]
+    set rail $::birlk::wlkeeper::rail
     dict for {net x} [dict get $keeper rails] {
         set yr [expr {$ydriver + [dict get $driver rails $net]}]
         foreach x0 [list $xnear $xfar] {

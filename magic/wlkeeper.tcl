@@ -32,8 +32,8 @@ proc birlk::wlkeeper::check {sizes command} {
 }
 
 # TRACKS
-# Each net of the output stage gets a horizontal metal3 track. WSEL and Y keep the height of
-# the converter's pins. Every other track takes the lowest height in the band that keeps
+# Each net of the output stage gets a horizontal metal3 track. WSEL and Y keep the heights
+# that the caller fixes at the converter's pins. Every other track takes the lowest height in the band that keeps
 # m3.2 from the tracks it overlaps and keeps its via stack on a rail clear of the converter's
 # metal2 stubs that cross that rail. Spans and stubs are dicts net -> {x1 x2} and
 # net -> {y x1 x2}.

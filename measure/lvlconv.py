@@ -29,15 +29,7 @@ crossings = wrdata.crossings
 
 
 def sample(time, wave, at):
-    if at < time[0] or at > time[-1]:
-        raise MeasureError(f"no sample at {at:.3f} ns, the run covers {time[0]:.3f} to {time[-1]:.3f} ns")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            span = time[index] - time[index - 1]
-            if span == 0:
-                return wave[index]
-            return wave[index - 1] + (at - time[index - 1]) / span * (wave[index] - wave[index - 1])
-    return wave[-1]
+    return wrdata.sample(time, wave, at, MeasureError)
 
 
 # SWITCHING RUNS

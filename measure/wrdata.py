@@ -58,6 +58,19 @@ def crossings(time, wave, level):
     return found
 
 
+def sample(time, wave, at, error=WaveError):
+    """The wave at a time inside the run, interpolated between its points."""
+    if not time[0] <= at <= time[-1]:
+        raise error(f"no sample at {at:.3f} ns, the run covers {time[0]:.3f} to {time[-1]:.3f} ns")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            span = time[index] - time[index - 1]
+            if span == 0:
+                return wave[index]
+            return wave[index - 1] + (at - time[index - 1]) / span * (wave[index] - wave[index - 1])
+    return wave[-1]
+
+
 def settle(time, distances, start, end, band, error=WaveError):
     """Time from start to a distance from a rail entering band for good, or the window (end - start)
     when it is still outside band as the window closes."""

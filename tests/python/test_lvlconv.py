@@ -375,3 +375,15 @@ def test_band_entry_counts_the_last_entry():
     assert wrdata.settle(time, [0.5, 0.4, 0.3, 0.2, 0.1, 0.05], 0.0, 50.0, 0.02) == 50.0
     with pytest.raises(wrdata.WaveError):
         wrdata.settle(time, distances, 60.0, 70.0, 0.02)
+
+
+# SAMPLING
+
+def test_sample_interpolates_inside_the_run_and_refuses_outside():
+    import wrdata
+    time, wave = [0.0, 10.0, 20.0], [0.0, 1.0, 0.5]
+    assert wrdata.sample(time, wave, 5.0) == pytest.approx(0.5)
+    assert wrdata.sample(time, wave, 20.0) == pytest.approx(0.5)
+    for at in (-0.001, 20.001):
+        with pytest.raises(wrdata.WaveError, match="no sample"):
+            wrdata.sample(time, wave, at)
