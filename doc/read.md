@@ -60,6 +60,8 @@ The sign-off run `signoff run signoff/birlk.toml` on the extracted array gave th
 
 The worst is 21.7 ns at ss and -40 C against the 50 ns of the read row. The same deck with gmin at 1e-20 instead of 1e-19 gave 21.731 ns again (`runs/read_gmin.txt`). A standalone ngspice run of the same bench on the schematic (the kit's models, gmin 1e-19, one thread) gave 11.5 ns there, so the extracted wiring nearly doubles the access time at that corner. A `signoff sim` run with a 0.25 ns step at every time point gave 21.885 ns at ss and -40 C and 7.680 ns at tt, against 21.731 ns and 7.673 ns with the bench's steps of up to 2 ns in the idle parts of the schedule.
 
+At 0.6 V, ff and 125 C a read fails when the other seven cells of the local bitline hold the opposite value, because the leakage of their ports' lvt pull-ups outweighs the selected port's pull-down.
+
 ## Narrower periphery
 
 The periphery was 90.5 um wide while the row drivers stood in four bands left of the group selects, and the array's box was 17809 um2. Moving the drivers into the selects' inverter columns and closing the gaps between the select gates from 3.0 um to their channels brought it to 43.6 um. The RWL tracks left of the array shrink from about 60 um to 7 um and the RWLB tracks to about half, while RSEL now runs about 25 um in from the left edge. The macro `birlk16x16` as built from the same source shrinks from 167,032 to 145,006 um2 (the size that `make layout` prints). In `signoff run signoff/birlk.toml --only drc,lvs,pex`, `array16x16`, every cell it places and the macro are DRC and LVS clean.
